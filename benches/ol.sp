@@ -1,0 +1,47 @@
+* hailin ol: open-loop differential DC gain, loop closed at DC and open at AC,
+* the feedback network's loading kept.
+* The five leaves are instantiated directly. The feedback network's output ends
+* (FBP, FBN) are fed from OUTP/OUTN through 1 GH (DC path: loop closed, bias
+* and CM as in the amplifier) and driven in AC through 1 F. A second hailin_fb
+* copy (inputs through 1 kohm at vicm) loads the real outputs as the network does.
+* dc_gain_db = 20 log10 |v(OUTP,OUTN) / v(VIP,VIN)| at 1 Hz (also 10 Hz).
+.param vicm = 0.2
+.param vdd = 1.8
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VSP SP 0 {vicm}
+VSN SN 0 {vicm}
+RSP SP INP 1k
+RSN SN INN 1k
+RSP2 SP INP2 1k
+RSN2 SN INN2 1k
+VOC OC 0 0.8
+ROC OC VOCM 1k
+CLP OUTP 0 2p
+CLN OUTN 0 2p
+Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT hailin_bias
+Xfb INP INN VIP VIN FBP FBN VSS hailin_fb
+Xfc VDD VSS VIP VIN O1P O1N VBP VBPC VBPT VBN VBNC VCMFB hailin_fc
+Xcs VDD VSS O1P O1N OUTP OUTN VBP hailin_cs
+Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT hailin_cmfb
+* load copy of the network on the real outputs
+Xfbl INP2 INN2 VLP VLN OUTP OUTN VSS hailin_fb
+* DC closes the loop through the inductors; AC drives the network ends
+LFP OUTP FBP 1G
+LFN OUTN FBN 1G
+CFP FBP ACP 1
+CFN FBN ACN 1
+VACP ACP 0 dc 0 ac 0.5
+VACN ACN 0 dc 0 ac 0.5 180
+.control
+set num_threads=1
+save v(OUTP) v(OUTN) v(VIP) v(VIN)
+ac dec 10 1 100
+let a = (v(OUTP)-v(OUTN))/(v(VIP)-v(VIN))
+let adb = db(a)
+meas ac dc_gain_db find adb at=1
+meas ac gain10_db find adb at=10
+echo "dc_gain_db = $&dc_gain_db"
+echo "gain_10hz_db = $&gain10_db"
+.endc
+.end

@@ -1,0 +1,29 @@
+* op: headroom of every transistor of hailin, idle, from a supply ramp (DR-10)
+* The operating point is the end of a transient (a failed .op would silently
+* leave the self-biased loops wherever they fell). ngspice's `show` lists
+* Vds and Vdsat of every MOS; benches/post_op.py prints, per block and overall,
+* the least |Vds| - |Vdsat| in mV over the devices meant to be saturated
+* (tags in ip/*.spice: start-up devices and devices marked "no-headroom" are left out).
+.param vicm = 0.2
+Vdd VDD 0 PWL(0 0 1u 0 6u {vdd})
+Vss VSS 0 0
+.include ip/hailin.spice
+Xd VDD VSS INP INN OUTP OUTN VOCM hailin
+VSP SP 0 {vicm}
+VSN SN 0 {vicm}
+RSP SP INP 1k
+RSN SN INN 1k
+VOC VOCS 0 0.8
+ROC VOCS VOCM 1k
+CLP OUTP VSS 2p
+CLN OUTN VSS 2p
+.control
+save OUTP OUTN
+tran 50n 30u 0 100n
+set width=400
+show m : vds vdsat > op_show.txt
+let vcm = (v(OUTP) + v(OUTN)) / 2
+meas tran vcm_end avg vcm from=28u to=30u
+echo "vcm_v = $&vcm_end"
+.endc
+.end

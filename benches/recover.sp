@@ -1,0 +1,42 @@
+* recover: start-up and recovery from railed outputs (DR-11)
+* The supply ramps from 0 over {tramp}; from t = 0 a 10 mA current source drives
+* each output to a rail ({rail} = 1: up to VDD, 0: down to VSS; a forced overload,
+* as at power-up with the outputs railed) and lets go at 10 us with a 1 ns edge
+* (a current source at 0 A is an open circuit: nothing of the bench stays).
+* Figures: vocm_err_mv = |output CM - VOCM| averaged over 38-40 us; the outputs'
+* differential |OUTP - OUTN| there (vdiff_mv), which must also return to ~0.
+.param vicm = 0.2
+.param rail = 1
+.param tramp = 1u
+Vdd VDD 0 PWL(0 0 {tramp} {vdd})
+Vss VSS 0 0
+.include ip/hailin.spice
+Xd VDD VSS INP INN OUTP OUTN VOCM hailin
+VSP SP 0 {vicm}
+VSN SN 0 {vicm}
+RSP SP INP 1k
+RSN SN INN 1k
+VOC VOCS 0 0.8
+ROC VOCS VOCM 1k
+CLP OUTP VSS 2p
+CLN OUTN VSS 2p
+* the overload: into each output while t < 10 us (10 mA toward the chosen rail)
+IFP VSS OUTP PWL(0 {(2*rail-1)*10m} {max(tramp,1u)+10u} {(2*rail-1)*10m} {max(tramp,1u)+10.001u} 0)
+IFN VSS OUTN PWL(0 {(2*rail-1)*10m} {max(tramp,1u)+10u} {(2*rail-1)*10m} {max(tramp,1u)+10.001u} 0)
+.control
+save OUTP OUTN VOCM
+let tend = 40u
+tran 50n 40u 0 100n
+let vcm = (v(OUTP) + v(OUTN)) / 2 - v(VOCM)
+let vd = v(OUTP) - v(OUTN)
+meas tran held avg vcm from=5u to=9u
+meas tran cmerr avg vcm from=38u to=40u
+meas tran vdiff avg vd from=38u to=40u
+let vocm_err_mv = abs(cmerr) * 1e3
+let vdiff_mv = abs(vdiff) * 1e3
+let held_mv = held * 1e3
+echo "held_mv = $&held_mv"
+echo "vocm_err_mv = $&vocm_err_mv"
+echo "vdiff_mv = $&vdiff_mv"
+.endc
+.end
