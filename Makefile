@@ -2,7 +2,7 @@
 PY      ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := main thd ol stb_dm stb_cm settle noise offset startup op recover
+BENCHES := main thd ol stb_dm stb_cm settle noise offset startup op recover resnoise
 
 .PHONY: all typ test pytest gmid split signoff clean
 

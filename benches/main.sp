@@ -1,5 +1,6 @@
 * main: the whole amplifier from a supply ramp -- idle current, a VOCM step, then gain at 20 kHz
-* Figures: idd_ma (idle supply current, average 15-20 us), vocm_step_pct (output CM
+* Figures: idd_ma (idle supply current, average 15-20 us), ivocm_na (|current into
+* the VOCM pin|, average 15-19.9 us: the pin is a gate, no DC load), vocm_step_pct (output CM
 * response to a 50 mV VOCM step at 20 us, read at 30 us, as % of 50 mV); the post
 * script benches/post_main.py adds gain_err_pct (|gain/4 - 1| from the fundamentals of
 * the last 20 kHz period, at the pins) and vocm_err_mv (|output CM - VOCM pin| over
@@ -28,12 +29,15 @@ CLN OUTN VSS 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save OUTP OUTN INP INN VOCM i(Vdd)
+save OUTP OUTN INP INN VOCM i(Vdd) i(VOC)
 tran 20n 140u 0 50n
 let idd = -i(Vdd)
 meas tran idd_a avg idd from=15u to=20u
 let idd_ma = idd_a * 1e3
 echo "idd_ma = $&idd_ma"
+meas tran ivocm_a avg i(VOC) from=15u to=19.9u
+let ivocm_na = abs(ivocm_a) * 1e9
+echo "ivocm_na = $&ivocm_na"
 let vcm = (v(OUTP) + v(OUTN)) / 2
 meas tran cm0 avg vcm from=18u to=20u
 meas tran cm1 avg vcm from=29u to=30u

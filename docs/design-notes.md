@@ -74,3 +74,62 @@ names the run that showed it.
 - **`show` truncates device paths to 21 characters.** Fix: the top cell's
   instances have short names (XB, XN, X1, X2, XCM), and the op bench reads the
   block from the path.
+
+## Signal path and common-mode loop (hailin_fc, hailin_cs, hailin_cmfb)
+
+- **CMFB with a static attenuation (diode fed by I(E2) + 0.5 I(E1), 27 uA):**
+  the VCMFB pole (about 1.1 pF of CMFB-sink gates) sat near 40 MHz, and the CM
+  phase margin was 55 deg at tt and 48 deg at ff_hot (stb_cm). Fix: the diode
+  current raised and the static attenuation replaced by a lag (direct path
+  plus a low-passed path).
+- **A lag made by cancellation** (a copy of I(E1) coupled in through a capacitor
+  and subtracted) left a small difference that was very sensitive to phase: PM
+  50 deg. Fix: a split mirror, a direct part and a low-passed part.
+- **CMFB tail in triode at ss_cold** (common source at 0.087 V with an error
+  pair of W 32 um): the tail current collapsed and the CM error was 35 mV. Fix:
+  error pair widened to W 64 um (now 82.7 um at L 0.75 um).
+- **The first version did not converge at ss_cold** (.op), and the transient
+  operating point landed at an output CM of 0.773 V. It converges since the
+  CMFB change above.
+- **Probes by hierarchical name broke** when the top cell's instance names
+  changed. Fix: loop-breaking benches instantiate the five leaves directly.
+
+## Integration at tt
+
+- **After the split search's choice (L 1.5 um, sinks at L 3 um) the output CM
+  error rose to 13 mV at tt** (main). The first cut's reference widths had been
+  trimmed against the first cut's fingers and drain voltages; with the new
+  sizes the consumers carried tail +16 %, fold sources +11 %, fixed sinks -6 %,
+  CMFB tail +20 %, and the CMFB had to absorb the difference with about 95 mV
+  of CM error per 100 % of sink current. Fix: the four reference widths
+  (XRP, XRN, XRPT, XRNT) re-trimmed in simulation until each consumer carries
+  its design current within 0.5 % in the whole amplifier: 4.2 mV at tt.
+- **CMFB tail at 28-49 mV from saturation** (op, BSIM Vdsat at gm/Id 14 and
+  20 % over its current). Fix: tail at gm/Id 16 (W x 1.58) with its VBNT
+  reference: 72 mV at tt, 60 mV at ss_cold.
+- **CM phase margin fell to 48 deg when the sinks went to L 3 um**: their gates
+  (about 3 pF) on the 50 uA VCMFB diode put a pole near 22 MHz. Fix: the diode
+  and the mirrors feeding it doubled to 100 uA (CMFB share 0.15): 55 deg at tt.
+- **A smaller direct path (0.25x instead of 0.4x of I(E2)) lowered the CM
+  crossover but also the margin (43 deg)**: the lag's phase dip moved up to the
+  crossover. Kept the direct-to-low-passed ratio at 0.4/2.1 (now 0.8/4.2).
+- **The op row read -38 mV at tt** on the lower devices of the VBNT and VBPT
+  self-cascode replicas, which sit at ~0.1 V on purpose (the tails' working
+  point), where BSIM's Vdsat reads 0.12-0.14 V. Fix: those two replicas carry
+  "no-headroom" with the reason in their tag and are left out of the row; the
+  tails they bias are in it.
+- **Output CM error 12.8 mV at ff_hot** (limit 10): the replicas track the
+  consumers to about 13 % at 125 C with the diode-loaded error stage's 95 mV per
+  100 % sensitivity. Open, in `signoff/pending`, for the corners issue.
+
+## The split search
+
+- **The first ranking simulated only the four splits with the most headroom**,
+  all with the least stage-1 current. Fix: every feasible split's two
+  candidates are simulated (112 runs of five benches, about 2.5 minutes on 7
+  workers).
+- **Ranking by the smallest normalised margin alone chose between candidates by
+  0.1 dB of dynamic range**, the smallest margin of nearly all of them. Fix:
+  candidates within 1 % (of a limit) of the best smallest margin count as tied,
+  and the next-smallest margin decides (`sizing/split.py`, `rank`), tested in
+  both orders.
