@@ -32,6 +32,9 @@ names the run that showed it.
 
 ## Bias generator (hailin_bias)
 
+From runs of `benches/startup.sp` and of one-off decks at tt, ss_cold and
+ff_hot that were not kept (branch currents, consumer replicas), schematic.
+
 - **Core current 8.1 uA instead of 6 uA.** I0 R is n Vt ln K (72 mV at tt),
   not Vt ln K (54 mV). Fix: R from simulation, one res_high_po_1p41 unit of L
   51 um (12.0 kohm).
@@ -56,6 +59,8 @@ names the run that showed it.
 
 ## Benches and measurement
 
+From `signoff sim` runs of the benches named, at tt, schematic.
+
 - **`save` before `.noise` gave "no data saved for Noise analysis".** Fix: the
   noise deck saves nothing.
 - **Vectors of the operating-point plot are not visible after `setplot
@@ -77,6 +82,10 @@ names the run that showed it.
 
 ## Signal path and common-mode loop (hailin_fc, hailin_cs, hailin_cmfb)
 
+From `signoff sim` runs of ol, stb_dm, stb_cm and settle and of a one-off op
+deck, on the first cut with ideal stand-in bias currents (never committed) and
+then with hailin_bias, schematic.
+
 - **CMFB with a static attenuation (diode fed by I(E2) + 0.5 I(E1), 27 uA):**
   the VCMFB pole (about 1.1 pF of CMFB-sink gates) sat near 40 MHz, and the CM
   phase margin was 55 deg at tt and 48 deg at ff_hot (stb_cm). Fix: the diode
@@ -95,6 +104,10 @@ names the run that showed it.
   changed. Fix: loop-breaking benches instantiate the five leaves directly.
 
 ## Integration at tt
+
+From `signoff sim signoff/hailin.toml BENCH --corner tt` (main, stb_cm, op)
+and a one-off deck printing branch currents, schematic; the ff_hot figure from
+`signoff run signoff/hailin.toml`.
 
 - **After the split search's choice (L 1.5 um, sinks at L 3 um) the output CM
   error rose to 13 mV at tt** (main). The first cut's reference widths had been
@@ -126,7 +139,7 @@ names the run that showed it.
 
 - **The first ranking simulated only the four splits with the most headroom**,
   all with the least stage-1 current. Fix: every feasible split's two
-  candidates are simulated (112 runs of five benches, about 2.5 minutes on 7
+  candidates are simulated (112 candidates, five benches each, about 2.5 minutes on 7
   workers).
 - **Ranking by the smallest normalised margin alone chose between candidates by
   0.1 dB of dynamic range**, the smallest margin of nearly all of them. Fix:
