@@ -4,7 +4,7 @@
 * (FBP, FBN) are fed from OUTP/OUTN through 1 GH (DC path: loop closed, bias
 * and CM as in the amplifier) and driven in AC through 1 F. A second hailin_fb
 * copy (inputs through 1 kohm at vicm) loads the real outputs as the network does.
-* dc_gain_db = 20 log10 |v(OUTP,OUTN) / v(VIP,VIN)| at 1 Hz (also 10 Hz).
+* dc_gain_db = 20 log10 |v(OUTP,OUTN) / v(VIP,VIN)| at 1 Hz (gain10_db at 10 Hz).
 .param vicm = 0.2
 .param vdd = 1.8
 VDD VDD 0 {vdd}
@@ -41,7 +41,5 @@ let a = (v(OUTP)-v(OUTN))/(v(VIP)-v(VIN))
 let adb = db(a)
 meas ac dc_gain_db find adb at=1
 meas ac gain10_db find adb at=10
-echo "dc_gain_db = $&dc_gain_db"
-echo "gain_10hz_db = $&gain10_db"
 .endc
 .end

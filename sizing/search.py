@@ -237,23 +237,22 @@ def main(argv=None):
     simulated = [c for cs in order[:a.max_splits] for c in cs]
     outdir = ROOT / "build" / "split"
     outdir.mkdir(parents=True, exist_ok=True)
-    jobs = []
+    tasks = []
     for c in simulated:
         cfg = write_candidate(c, table, base, outdir)
-        for k, (b, f, lo, hi, u) in FIGURES.items():
-            jobs.append((c, cfg, b, k))
-    benches = {}
-    for c, cfg, b, k in jobs:
-        benches.setdefault((id(c), b), (c, cfg, b))
+        tasks += [(c, cfg, b, k) for k, (b, f, lo, hi, u) in FIGURES.items()]
     with ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        results = dict(zip(benches, ex.map(lambda v: simulate(v[1], v[2]), benches.values())))
-    for c, cfg, b, k in jobs:
-        vals, rc = results[(id(c), b)]
+        results = list(ex.map(lambda t: simulate(t[1], t[2]), tasks))
+    for (c, cfg, b, k), (vals, rc) in zip(tasks, results):
         c.figures[k] = vals.get(k, math.nan)
     for c in simulated:
         score(c)
     ranked = S.rank(simulated)
     best = ranked[0] if ranked else None
+    if best is None or not all(math.isfinite(best.figures.get(k, math.nan)) for k in FIGURES):
+        record(ROOT / a.out, base, infeasible, cands, simulated, None, len(all_splits))
+        print("search: no candidate has every figure; see the record", file=sys.stderr)
+        return 1
     record(ROOT / a.out, base, infeasible, cands, simulated, best, len(all_splits))
     if best is not None:
         devices = {}

@@ -97,6 +97,7 @@ class Candidate:
     lines: dict                # headroom line -> least slack over corners and vicm (V)
     figures: dict = field(default_factory=dict)
     margins: dict = field(default_factory=dict)
+    headroom_rank: int = 0     # rank of its split by headroom (the order of simulation)
 
     @property
     def headroom_margin(self):
@@ -144,7 +145,7 @@ def size_group(table, name, role, l_um, current_a):
     return Group(name, l_um, current_a, w, nf, role.gm_id)
 
 
-def summing_node(vicm, vdd_unused=None):
+def summing_node(vicm):
     """DC voltage of VIP/VIN: Rf from VOCM, Rg + source from vicm, Rsh to 0."""
     gf, gg, gs = 1 / (4 * R_UNIT), 1 / (R_UNIT + R_SRC), 1 / R_UNIT
     return (VOCM * gf + vicm * gg) / (gf + gg + gs)
