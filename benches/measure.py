@@ -343,6 +343,40 @@ def settle_time(t, v, t0, band):
     return float(max(t_exit, t0) - t0)
 
 
+def power_up_time(t, v, ref, t0, t_end, band):
+    """Time from t0 to the last exit of |v - ref| from band within [t0, t_end].
+
+    ref is a number or a record on the same grid (a reference pin). Zero when
+    v is inside the band from t0 on. Raises MeasureError when v is still
+    outside the band at t_end, or the window holds fewer than 2 points.
+    """
+    t = _time_grid(t)
+    v = _vec(v, "v")
+    if v.size != t.size:
+        raise MeasureError(f"t and v differ in length ({t.size}, {v.size})")
+    r = np.broadcast_to(np.asarray(ref, dtype=float), t.shape) if np.ndim(ref) == 0 \
+        else _vec(ref, "ref")
+    if r.size != t.size:
+        raise MeasureError(f"t and ref differ in length ({t.size}, {r.size})")
+    t0 = _num(t0, "t0")
+    t_end = _num(t_end, "t_end")
+    band = _num(band, "band", positive=True)
+    inside = (t >= t0) & (t <= t_end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than 2 points between t0 = {t0:.4g} and t_end = {t_end:.4g}")
+    err = v - r
+    idx = np.nonzero(inside)[0]
+    out = idx[np.abs(err[idx]) > band]
+    if out.size == 0:
+        return 0.0
+    i = int(out[-1])
+    if i == idx[-1]:
+        raise MeasureError(f"|v - ref| = {abs(err[i]):.3g} > {band:.3g} at t_end = {t_end:.4g}: not settled")
+    edge = band if err[i] > 0 else -band
+    frac = (err[i] - edge) / (err[i] - err[i + 1])
+    return float(t[i] + frac * (t[i + 1] - t[i]) - t0)
+
+
 # ----------------------------------------------------------------- stability
 
 def phase_margin(f, re, im):

@@ -63,8 +63,8 @@ def write_main(path, gain=4.0, cm=0.8, vocm=0.8, n=7001):
     vin = 0.1 * s                         # each pin +/-0.1 V: 0.4 Vppd differential
     outp, outn = cm + gain * vin, cm - gain * vin
     with open(path, "w") as f:
-        f.write(" time outp outn inp inn vocm\n")
-        for row in zip(t, outp, outn, 0.2 + vin, 0.2 - vin, np.full(n, vocm)):
+        f.write(" time vdd outp outn inp inn vocm\n")
+        for row in zip(t, np.full(n, 1.8), outp, outn, 0.2 + vin, 0.2 - vin, np.full(n, vocm)):
             f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
 
 
@@ -104,6 +104,6 @@ def test_main_missing_or_garbled_fails(tmp_path):
     (tmp_path / "main.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(measure.MeasureError):
         post_main.main(["post_main.py", str(tmp_path)])
-    (tmp_path / "main.dat").write_text(" time outp outn inp inn\n0 0 0 0 0\n")
+    (tmp_path / "main.dat").write_text(" time vdd outp outn inp inn\n0 1.8 0 0 0 0\n")
     with pytest.raises((measure.MeasureError, KeyError)):
         post_main.main(["post_main.py", str(tmp_path)])
