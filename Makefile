@@ -23,9 +23,9 @@ gmid: build/sizing/gmid_table.csv
 build/sizing/gmid_table.csv: sizing/characterise.py sizing/gmid.sp
 	$(PY) sizing/characterise.py $@
 
-# The split search: candidates simulated at tt, record in docs/sizing.md.
+# The split search: candidates simulated at tt, record in doc/sizing.md.
 split: gmid
-	$(PY) sizing/search.py --table build/sizing/gmid_table.csv --out docs/sizing.md
+	$(PY) sizing/search.py --table build/sizing/gmid_table.csv --out doc/sizing.md
 
 signoff:
 	@set -e; for c in $(CONFIGS); do \

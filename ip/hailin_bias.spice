@@ -22,7 +22,7 @@
 * VBPT / VBNT: self-cascode replicas. The lower device has the tail's L and
 * density; the upper one holds its Vds at ~0.1 V (0.12 V PMOS, 0.10 V NMOS at
 * tt), which is where the tails work (DR-7).
-* The references take the consumer group's L and gm/Id (docs/sizing.md);
+* The references take the consumer group's L and gm/Id (doc/sizing.md);
 * their widths are then trimmed in simulation so that the consumers, in the
 * whole amplifier at tt, carry their design currents at their own drain
 * voltages (stage-2 load 175 uA, fixed sink 100 uA, tail 160 uA, CMFB tail

@@ -11,7 +11,7 @@
 * At DC the whole 2.5 I(E2) carries the error (CM accuracy); above the lag's
 * zero (~1 MHz) only the direct 0.8 x does (attenuating error stage, DR-11), so
 * the CM crossover stays well below the second pole (DR-8).
-* Sizes: the split search's choice (docs/sizing.md, s40_35_15_L1.5: the CMFB
+* Sizes: the split search's choice (doc/sizing.md, s40_35_15_L1.5: the CMFB
 * takes 0.15 of 1.0 mA), 140 uA at tt.
 .subckt hailin_cmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT
 * [cm_sense] 4 units of 30 kohm a side (120 kohm): light load on the outputs

@@ -1,24 +1,12 @@
 #!/usr/bin/env python3
-"""Run the split search of hailin and write its record.
-
-    python3 sizing/search.py --table build/sizing/gmid_table.csv --out docs/sizing.md
-
-1. Every split on the 0.05 grid (bias held at its designed share) is tried at
-   every L of the table; an infeasible split is recorded with its reason.
-2. Of each feasible split the shortest and the longest feasible L are the
-   candidates. Their netlists are the ones in ip/ with each tagged device
-   resized: a device line preceded by a comment `* [group] ...` of a group of
-   sizing/split.py takes the group's L and the width that carries its new
-   current at the group's gm/Id (W = I / (id/W) from the table).
-3. The candidates of the best --max-splits splits by headroom margin are
-   simulated at tt with the short benches (ol, stb_dm, stb_cm, settle, noise)
-   through `signoff sim`, each in its own run folder; all others are listed as
-   not simulated, with their rank.
-4. Candidates rank by their smallest normalised margin over the figures' limits
-   and the headroom lines. The record (docs/sizing.md) and the machine-readable
-   choice (sizing/choice.json) are written; the netlists in ip/ are then set to
-   the choice by hand and tests/test_netlists.py holds them to it.
-"""
+# ============================================================================
+# search.py
+# Split search of hailin and its record
+# ============================================================================
+# A candidate's netlists are those of ip/ with each tagged device of a
+# sizing/split.py group resized to the candidate's current and L; the netlists
+# in ip/ are then set to the choice by hand, and tests/test_netlists.py holds
+# them to sizing/choice.json.
 import argparse
 import csv
 import json
@@ -185,14 +173,13 @@ def record(path, base, infeasible, cands, simulated, best, n_splits):
         L.append(f"| {n} | {r.device} | {r.stage} | {r.gm_id:g} | {r.l_factor:g} | {r.frac:g} | {r.area_floor:g} |")
     L += ["", "## Candidates\n",
           "| candidate | split (s1/s2/cmfb/res) | L | which | least headroom mV | "
-          + " | ".join(FIGURES) + " | smallest margin |",
+          + " | ".join(FIGURES) + " | margins, worst first |",
           "|---" * (5 + len(FIGURES) + 1) + "|"]
     for c in S.rank(cands):
         figs = " | ".join(f"{c.figures[k]:.4g}" if k in c.figures and math.isfinite(c.figures[k])
                           else ("failed" if c in simulated else "not simulated") for k in FIGURES)
         if c in simulated:
-            w = S.worst(c.margins)
-            sm = f"{w[0]} {w[1]:+.3f}"
+            sm = ", ".join(f"{k} {v:+.3f}" for k, v in S.sorted_margins(c.margins)[:3])
         else:
             sm = f"not simulated (headroom rank {c.headroom_rank})"
         s = c.split
@@ -212,7 +199,7 @@ def record(path, base, infeasible, cands, simulated, best, n_splits):
 def main(argv=None):
     ap = argparse.ArgumentParser(description="split search of hailin")
     ap.add_argument("--table", default="build/sizing/gmid_table.csv")
-    ap.add_argument("--out", default="docs/sizing.md")
+    ap.add_argument("--out", default="doc/sizing.md")
     ap.add_argument("--choice", default="sizing/choice.json")
     ap.add_argument("--max-splits", type=int, default=200,
                     help="how many splits (best headroom first) have their candidates simulated")

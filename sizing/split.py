@@ -1,21 +1,11 @@
-"""gm/Id resource allocation: the split search of hailin.
-
-The supply current is fixed (1.0 mA at tt). A split gives each stage a share:
-(bias, stage1, stage2, cmfb, reserve), summing to 1 in steps of 0.05. Each
-device group takes the gm/Id of its role; its current follows from the split,
-its W from the gm/Id table at its L. A candidate L is one channel length that
-sets every group's L through the group's role factor (sinks twice as long,
-cascodes and the stage-2 NMOS half as long, ...), snapped to the table's grid.
-
-An L realises a split where every group's W lies within the kit's range and
-its area floor and cap, and every headroom line of the plan holds by 50 mV at
-tt, ss (-40 C, 1.62 V) and ff (125 C, 1.98 V), with the currents scaled there
-as the bias generator scales them. Of the feasible L of a split only the
-shortest and the longest are candidates; candidates are simulated at tt with
-the short benches and ranked by their smallest normalised margin.
-
-This module is pure computation (no simulation); sizing/search.py runs it.
-"""
+# ============================================================================
+# split.py
+# gm/Id resource allocation: splits, sizes, headroom, ranking
+# ============================================================================
+# An L realises a split where every group's W lies within the kit's range and
+# its area floor and cap, and every headroom line holds by 50 mV at tt, ss
+# (-40 C, 1.62 V) and ff (125 C, 1.98 V) with the currents scaled as the bias
+# generator scales them. Pure computation; sizing/search.py simulates.
 import itertools
 import math
 from dataclasses import dataclass, field
@@ -243,6 +233,11 @@ def normalised_margin(value, lo=None, hi=None):
     return m
 
 
+def sorted_margins(margins):
+    """(name, margin) pairs from the worst up; equal margins in name order."""
+    return sorted(margins.items(), key=lambda kv: (kv[1], kv[0]))
+
+
 def worst(margins):
     """Name and value of the smallest margin (ties: first name in sorted order)."""
     if not margins:
@@ -268,7 +263,8 @@ def _best(cands, k=0):
 
 
 def rank(cands):
-    """Candidates best first by their smallest normalised margin (near-ties: the next smallest)."""
+    """Candidates best first by their margins sorted from the worst (lexicographic,
+    margins within TIE of the best counting as equal at each place)."""
     left = [c for c in cands if c.margins]
     out = []
     while left:

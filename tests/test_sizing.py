@@ -196,6 +196,23 @@ def test_rank_orders_by_smallest_margin_both_ways():
     assert split.rank([c5, c1])[-1] is c5
 
 
+def test_rank_ignores_a_row_that_every_candidate_shares():
+    """A synthetic tie: one row equal in every candidate (as dynamic range nearly is)
+    is the smallest margin of all; the rows that differ set the order, in every input order."""
+    import itertools
+
+    def cand(pm, settle):
+        c = split.Candidate({}, 1.0, "shortest", {}, {"x": 0.1})
+        c.margins = {"dynamic_range": 0.045, "pm_dm": pm, "settle": settle}
+        return c
+    a, b, c = cand(0.30, 0.60), cand(0.20, 0.70), cand(0.30, 0.50)
+    for order in itertools.permutations([a, b, c]):
+        assert split.rank(list(order)) == [a, c, b]
+    assert split.sorted_margins(a.margins) == [("dynamic_range", 0.045), ("pm_dm", 0.30), ("settle", 0.60)]
+    # equal margins list in name order, whatever the dict order
+    assert split.sorted_margins({"b": 0.1, "a": 0.1}) == [("a", 0.1), ("b", 0.1)]
+
+
 def test_summing_node_matches_hand_calculation():
     # Rf 20 k from 0.8 V, Rg + Rs 6 k from 0.4 V, Rsh 5 k to 0
     v = (0.8 / 20e3 + 0.4 / 6e3) / (1 / 20e3 + 1 / 6e3 + 1 / 5e3)
