@@ -25,7 +25,7 @@ def devices(cell):
 
 def test_choice_is_the_record_of_the_search():
     assert CHOICE["generated_by"].startswith("python3 sizing/search.py")
-    assert CHOICE["candidate"] in (ROOT / "docs" / "sizing.md").read_text()
+    assert CHOICE["candidate"] in (ROOT / "doc" / "sizing.md").read_text()
 
 
 @pytest.mark.parametrize("cell", LEAVES)
