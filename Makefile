@@ -1,32 +1,35 @@
-# hailin: make targets. Every simulation goes through ngspice with one thread.
+# ============================================================================
+# Makefile
+# Build, simulate and sign off hailin
+# ============================================================================
 PY      ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := main thd ol stb_dm stb_cm settle noise offset startup op recover resnoise
 
 .PHONY: all typ test pytest gmid split signoff clean
 
-# The main job: every bench once at the typical corner, then the results table.
+# ---- typical corner, one run a bench --------------------------------------------
 all: typ
 typ:
 	@for b in $(BENCHES); do signoff sim signoff/hailin.toml $$b --corner tt || exit 1; done
 	@$(PY) sizing/results.py build/signoff/hailin.sim.*/spec/values.csv
 
-# What CI runs: the generated table, the project's tests, then signoff on every configuration.
+# ---- CI -------------------------------------------------------------------------
 test: gmid pytest signoff
 
 pytest:
 	$(PY) -m pytest -q tests
 
-# gm/Id table of nfet_01v8 and pfet_01v8 (tt, ss, ff); CI holds the committed copy to it.
+# ---- gm/Id table (CI holds the committed copy to it) ------------------------------
 gmid: build/sizing/gmid_table.csv
 build/sizing/gmid_table.csv: sizing/characterise.py sizing/gmid.sp
 	$(PY) sizing/characterise.py $@
 
-# The split search: candidates simulated at tt, record in doc/sizing.md.
+# ---- split search ---------------------------------------------------------------
 split: gmid
 	$(PY) sizing/search.py --table build/sizing/gmid_table.csv --out doc/sizing.md
 
+# ---- sign-off of every configuration ------------------------------------------
 signoff:
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \

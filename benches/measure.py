@@ -1,28 +1,8 @@
 #!/usr/bin/env python3
-"""Measurement code of the hailin benches (product code, stdlib + numpy).
-
-Every function raises MeasureError (a ValueError) on a missing, empty,
-garbled, too-short or non-finite input, so that a figure that cannot be
-measured fails instead of printing a wrong number.
-
-Functions
-  read_wrdata(path)                      columns of an ngspice wrdata file
-  harmonics(t, v, f0, n_periods, nharm)  fundamental and harmonic amplitudes
-  thd_dbc(t, v, f0, n_periods, nharm)    total harmonic distortion, dBc
-  gain(t, vin, vout, f0, n_periods)      signed gain of the fundamental
-  settle_time(t, v, t0, band)            last exit from a band around the end value
-  phase_margin(f, re, im)                (pm_deg, ugf_hz) of a loop gain
-  noise_rms(f, density, f_lo, f_hi)      rms of a noise density over a band
-  dr_db(full_scale_vppd, noise_rms)      dynamic range of a full-scale sine
-  sigma(values)                          sample standard deviation (n - 1)
-
-Command line (prints "name = number" lines, exits non-zero on any failure):
-  python3 benches/measure.py thd FILE --f0 20e3 --periods 2 --col "v(outp,outn)"
-  python3 benches/measure.py gain FILE --f0 20e3 --periods 1 --in "v(inp,inn)" --out "v(outp,outn)"
-  python3 benches/measure.py settle FILE --t0 1e-6 --band 1e-3 --col "v(outp,outn)"
-  python3 benches/measure.py pm FILE --col "v(ret)"         (complex column: T = re + j im)
-  python3 benches/measure.py noise FILE --flo 100 --fhi 1e6 --col onoise_spectrum [--fs-vppd 1.6]
-"""
+# ============================================================================
+# measure.py
+# Measurements of the hailin benches
+# ============================================================================
 import argparse
 import math
 import sys
@@ -477,7 +457,7 @@ def _fmt(x):
 
 
 def main(argv=None):
-    p = argparse.ArgumentParser(prog="measure.py", description=__doc__.split("\n")[0])
+    p = argparse.ArgumentParser(prog="measure.py", description="measurements of the hailin benches")
     sub = p.add_subparsers(dest="cmd", required=True)
     a = sub.add_parser("thd", help="thd_dbc and the fundamental of a column")
     a.add_argument("file")

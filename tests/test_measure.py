@@ -1,10 +1,7 @@
-"""Known-answer tests of benches/measure.py.
-
-Run with `python3 -m pytest tests` or, without pytest, `python3 tests/test_measure.py`
-(which prints "N passed, N failed" and exits non-zero on a failure).
-Each answer is exact or analytic; the tolerances are tight enough that a
-factor of 2 (6 dB), a swapped edge or a swapped sign fails.
-"""
+# ============================================================================
+# test_measure.py
+# Known answers of the bench measurements
+# ============================================================================
 import math
 import os
 import sys

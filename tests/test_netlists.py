@@ -1,4 +1,7 @@
-"""The netlists in ip/ against the recorded sizing choice and the project's netlist rules."""
+# ============================================================================
+# test_netlists.py
+# Netlists against the sizing choice and netlist rules
+# ============================================================================
 import json
 import re
 import sys

@@ -1,4 +1,7 @@
-"""Known-answer tests of the gm/Id look-up and the split search (sizing/)."""
+# ============================================================================
+# test_sizing.py
+# Known answers of the gm/Id look-up and split search
+# ============================================================================
 import math
 import sys
 from pathlib import Path
