@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := main thd ol stb_dm stb_cm settle noise offset startup op recover resnoise
 
-.PHONY: all typ test pytest gmid split signoff clean
+.PHONY: all typ test pytest gmid split layout signoff clean
 
 # The main job: every bench once at the typical corner, then the results table.
 all: typ
@@ -13,7 +13,7 @@ typ:
 	@$(PY) sizing/results.py build/signoff/hailin.sim.*/spec/values.csv
 
 # What CI runs: the generated table, the project's tests, then signoff on every configuration.
-test: gmid pytest signoff
+test: gmid pytest layout signoff
 
 pytest:
 	$(PY) -m pytest -q tests
@@ -26,6 +26,10 @@ build/sizing/gmid_table.csv: sizing/characterise.py sizing/gmid.sp
 # The split search: candidates simulated at tt, record in docs/sizing.md.
 split: gmid
 	$(PY) sizing/search.py --table build/sizing/gmid_table.csv --out docs/sizing.md
+
+# Layout of the first stage (klayout.db); KLayout's own Python when it is set.
+layout:
+	$${PYTHON_EXE:-$(PY)} layout/hailin_fc.py
 
 signoff:
 	@set -e; for c in $(CONFIGS); do \

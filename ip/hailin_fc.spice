@@ -38,13 +38,4 @@ XMFN FN   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=62.23  L=3    nf=20 ad=9.475 
 XMKP FP   VCMFB VSS VSS  sky130_fd_pr__nfet_01v8 W=62.23  L=3    nf=20 ad=9.475  as=9.475  pd=77.522  ps=77.522
 * [sink_cm] share 0.10, gm/Id 10, L 3: matched to XMKP
 XMKN FN   VCMFB VSS VSS  sky130_fd_pr__nfet_01v8 W=62.23  L=3    nf=20 ad=9.475  as=9.475  pd=77.522  ps=77.522
-
-* ---- estimated wire loads until drawn --------------------------------------
-CWO1P O1P  VSS 20f
-CWO1N O1N  VSS 20f
-CWFP  FP   VSS 20f
-CWFN  FN   VSS 20f
-CWSP  SP   VSS 10f
-CWSN  SN   VSS 10f
-CWT   TAIL VSS 20f
 .ends hailin_fc
