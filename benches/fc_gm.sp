@@ -9,6 +9,8 @@
 .param vdd = 1.8
 
 * ---- supply and bias ----
+* The bias block is not drawn: its schematic feeds the drawn stage here.
+.include ip/hailin_bias.spice
 VDD VDD 0 PWL(0 0 1u {vdd})
 VSS VSS 0 0
 Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT hailin_bias
