@@ -129,6 +129,14 @@ def strip(device, fingers):
     return terminals, gates
 
 
+def with_dummies(segment, dummy):
+    """A dummy finger at each end, every terminal on one net."""
+    terminals, gates = segment
+    if not dummy:
+        return segment
+    return [dummy] + terminals + [dummy], [dummy] + gates + [dummy]
+
+
 def centroid_rows(first, second, devices, dummy=None):
     """Two rows of ABBA / BAAB two-finger units; optional dummy at each end."""
     fingers = devices[first]["nf"]
@@ -137,15 +145,11 @@ def centroid_rows(first, second, devices, dummy=None):
     groups = fingers // 8
     rows = []
     for pattern in ([first, second, second, first], [second, first, first, second]):
-        terminals, gates = units(pattern * groups, devices)
-        if dummy:
-            terminals = [dummy] + terminals + [dummy]
-            gates = [dummy] + gates + [dummy]
-        rows.append([(terminals, gates)])
+        rows.append([with_dummies(units(pattern * groups, devices), dummy)])
     return rows
 
 
-def sink_rows(fixed_p, fixed_n, cm_p, cm_n, devices):
+def sink_rows(fixed_p, fixed_n, cm_p, cm_n, devices, dummy=None):
     """Four sinks in rows of two units each, mirrored row to row."""
     fingers = devices[fixed_p]["nf"]
     for name in (fixed_n, cm_p, cm_n):
@@ -154,7 +158,7 @@ def sink_rows(fixed_p, fixed_n, cm_p, cm_n, devices):
     rows = []
     for index in range(fingers // 4):
         half = [fixed_p, fixed_n, cm_p, cm_n] if index % 2 == 0 else [cm_n, cm_p, fixed_n, fixed_p]
-        rows.append([units(half + half[::-1], devices)])
+        rows.append([with_dummies(units(half + half[::-1], devices), dummy)])
     return rows
 
 
@@ -372,7 +376,7 @@ def main():
     y = 0
 
     # ---- NMOS: sinks, then cascodes ----
-    sink_plan = sink_rows("XMFP", "XMFN", "XMKP", "XMKN", devices)
+    sink_plan = sink_rows("XMFP", "XMFN", "XMKP", "XMKN", devices, dummy=devices["XMFP"]["source"])
     ncasc_plan = pair_strips("XMNP", "XMNN", devices, 1)
     rows = [(segments,) + size("XMFP") for segments in sink_plan]
     rows += [(segments,) + size("XMNP") for segments in ncasc_plan]
@@ -387,7 +391,8 @@ def main():
 
     # ---- VDD well: tail, fold sources, cascodes ----
     rows = [(segments,) + size("XMT") for segments in single_rows("XMT", devices, 2)]
-    rows += [(segments,) + size("XMSP") for segments in centroid_rows("XMSP", "XMSN", devices)]
+    rows += [(segments,) + size("XMSP") for segments in centroid_rows("XMSP", "XMSN", devices,
+                                                                     dummy=devices["XMSP"]["source"])]
     rows += [(segments,) + size("XMCP") for segments in pair_strips("XMCP", "XMCN", devices, 2)]
     drawing.group(rows, devices["XMT"]["kind"], devices["XMT"]["body"], y + GROUP_GAP, well=True)
 
