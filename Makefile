@@ -6,7 +6,7 @@ PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := main thd ol stb_dm stb_cm settle noise offset startup op recover resnoise
 
-.PHONY: all typ test pytest gmid split signoff clean
+.PHONY: all typ test pytest gmid split layout signoff clean
 
 # ---- typical corner, one run a bench --------------------------------------------
 all: typ
@@ -15,7 +15,7 @@ typ:
 	@$(PY) sizing/results.py build/signoff/hailin.sim.*/spec/values.csv
 
 # ---- CI -------------------------------------------------------------------------
-test: gmid pytest signoff
+test: gmid pytest layout signoff
 
 pytest:
 	$(PY) -m pytest -q tests
@@ -28,6 +28,10 @@ build/sizing/gmid_table.csv: sizing/characterise.py sizing/gmid.sp
 # ---- split search ---------------------------------------------------------------
 split: gmid
 	$(PY) sizing/search.py --table build/sizing/gmid_table.csv --out doc/sizing.md
+
+# ---- layout of the first stage (KLayout's Python when set) ------------------------
+layout:
+	$${PYTHON_EXE:-$(PY)} layout/hailin_fc.py
 
 # ---- sign-off of every configuration ------------------------------------------
 signoff:
