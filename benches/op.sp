@@ -1,7 +1,7 @@
-* op: headroom of every transistor of hailin, idle, from a supply ramp (DR-10)
+* op: headroom and bias-replica ratios of hailin, idle (DR-10, LR-2)
 * The operating point is the end of a transient (a failed .op would silently
 * leave the self-biased loops wherever they fell). ngspice's `show` lists
-* Vds and Vdsat of every MOS; benches/post_op.py prints, per block and overall,
+* Vds, Vdsat, Id and gm of every MOS; benches/post_op.py prints, per block and overall,
 * the least |Vds| - |Vdsat| in mV over the devices meant to be saturated
 * (tags in ip/*.spice: start-up devices and devices marked "no-headroom" are left out).
 .param vicm = 0.2
@@ -21,7 +21,7 @@ CLN OUTN VSS 2p
 save OUTP OUTN
 tran 50n 30u 0 100n
 set width=400
-show m : vds vdsat > op_show.txt
+show m : vds vdsat id gm > op_show.txt
 let vcm = (v(OUTP) + v(OUTN)) / 2
 meas tran vcm_end avg vcm from=28u to=30u
 echo "vcm_v = $&vcm_end"

@@ -47,7 +47,7 @@ Con outn 0 2p
 
 * replica of the core resistor XR1 of hailin_bias (same device and L) to read R here
 Vrep nrep 0 0.05
-XRREP nrep 0 0 sky130_fd_pr__res_high_po_1p41 L=51
+XRREP nrep 0 0 sky130_fd_pr__res_high_po_1p41 L=61.2
 
 .save v(vbp) v(vbpc) v(vbpt) v(vbn) v(vbnc) v(vbnt) v(xbias.vr) i(vddb) i(vrep)
 .save @m.xbias.xs3.msky130_fd_pr__nfet_01v8[id]

@@ -1,55 +1,106 @@
-* hailin_cmfb: continuous-time common-mode feedback of hailin.
-* Ports: VDD VSS supply; OUTP OUTN amplifier outputs (sensed); VOCM reference
-* (a gate only: no DC load); VCMFB output (gate line of the stage-1 CMFB sinks);
-* VBNT tail bias line.
-* Sense: res_high_po, 120 kohm a side, into SNS, each bypassed by a MIM cap.
-* Error stage: NMOS pair in weak inversion (SNS vs VOCM) on its own tail;
-* each drain into a PMOS diode (D1 only balances E1 against E2). PMOS mirrors
-* put 5 I(E2) into an NMOS diode at VCMFB (same L and density as the CMFB
-* sinks): 0.8 x directly and 4.2 x through an RC low-pass.
-* A rise of the output CM lowers I(E2), so VCMFB falls (right polarity).
-* At DC the whole 2.5 I(E2) carries the error (CM accuracy); above the lag's
-* zero (~1 MHz) only the direct 0.8 x does (attenuating error stage, DR-11), so
-* the CM crossover stays well below the second pole (DR-8).
-* Sizes: the split search's choice (docs/sizing.md, s40_35_15_L1.5: the CMFB
-* takes 0.15 of 1.0 mA), 140 uA at tt.
+* ============================================================================
+* hailin_cmfb.spice
+* Common-mode feedback: direct error path plus integrating trim
+* ============================================================================
+* The NMOS error pair compares the sensed output CM (SNS) with VOCM. Its
+* drains feed PMOS diodes, and the VCMFB diode XD, copied 1:1 into the stage-1
+* CMFB sinks, is fed by three paths:
+*   direct   0.8 I(E2), the only path that carries the signal at the crossover
+*   bulk     50 uA from a VBNT finger through a PMOS mirror, no signal
+*   trim     XTR, set by the integrator on G2 (about 37 uA at tt)
+* The integrator (XI1, XI2 with a PMOS mirror, 8 pF on G2) drives the CM
+* error to its own offset at DC, whatever the gap between the sink current
+* that the stage needs and what the bias lines give. Its zero sits near
+* 0.2 MHz, about a thirtieth of the CM crossover. G2 is bounded by the OTA
+* (XI2's source below, VDD above), so a wound-up trim gives at most its full
+* current and comes back at 0.8 uA / 8 pF (0.1 V/us).
+* A rise of the output CM lowers I(E2) and raises G2, so VCMFB falls.
 .subckt hailin_cmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT
-* [cm_sense] 4 units of 30 kohm a side (120 kohm): light load on the outputs
-XRSP1 OUTP RP1 VSS sky130_fd_pr__res_high_po_1p41 L=123
-XRSP2 RP1 RP2 VSS sky130_fd_pr__res_high_po_1p41 L=123
-XRSP3 RP2 RP3 VSS sky130_fd_pr__res_high_po_1p41 L=123
-XRSP4 RP3 SNS VSS sky130_fd_pr__res_high_po_1p41 L=123
-XRSN1 OUTN RN1 VSS sky130_fd_pr__res_high_po_1p41 L=123
-XRSN2 RN1 RN2 VSS sky130_fd_pr__res_high_po_1p41 L=123
-XRSN3 RN2 RN3 VSS sky130_fd_pr__res_high_po_1p41 L=123
-XRSN4 RN3 SNS VSS sky130_fd_pr__res_high_po_1p41 L=123
-* [cm_sense_c] 0.5 pF across each sense resistor: cancels the sense pole (gate of E1)
-XCSP OUTP SNS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
-XCSN OUTN SNS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
-* [cm_tail] share 0.04, gm/Id 16, L 3: 40 uA on VBNT; low density keeps Vds - Vdsat >= 50 mV under the pair (DR-2, DR-7)
-XET CT VBNT VSS VSS sky130_fd_pr__nfet_01v8 W=86.4 L=3 nf=9 ad=13.92 as=13.92 pd=101.8 ps=101.8
-* [cm_pair] share 0.02, gm/Id 21, L 0.75: 20 uA each in weak inversion, gate on the sensed CM (DR-2)
-XE1 D1 SNS CT VSS sky130_fd_pr__nfet_01v8 W=82.71 L=0.75 nf=9 ad=13.325 as=13.325 pd=97.7 ps=97.7
-* [cm_pair] share 0.02, gm/Id 21, L 0.75: matched to XE1, gate on VOCM only (no DC load on the pin)
-XE2 D2 VOCM CT VSS sky130_fd_pr__nfet_01v8 W=82.71 L=0.75 nf=9 ad=13.325 as=13.325 pd=97.7 ps=97.7
-* [cm_load] share 0.02, gm/Id 14, L 0.75: PMOS diode of E1, 20 uA (balances E1 against E2)
-XP1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 W=41.05 L=0.75 nf=5 ad=7.143 as=7.143 pd=52.74 ps=52.74
-* [cm_load] share 0.02, gm/Id 14, L 0.75: PMOS diode of E2, 20 uA
-XP2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 W=41.05 L=0.75 nf=5 ad=7.143 as=7.143 pd=52.74 ps=52.74
-* [cm_mirror] share 0.016, gm/Id 14, L 0.75: 0.8 x I(E2) into the VCMFB diode at all frequencies (HF error path)
-XP2A VCMFB D2 VDD VDD sky130_fd_pr__pfet_01v8 W=32.84 L=0.75 nf=4 ad=5.952 as=5.952 pd=43.95 ps=43.95
-* [cm_mirror] share 0.084, gm/Id 14, L 0.75: 4.2 x I(E2) through the G2 low-pass (DC error path, lag of DR-8)
-XP2B VCMFB G2 VDD VDD sky130_fd_pr__pfet_01v8 W=172.44 L=0.75 nf=18 ad=26.393 as=26.393 pd=193.04 ps=193.04
-* [cm_lag] low-pass D2 -> G2: ~320 kohm and 3 pF to VDD, pole ~0.17 MHz, zero of the lag ~1 MHz
-XRLP D2 G2 VSS sky130_fd_pr__res_high_po_1p41 L=1300
-XCLP G2 VDD sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
-* [sink_cm] share 0.10, gm/Id 10, L 3: VCMFB diode, 100 uA at the CMFB sinks' density; 100 uA, not 50, puts the VCMFB pole (sink gates, ~3 pF) far enough above the CM crossover
-XD VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 W=62.24 L=3 nf=8 ad=10.153 as=10.153 pd=75.24 ps=75.24
-* estimated wire loads until drawn
-CWS SNS VSS 10f
-CWD1 D1 VSS 10f
-CWD2 D2 VSS 10f
-CWV VCMFB VSS 20f
-CWT CT VSS 10f
-CWG G2 VSS 10f
+
+* ---- sense --------------------------------------------------------------------
+* 4 units of 30 kohm a side (120 kohm): light load on the outputs
+XRSP1 OUTP RP1  VSS sky130_fd_pr__res_high_po_1p41 L=123
+XRSP2 RP1  RP2  VSS sky130_fd_pr__res_high_po_1p41 L=123
+XRSP3 RP2  RP3  VSS sky130_fd_pr__res_high_po_1p41 L=123
+XRSP4 RP3  SNS  VSS sky130_fd_pr__res_high_po_1p41 L=123
+XRSN1 OUTN RN1  VSS sky130_fd_pr__res_high_po_1p41 L=123
+XRSN2 RN1  RN2  VSS sky130_fd_pr__res_high_po_1p41 L=123
+XRSN3 RN2  RN3  VSS sky130_fd_pr__res_high_po_1p41 L=123
+XRSN4 RN3  SNS  VSS sky130_fd_pr__res_high_po_1p41 L=123
+* 1.5 pF across each sense resistor: SNS follows the outputs above the
+* sense pole; 0.5 pF left a phase dip near the CM crossover (pm_cm 52 deg)
+XCSP  OUTP SNS  sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
+XCSN  OUTN SNS  sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
+
+* ---- error pair ------------------------------------------------------------------
+* [cm_tail] share 0.04, gm/Id 19, L 3: 40 uA on VBNT, 8 fingers of 21.6 um (5 uA); low density for Vds ~0.12 V at ss_cold (LR-3)
+XET   CT   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=172.8  L=3    nf=8  ad=27.84  as=27.84  pd=194.6  ps=194.6
+* [cm_pair] share 0.02, gm/Id 21, L 0.75: 20 uA in weak inversion, gate on the sensed CM (DR-2)
+XE1   D1   SNS  CT   VSS sky130_fd_pr__nfet_01v8 W=82.71  L=0.75 nf=9  ad=13.325 as=13.325 pd=97.7   ps=97.7
+* [cm_pair] share 0.02, gm/Id 21, L 0.75: matched to XE1, gate on VOCM only
+XE2   D2   VOCM CT   VSS sky130_fd_pr__nfet_01v8 W=82.71  L=0.75 nf=9  ad=13.325 as=13.325 pd=97.7   ps=97.7
+* [cm_load] share 0.02, gm/Id 14, L 0.75: PMOS diode of E1, 5 fingers of 4 uA
+XP1   D1   D1   VDD  VDD sky130_fd_pr__pfet_01v8 W=41.05  L=0.75 nf=5  ad=7.143  as=7.143  pd=52.74  ps=52.74
+* [cm_load] share 0.02, gm/Id 14, L 0.75: PMOS diode of E2, matched to XP1
+XP2   D2   D2   VDD  VDD sky130_fd_pr__pfet_01v8 W=41.05  L=0.75 nf=5  ad=7.143  as=7.143  pd=52.74  ps=52.74
+
+* ---- paths into the VCMFB diode ----------------------------------------------------
+* [cm_mirror] share 0.016, gm/Id 14, L 0.75: direct path, 0.8 I(E2); sets the CM crossover
+XP2A  VCMFB D2  VDD  VDD sky130_fd_pr__pfet_01v8 W=32.84  L=0.75 nf=4  ad=5.952  as=5.952  pd=43.95  ps=43.95
+* [cm_bulk] share 0.005, gm/Id 19, L 3: one CMFB-tail finger on VBNT, 5 uA into the bulk diode
+XBN   BP   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=21.6   L=3    nf=1  ad=6.264  as=6.264  pd=43.78  ps=43.78
+* [cm_bulk] share 0.005, gm/Id 14, L 0.75: bulk diode, one 8.21 um finger of XP1's; carries no CM signal
+XBP   BP   BP   VDD  VDD sky130_fd_pr__pfet_01v8 W=8.21   L=0.75 nf=1  ad=2.381  as=2.381  pd=17.2   ps=17.2
+* [cm_bulk] share 0.05, gm/Id 14, L 0.75: bulk, 10 fingers of XBP's (50 uA), kept off D1 and D2 so their poles stay high
+XPB   VCMFB BP  VDD  VDD sky130_fd_pr__pfet_01v8 W=82.1   L=0.75 nf=10 ad=12.73  as=12.73  pd=94.0   ps=94.0
+* [sink_cm] share 0.10, gm/Id 10, L 3: VCMFB diode, 20 fingers of the CMFB sinks' 3.1115 um (100 uA)
+XD    XDX  VCMFB VSS VSS sky130_fd_pr__nfet_01v8 W=62.23  L=3    nf=20 ad=9.475  as=9.475  pd=77.522 ps=77.522
+* [cm_dcasc] share 0, gm/Id 15, L 0.75: cascode on VKC at the stage-1 NMOS cascodes' density, holds XDX at the sinks' 4 I0 R
+XDC   VCMFB VKC XDX  VSS sky130_fd_pr__nfet_01v8 W=47.84  L=0.75 nf=8  ad=7.805  as=7.805  pd=58.18  ps=58.18
+
+* ---- VKC: the NMOS cascode line, rebuilt here ----------------------------------------
+* XD alone sat at 0.75 V against the sinks' 0.29 V, 3 % off by channel-length
+* modulation; hailin_cmfb has no VBNC pin, so the line is made again from
+* the bias block's own recipe (4 units of its core resistor).
+* [cm_dcasc] share 0.005, gm/Id 14, L 0.75: one XBP finger, 5 uA into the line
+XKP   VKC  BP   VDD  VDD sky130_fd_pr__pfet_01v8 W=8.21   L=0.75 nf=1  ad=2.381  as=2.381  pd=17.2   ps=17.2
+* [cm_dcasc] share 0, gm/Id 15, L 0.75: cascode replica diode, XDC's density
+XKC   VKC  VKC  KS   VSS sky130_fd_pr__nfet_01v8 W=2.392  L=0.75 nf=1  ad=0.694  as=0.694  pd=5.96   ps=5.96
+XRK1  KS   RK1  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
+XRK2  RK1  RK2  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
+XRK3  RK2  RK3  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
+XRK4  RK3  VSS  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
+
+* ---- integrator ---------------------------------------------------------------------
+* [cm_int_tail] share 0.0008, gm/Id 19, L 3: 0.8 uA on VBNT, sets the integrator's gm
+XIT   CI   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=3.456  L=3    nf=1  ad=1.002  as=1.002  pd=7.78   ps=7.78
+* [cm_int_pair] share 0.0004, gm/Id 25, L 2: 0.4 uA, deep weak inversion; small gate on SNS, its offset is the loop's
+XI1   NI   SNS  CI   VSS sky130_fd_pr__nfet_01v8 W=8      L=2    nf=2  ad=1.16   as=1.16   pd=10.9   ps=10.9
+* [cm_int_pair] share 0.0004, gm/Id 25, L 2: matched to XI1, gate on VOCM only
+XI2   G2   VOCM CI   VSS sky130_fd_pr__nfet_01v8 W=8      L=2    nf=2  ad=1.16   as=1.16   pd=10.9   ps=10.9
+* [cm_int_load] share 0.0004, gm/Id 12, L 4: mirror diode, 2 fingers of 2.35 um, low gm/Id for offset
+XIL1  NI   NI   VDD  VDD sky130_fd_pr__pfet_01v8 W=4.7    L=4    nf=2  ad=0.682  as=0.682  pd=6.13   ps=6.13
+* [cm_int_load] share 0.0004, gm/Id 12, L 4: mirror output onto G2, matched to XIL1
+XIL2  G2   NI   VDD  VDD sky130_fd_pr__pfet_01v8 W=4.7    L=4    nf=2  ad=0.682  as=0.682  pd=6.13   ps=6.13
+* [cm_trim] share 0.012, gm/Id 12, L 4: trim, 60 mirror fingers (12 uA); G2 rests at the mirror's own gate voltage
+XTR   VCMFB G2  VDD  VDD sky130_fd_pr__pfet_01v8 W=141    L=4    nf=60 ad=20.45  as=20.45  pd=163.3  ps=163.3
+* integrating capacitor, 8 pF split 2:3 between VDD and VSS: G2 starts a
+* supply ramp near 0.4 VDD, close to where it rests, not at a rail (a 0.8 uA
+* integrator slewing from VDD took ~20 us at ss_cold)
+XCIP  G2   VDD  sky130_fd_pr__cap_mim_m3_1 W=40   L=40
+XCIN  G2   VSS  sky130_fd_pr__cap_mim_m3_1 W=49   L=49
+
+* ---- estimated wire loads until drawn ------------------------------------------------
+CWS   SNS  VSS 10f
+CWD1  D1   VSS 10f
+CWD2  D2   VSS 10f
+CWBP  BP   VSS 5f
+CWX   XDX  VSS 5f
+CWK   VKC  VSS 5f
+CWKS  KS   VSS 5f
+CWV   VCMFB VSS 20f
+CWT   CT   VSS 10f
+CWCI  CI   VSS 5f
+CWNI  NI   VSS 5f
+CWG   G2   VSS 10f
 .ends hailin_cmfb

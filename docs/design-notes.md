@@ -146,3 +146,67 @@ and a one-off deck printing branch currents, schematic; the ff_hot figure from
   candidates within 1 % (of a limit) of the best smallest margin count as tied,
   and the next-smallest margin decides (`sizing/split.py`, `rank`), tested in
   both orders.
+
+## Common-mode loop and bias
+
+From `signoff sim signoff/hailin.toml BENCH --corner CORNER` runs of op,
+stb_cm, stb_dm, main, recover, cm_mismatch (with `--samples 30`) and
+startup_hold, and of a scratch configuration under build/ (not committed)
+that printed the CM loop gain at fixed frequencies, schematic.
+
+- **Output CM error 35 mV at ff_hot once the first stage was re-fingered**
+  (op, `vcm_end` 0.765 V). The CMFB's only DC gain was its diode-loaded error
+  stage, about 95 mV of error per 100 % of sink-current gap, and the bias
+  references had been trimmed against the old fingers. Fix: an integrating
+  trim path (a 5-transistor OTA on SNS and VOCM into 8 pF on G2, driving a
+  PMOS trim into the VCMFB diode), so the error is the OTA's offset. Now
+  below 0.6 mV at the three corners (op, main).
+- **The bulk of the VCMFB diode's current copied from D1 and D2 cost 8 deg of
+  pm_cm** (44 / 41 deg at tt / ff_hot, stb_cm): the extra gates slowed the
+  error-pair diodes. Fix: the bulk comes from a VBNT finger through its own
+  PMOS diode (XBN, XBP, XPB) and carries no signal.
+- **pm_cm stayed near 52 deg at tt and 49 deg at ff_hot after that**, with a
+  flat phase from 1 to 5 MHz (scratch loop-gain print). Lowering the direct
+  path made it worse, a huge integrating capacitor gained only 2 deg. The
+  cause was the sense node: 0.5 pF across each 120 kohm sense resistor
+  against the gates on SNS gives a pole-zero pair near 2 MHz. Fix: 1.5 pF
+  across each sense resistor, a smaller integrator pair and the 8 pF
+  integrator: 60.8 / 57.8 / 60.4 deg at tt / ff_hot / ss_cold. Cost: pm_dm
+  falls by about 3 deg (the sense caps load each output).
+- **A self-cascode on the VCMFB diode, to hold it at the sinks' drain
+  voltage, put the diode in triode** (Vds 0.10 V, op at tt) and the outputs
+  railed high. Fix: a real cascode (XDC) on a local copy of the VBNC recipe
+  (VKC: 5 uA through a cascode-density diode on 4 units of the core
+  resistor), since hailin_cmfb has no VBNC pin. The CMFB sinks now carry
+  their diode's current within 0.3 % (they were 3.2 % low).
+- **The output CM was still 45 mV off at 30 us at ss_cold** (op): the
+  integrating capacitor to VDD started G2 at the rail and the 0.4 uA OTA
+  slewed for about 20 us. Fix: the 8 pF split 2:3 between VDD and VSS, so G2
+  starts near 0.4 VDD, close to where it rests.
+- **The VBNT replica on its self-cascode sat in triode** (Vds 0.077 V at tt),
+  and the CMFB tail carried 27 % too much. Fix: the replica under a cascode.
+  Gated on VBN it fell into triode again (NT too low, outputs railed); gated
+  on VBNC with a narrow cascode (W 0.8 um) it tracks within 1 % at every
+  corner, but that cascode has only 19 mV of Vds - Vdsat at ff_hot (op row
+  limit 50 mV). Open.
+- **The CMFB tail had 48 mV of headroom at ss_cold** (op). Fix: its fingers
+  twice as wide (21.6 um, gm/Id 19), with the VBNT replica, the bulk
+  reference and the integrator tail on the same finger: 76 mV.
+- **The tail replica at a self-cascode's 0.14 V read the tail 6 % high at
+  tt**, where the tail works at 0.69 V. Fix: the replica under a cascode on
+  VBPC, at 4 I0 R (0.28 V at tt): within 1.5 % at every corner.
+- **One VBP replica serves the fold sources (Vsd 0.28 V) and the stage-2
+  loads (Vsd 0.8-1.2 V)**; held at the fold sources' drain voltage, the loads
+  ran 3.5 % high at ss_cold. A narrow cascode to move the replica made it
+  worse (its Vsg rises, so the replica's Vsd falls, and ff_hot railed). Fix:
+  a wide cascode with its body at its source holds the replica at ~0.43 V,
+  between the two: fold sources -1.4 %, loads +2.1 % at worst.
+- **Under 30 mismatch samples the CM error reached 103 mV at ss_cold and
+  24 mV at tt** (cm_mismatch): with 70 uA of bulk and a 12 uA trim, samples
+  that needed less current than the bulk and direct paths gave turned the
+  trim fully off. Fix: bulk 50 uA, trim about 37 uA at tt; worst sample
+  6.6 mV at ss_cold.
+- **Start-up from a held-off core at full supply** (startup_hold) starts at
+  every corner with the injector as it was: XS2, one finger of M1, releases
+  X only when the core carries more than about 0.4 I0 against XS1's pull-up.
+  No change was needed.
