@@ -36,7 +36,7 @@ GROUPS = {
     "load2":    (["x2/xl2p", "x2/xl2n"], "xb/xrp"),
     "sink_fix": (["x1/xmfp", "x1/xmfn"], "xb/xrn"),
     "sink_cm":  (["x1/xmkp", "x1/xmkn"], "xcm/xd"),
-    "cm_tail":  (["xcm/xet"], "xb/xrnt"),
+    "cm_tail":  (["xcm/xet"], "xcm/xtl"),
 }
 PARAMS = ("vds", "vdsat", "id", "gm")
 

@@ -59,13 +59,12 @@ XRNC2 RNC1 RNC2 VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 XRNC3 RNC2 RNC3 VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 XRNC4 RNC3 VSS  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 
-* ---- VBNT: CMFB-tail replica, cascoded -------------------------------------------------
+* ---- VBNT: CMFB-tail replica ---------------------------------------------------------
 * [bias_mirror] share 0.005, gm/Id 12, L 2.0: PMOS copy of I0
 XM9   VBNT VPC  VDD  VDD sky130_fd_pr__pfet_01v8 W=18    L=2   nf=2  ad=3.92  as=3.92  pd=27.9  ps=27.9
-* [bias_ref] share 0, gm/Id 15, L 0.75: cascode on VBN, holds NT one sink Vgs less one cascode Vgs (~0.15-0.2 V), where the CMFB tail sits
-XRNTK VBNT VBNC NT   VSS sky130_fd_pr__nfet_01v8 W=0.8   L=0.75 nf=1 ad=0.232 as=0.232 pd=2.38  ps=2.38
-* [cm_tail] share 0, gm/Id 19, L 3: one CMFB-tail finger (21.6 um, 5 uA); the tail is 8 of it
-XRNT  NT   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=21.6  L=3   nf=1  ad=6.264 as=6.264 pd=43.78 ps=43.78
+* [cm_tail] share 0, gm/Id 19, L 3: one CMFB-tail finger (21.6 um, 5 uA) as a diode; the tail is 8 of it.
+* No cascode fits under VBNT at 125 C, and at L 3 the tail's lower Vds moves it by under 1 %.
+XRNT  VBNT VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=21.6  L=3   nf=1  ad=6.264 as=6.264 pd=43.78 ps=43.78
 
 * ---- VBP: fold-source and stage-2 load replica, cascoded ----------------------------
 * [bias_mirror] share 0.005, gm/Id 17, L 4.0: NMOS copy of I0, matched to XM6
@@ -103,7 +102,6 @@ CWVR  VR   VSS 5f
 CWSPC SPC  VSS 5f
 CWSNC SNC  VSS 5f
 CWPT  PT   VSS 5f
-CWNT  NT   VSS 5f
 CWNRN NRN  VSS 5f
 CWPRP PRP  VSS 5f
 .ends hailin_bias

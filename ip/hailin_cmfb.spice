@@ -33,8 +33,8 @@ XCSP  OUTP SNS  sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
 XCSN  OUTN SNS  sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
 
 * ---- error pair ------------------------------------------------------------------
-* [cm_tail] share 0.04, gm/Id 19, L 3: 40 uA on VBNT, 8 fingers of 21.6 um (5 uA); low density for Vds ~0.12 V at ss_cold (LR-3)
-XET   CT   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=172.8  L=3    nf=8  ad=27.84  as=27.84  pd=194.6  ps=194.6
+* [cm_tail] share 0.04, gm/Id 19, L 3: 40 uA on VTL, 8 fingers of 21.6 um (5 uA); low density for Vds ~0.12 V at ss_cold (LR-3)
+XET   CT   VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=172.8  L=3    nf=8  ad=27.84  as=27.84  pd=194.6  ps=194.6
 * [cm_pair] share 0.02, gm/Id 21, L 0.75: 20 uA in weak inversion, gate on the sensed CM (DR-2)
 XE1   D1   SNS  CT   VSS sky130_fd_pr__nfet_01v8 W=82.71  L=0.75 nf=9  ad=13.325 as=13.325 pd=97.7   ps=97.7
 * [cm_pair] share 0.02, gm/Id 21, L 0.75: matched to XE1, gate on VOCM only
@@ -57,6 +57,16 @@ XPB   VCMFB BP  VDD  VDD sky130_fd_pr__pfet_01v8 W=82.1   L=0.75 nf=10 ad=12.73 
 XD    XDX  VCMFB VSS VSS sky130_fd_pr__nfet_01v8 W=62.23  L=3    nf=20 ad=9.475  as=9.475  pd=77.522 ps=77.522
 * [cm_dcasc] share 0, gm/Id 15, L 0.75: cascode on VKC at the stage-1 NMOS cascodes' density, holds XDX at the sinks' 4 I0 R
 XDC   VCMFB VKC XDX  VSS sky130_fd_pr__nfet_01v8 W=47.84  L=0.75 nf=8  ad=7.805  as=7.805  pd=58.18  ps=58.18
+
+* ---- VTL: the error-pair tail line, replica at CT ------------------------------------
+* A tail finger at VBNT's 0.6 V carried 4-7 % more than the tail at CT's 0.14-0.24 V;
+* VOCM is here, so an error-pair copy on it holds the replica's drain where CT sits.
+* [cm_bulk] share 0.005, gm/Id 14, L 0.75: one XBP finger, 5 uA into the line
+XTP   VTL  BP   VDD  VDD sky130_fd_pr__pfet_01v8 W=8.21   L=0.75 nf=1  ad=2.381  as=2.381  pd=17.2   ps=17.2
+* [cm_pair] share 0, gm/Id 21, L 0.75: error-pair copy at its density (5 uA), gate on VOCM only: holds CTR at CT
+XEC   VTL  VOCM CTR  VSS sky130_fd_pr__nfet_01v8 W=20.68  L=0.75 nf=2  ad=4.498  as=4.498  pd=32.76  ps=32.76
+* [cm_tail] share 0, gm/Id 19, L 3: one tail finger (21.6 um, 5 uA) at CT's voltage; XET is 8 of it
+XTL   CTR  VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=21.6   L=3    nf=1  ad=6.264  as=6.264  pd=43.78  ps=43.78
 
 * ---- VKC: the NMOS cascode line, rebuilt here ----------------------------------------
 * XD alone sat at 0.75 V against the sinks' 0.29 V, 3 % off by channel-length
@@ -100,6 +110,8 @@ CWK   VKC  VSS 5f
 CWKS  KS   VSS 5f
 CWV   VCMFB VSS 20f
 CWT   CT   VSS 10f
+CWTL  VTL  VSS 5f
+CWCR  CTR  VSS 5f
 CWCI  CI   VSS 5f
 CWNI  NI   VSS 5f
 CWG   G2   VSS 10f
