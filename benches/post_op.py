@@ -3,47 +3,57 @@
 # post_op.py
 # Headroom and bias-replica ratios from the op bench
 # ============================================================================
-"""Post script of benches/op.sp: least Vds - Vdsat per block, from ngspice's `show`,
-and each current-source group's current over its design value.
-
-Reads op_show.txt from $SIGNOFF_DIR (or the folder given as argument). Device
-paths look like m.xd.<instance>.<device>.msky130_fd_p...; the instance names
-the block (ip/hailin.spice: XB X1 X2 XCM). A device is left out where its tag
-line in ip/<block>.spice names a start-up group (*_start) or says "no-headroom"
-with its reason (a replica held at the edge of saturation on purpose).
-Prints sat_<block>_mv for each block and min_sat_mv over all, in mV.
-
-The design value of a consumer group is its finger count over its replica's
-finger count (both read from the netlists, same finger W and L) times the
-replica's current at this corner. Prints ratio_<group> (worst device of the
-group, furthest from 1), gmid_<group>, and bias_ratio_err_pct, the worst
-|ratio - 1| over every group in %.
-"""
+# A drawn block comes back from extraction as one device a finger with
+# numbered names, so devices are found by their nets in the leaf netlists
+# that the run simulated (cells.spice in the run folder), not by name.
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = {"xb": "hailin_bias", "x1": "hailin_fc", "x2": "hailin_cs", "xcm": "hailin_cmfb"}
-TAG = re.compile(r"^\*\s*\[(\w+)\](.*)$")
+ROOT    = Path(__file__).resolve().parents[1]
+CELLS   = "cells.spice"
+BLOCKS  = {"xb": "hailin_bias", "x1": "hailin_fc", "x2": "hailin_cs", "xcm": "hailin_cmfb"}
+TAG     = re.compile(r"^\*\s*\[(\w+)\](.*)$")
+PARAMS  = ("vds", "vdsat", "id", "gm")
+MOS     = re.compile(r"sky130_fd_pr__[np]fet_01v8\b", re.IGNORECASE)
+SAME_FINGER = 1e-3     # drawn widths sit on a 5 nm grid: 0.05 % off the schematic's
 
-
-# consumer group: (consumer devices, replica device), as block instance / device
+# consumer group: (block instance, gate net, drain nets, replica as instance/device)
 GROUPS = {
-    "tail":     (["x1/xmt"], "xb/xrpt"),
-    "fold_src": (["x1/xmsp", "x1/xmsn"], "xb/xrp"),
-    "load2":    (["x2/xl2p", "x2/xl2n"], "xb/xrp"),
-    "sink_fix": (["x1/xmfp", "x1/xmfn"], "xb/xrn"),
-    "sink_cm":  (["x1/xmkp", "x1/xmkn"], "xcm/xd"),
-    "cm_tail":  (["xcm/xet"], "xcm/xtl"),
+    "tail":     ("x1",  "vbpt",  ("tail",),         "xb/xrpt"),
+    "fold_src": ("x1",  "vbp",   ("sp", "sn"),      "xb/xrp"),
+    "load2":    ("x2",  "vbp",   ("outp", "outn"),  "xb/xrp"),
+    "sink_fix": ("x1",  "vbn",   ("fp", "fn"),      "xb/xrn"),
+    "sink_cm":  ("x1",  "vcmfb", ("fp", "fn"),      "xcm/xd"),
+    "cm_tail":  ("xcm", "vtl",   ("ct",),           "xcm/xtl"),
 }
-PARAMS = ("vds", "vdsat", "id", "gm")
 
 
 class ShowError(ValueError):
     pass
 
+
+@dataclass(frozen=True)
+class Device:
+    drain: str
+    gate: str
+    source: str
+    w: float
+    l: float
+    nf: int
+
+    @property
+    def finger(self):
+        return self.w / self.nf
+
+    @property
+    def dummy(self):
+        return self.drain == self.source
+
+
+# ---- inputs ---------------------------------------------------------------------
 
 def parse_table(text):
     """{device path: {parameter: value}} from the tables that `show m : ...` prints."""
@@ -75,51 +85,40 @@ def parse_show(text):
     return out
 
 
-def fingers(inst_dev, root=ROOT):
-    """(finger W, L, nf) of a device named block-instance/device, from its netlist."""
-    inst, dev = inst_dev.split("/")
-    text = (root / "ip" / f"{BLOCKS[inst]}.spice").read_text()
-    m = re.search(rf"^{dev}\s.*$", text, re.IGNORECASE | re.MULTILINE)
-    if not m:
-        raise ShowError(f"{inst_dev} not in {BLOCKS[inst]}")
-    get = {k: float(v) for k, v in re.findall(r"\b(W|L|nf)=([0-9.eE+-]+)", m.group(0))}
-    if set(get) != {"W", "L", "nf"}:
-        raise ShowError(f"{inst_dev} has no W, L and nf")
-    return get["W"] / get["nf"], get["L"], get["nf"]
-
-
-def find(table, inst_dev):
-    inst, dev = inst_dev.split("/")
-    hits = [p for n, p in table.items()
-            if n.split(".")[1:4] == ["xd", inst, dev] and "id" in p and "gm" in p]
-    if len(hits) != 1:
-        raise ShowError(f"{inst_dev}: {len(hits)} rows with id and gm in the show output")
-    return hits[0]
-
-
-def ratios(table, groups=GROUPS, geometry=fingers):
-    """{group: (current over design value of the device furthest from 1, its gm/Id)}."""
-    out = {}
-    for group, (consumers, replica) in groups.items():
-        wr, lr, nr = geometry(replica)
-        rep = find(table, replica)
-        worst = None
-        for c in consumers:
-            wc, lc, nc = geometry(c)
-            if abs(wc / wr - 1) > 1e-3 or abs(lc / lr - 1) > 1e-3:
-                raise ShowError(f"{c} and {replica} have different fingers")
-            dev = find(table, c)
-            if rep["id"] == 0 or dev["id"] == 0:
-                raise ShowError(f"{c} or {replica} carries no current")
-            r = abs(dev["id"]) / (nc / nr * abs(rep["id"]))
-            if worst is None or abs(r - 1) > abs(worst[0] - 1):
-                worst = (r, abs(dev["gm"] / dev["id"]))
-        out[group] = worst
+def read_cells(text):
+    """{subcircuit: {device: Device}} of every MOS in a SPICE netlist, names lower case."""
+    lines = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    out, current = {}, None
+    for ln in lines:
+        parts = ln.split()
+        if not parts or parts[0].startswith("*"):
+            continue
+        head = parts[0].lower()
+        if head == ".subckt":
+            current = out.setdefault(parts[1].lower(), {})
+        elif head == ".ends":
+            current = None
+        elif current is not None and head[0] in "xm" and MOS.search(ln):
+            params = {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", ln)}
+            try:
+                w, l = float(params["w"]), float(params["l"])
+                nf = int(float(params.get("nf", 1)))
+            except (KeyError, ValueError):
+                raise ShowError(f"no W or L in: {ln.strip()[:80]}") from None
+            d, g, s = (p.lower() for p in parts[1:4])
+            current[head] = Device(d, g, s, w, l, nf)
+    if not out:
+        raise ShowError("no subcircuit in the netlist")
     return out
 
 
 def excluded(block):
-    """Instance names (lower case) of devices left out of the headroom figure."""
+    """Devices (lower case) tagged as start-up or "no-headroom" in ip/<block>.spice."""
     text = (ROOT / "ip" / f"{block}.spice").read_text().splitlines()
     skip = set()
     for i, ln in enumerate(text[:-1]):
@@ -129,7 +128,10 @@ def excluded(block):
     return skip
 
 
-def margins(devs):
+# ---- figures ----------------------------------------------------------------------
+
+def margins(devs, cells):
+    """{block: (least |Vds| - |Vdsat|, device)} over the devices meant to be saturated."""
     per_block = {}
     skips = {b: excluded(f) for b, f in BLOCKS.items()}
     for path, (vds, vdsat) in devs.items():
@@ -138,6 +140,11 @@ def margins(devs):
             raise ShowError(f"unexpected device path {path}")
         inst, dev = parts[2], parts[3]
         if inst not in BLOCKS or dev in skips[inst]:
+            continue
+        device = cells.get(BLOCKS[inst], {}).get(dev)
+        if device is None:
+            raise ShowError(f"{inst}/{dev} is in the show output but not in the netlist")
+        if device.dummy:
             continue
         m = abs(vds) - abs(vdsat)
         block = BLOCKS[inst]
@@ -149,15 +156,60 @@ def margins(devs):
     return per_block
 
 
+def find(table, inst, dev):
+    hits = [p for n, p in table.items()
+            if n.split(".")[1:4] == ["xd", inst, dev] and "id" in p and "gm" in p]
+    if len(hits) != 1:
+        raise ShowError(f"{inst}/{dev}: {len(hits)} rows with id and gm in the show output")
+    return hits[0]
+
+
+def ratios(table, cells, groups=GROUPS):
+    """{group: (current over design value of the side furthest from 1, its gm/Id)}.
+
+    The design value is the side's finger count over the replica's, times the
+    replica's current at this corner."""
+    out = {}
+    for group, (inst, gate, drains, replica) in groups.items():
+        block = cells.get(BLOCKS[inst])
+        rep_inst, rep_name = replica.split("/")
+        rep = cells.get(BLOCKS[rep_inst], {}).get(rep_name)
+        if block is None or rep is None:
+            raise ShowError(f"{group}: {BLOCKS[inst]} or {replica} not in the netlist")
+        rep_id = abs(find(table, rep_inst, rep_name)["id"])
+        worst = None
+        for drain in drains:
+            side = {n: d for n, d in block.items() if d.gate == gate and d.drain == drain and not d.dummy}
+            if not side:
+                raise ShowError(f"{group}: no device of {BLOCKS[inst]} with gate {gate} and drain {drain}")
+            for n, d in side.items():
+                if abs(d.finger / rep.finger - 1) > SAME_FINGER or abs(d.l / rep.l - 1) > SAME_FINGER:
+                    raise ShowError(f"{group}: {n} and {replica} have different fingers")
+            rows = [find(table, inst, n) for n in side]
+            current = sum(abs(r["id"]) for r in rows)
+            if rep_id == 0 or current == 0:
+                raise ShowError(f"{group}: {drain} side or {replica} carries no current")
+            fingers = sum(d.nf for d in side.values())
+            r = current / (fingers / rep.nf * rep_id)
+            gm_id = sum(abs(r_["gm"]) for r_ in rows) / current
+            if worst is None or abs(r - 1) > abs(worst[0] - 1):
+                worst = (r, gm_id)
+        out[group] = worst
+    return out
+
+
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     text = (folder / "op_show.txt").read_text()
-    per_block = margins(parse_show(text))
+    cells = read_cells((folder / CELLS).read_text())
+
+    per_block = margins(parse_show(text), cells)
     for block, (m, dev) in sorted(per_block.items()):
         print(f"sat_{block.split('_', 1)[1]}_mv = {m * 1e3:.4g}")
         print(f"post_op: least in {block}: {dev}", file=sys.stderr)
     print(f"min_sat_mv = {min(m for m, d in per_block.values()) * 1e3:.4g}")
-    groups = ratios(parse_table(text))
+
+    groups = ratios(parse_table(text), cells)
     for group, (r, gm_id) in groups.items():
         print(f"ratio_{group} = {r:.5g}")
         print(f"gmid_{group} = {gm_id:.4g}")

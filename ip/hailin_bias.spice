@@ -62,8 +62,9 @@ XRNC4 RNC3 VSS  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 * ---- VBNT: CMFB-tail replica ---------------------------------------------------------
 * [bias_mirror] share 0.005, gm/Id 12, L 2.0: PMOS copy of I0
 XM9   VBNT VPC  VDD  VDD sky130_fd_pr__pfet_01v8 W=18    L=2   nf=2  ad=3.92  as=3.92  pd=27.9  ps=27.9
-* [cm_tail] share 0, gm/Id 19, L 3: one CMFB-tail finger (21.6 um, 5 uA) as a diode; the tail is 8 of it.
-* No cascode fits under VBNT at 125 C, and at L 3 the tail's lower Vds moves it by under 1 %.
+* No cascode fits under VBNT at 125 C. The CMFB tail itself takes its line from a
+* replica in hailin_cmfb; VBNT only sets that replica's 5 uA and the integrator's tail.
+* [cm_tail] share 0, gm/Id 19, L 3: one CMFB-tail finger (21.6 um, 5 uA) as a diode
 XRNT  VBNT VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=21.6  L=3   nf=1  ad=6.264 as=6.264 pd=43.78 ps=43.78
 
 * ---- VBP: fold-source and stage-2 load replica, cascoded ----------------------------
