@@ -1,14 +1,13 @@
-* offset: untrimmed input offset at the pins, and the core's own V(VIP,VIN)
-* Figures: vos_mv = (V(OUTP) - V(OUTN)) / 4 in mV, signed (input-referred at the
-* pins, gain 4); vos_core_mv = V(xdut.VIP) - V(xdut.VIN) in mV, signed.
-* Both inputs at {vicm} through 1 kohm; VOCM 0.8 V through 1 kohm; 2 pF loads.
-* The operating point is taken from the end of a short transient from a supply
-* ramp (a failed .op would silently become a transient one and could leave the
-* self-biased loops where they fell): the values are averages over the last
-* 2 us of 30 us; vos_mv and vos_core_mv are printed only when the output CM is
-* within 50 mV of VOCM and vos moved < 10 uV between the last two 2 us windows
-* (vos_drift_uv, printed always). The locked row runs this deck once per fixed-seed mismatch
-* sample and takes the sigma of vos_mv.
+* ============================================================================
+* offset.sp
+* Untrimmed input offset at the pins and at the core
+* ============================================================================
+* vos_mv is (OUTP - OUTN) / 4 and vos_core_mv is V(VIP) - V(VIN), both signed,
+* averaged over the last 2 us of a 30 us transient from a supply ramp. A
+* transient stands in for .op, which could fall silently into a transient
+* operating point. A railed or unsettled amplifier has no offset, so both
+* figures are withheld unless the output CM is within 50 mV of VOCM and the
+* pins' figure moved less than 10 uV between the last two 2 us windows.
 .param vicm = 0.2
 .param tramp = 2u
 Vdd VDD 0 PWL(0 0 0.1u 0 {0.1u+tramp} {vdd})
@@ -36,12 +35,10 @@ meas tran vcore_a avg vcore from=28u to=30u
 meas tran vcm_a avg vcm from=28u to=30u
 let vos_mv = vod_a / 4 * 1e3
 let vos_core_mv = vcore_a * 1e3
-* drift of the pins' figure between the last two 2 us windows (settling check)
+* settling check
 let vos_drift_uv = abs(vod_a - vod_b) / 4 * 1e6
 let cm_err_mv = abs(vcm_a) * 1e3
-* a railed or unsettled amplifier has no offset to report: the figures are
-* withheld (the row then has no value and fails) unless the output CM is within
-* 50 mV of VOCM and the pins' figure moved less than 10 uV over the last 4 us
+* checked operating point
 if cm_err_mv < 50 & vos_drift_uv < 10
   echo "vos_mv = $&vos_mv"
   echo "vos_core_mv = $&vos_core_mv"
