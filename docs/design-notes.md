@@ -146,3 +146,34 @@ and a one-off deck printing branch currents, schematic; the ff_hot figure from
   candidates within 1 % (of a limit) of the best smallest margin count as tied,
   and the next-smallest margin decides (`sizing/split.py`, `rank`), tested in
   both orders.
+
+## Feedback network and benches
+
+From `signoff sim` runs named in each note, schematic.
+
+- **Offset sigma 2.40 mV at ss_cold, vicm 0.4 V** (30 samples,
+  `signoff sim signoff/hailin.toml offset --corner ss_cold --at vicm=0.4`),
+  with Rg and Rsh each one unit of 0.38 % mismatch. Rsh carries VX / Rsh of DC
+  current, so its mismatch reaches the pins as VX x Rf / Rsh per unit of
+  mismatch. Fix: Rg from 2 series x 2 units and Rsh from 3 series x 3 units,
+  same values: 1.90 mV at ss_cold and 1.53-1.90 mV over the three corners and
+  vicm 0 and 0.4. The core's own V(VIP,VIN), 0.81-0.90 mV sigma, times the
+  noise gain over 4 (2.07) is now about 1.8 mV of it, so the next step is in
+  the first stage, not the network.
+- **Rsh of 7.5 kohm (3 series x 2) lowered the noise gain to 7.0** and the
+  offset to 1.19-1.39 mV, but pm_dm fell to 65.4 deg at ff_hot
+  (`signoff sim signoff/hailin.toml stb_dm --corner ff_hot --at vicm=0.0,0.4`),
+  which leaves no room for extraction and the crossings. Kept 5 kohm.
+- **The THD source amplitude followed the resistor corner** (1.545 to
+  1.648 Vppd), and post_thd accepted 10 %. Fix: the deck reads Rg from a
+  replica of the network and scales each source by (Rg + 1 k) / Rg; out_vppd is
+  1.5998 / 1.5998 / 1.5995 at tt / ss_cold / ff_hot, and post_thd rejects more
+  than 1 %. Convergence at ff_hot (the worst THD) by halving tmax from 20 ns to
+  10 ns (`signoff sim signoff/hailin.toml thd --corner ff_hot --at tmax=10n`):
+  -89.855 and -89.855 dBc at vicm 0, -89.1498 and -89.1499 dBc at vicm 0.4.
+- **`let x = (a > b) * a` failed in the gain deck**: `>` is read as output
+  redirection in a control line. Fix: `gt` and `le`.
+- **The recover bench cannot run a 10 ms ramp**: it stops at 40 us. Fix: a
+  recover_ramp bench whose times follow tramp. Its first cut averaged the
+  last 2 us, which held no point once the step had grown after the release;
+  it now reads the error at one instant 1 us before the end.
