@@ -6,11 +6,11 @@ PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := main thd ol stb_dm stb_cm settle noise offset startup op recover resnoise
 
-.PHONY: all typ test pytest gmid split layout signoff clean
+.PHONY: all typ test pytest gmid split layout signoff crossings clean
 
 # ---- typical corner, one run a bench --------------------------------------------
 all: typ
-typ:
+typ: layout
 	@for b in $(BENCHES); do signoff sim signoff/hailin.toml $$b --corner tt || exit 1; done
 	@$(PY) sizing/results.py build/signoff/hailin.sim.*/spec/values.csv
 
@@ -26,7 +26,7 @@ build/sizing/gmid_table.csv: sizing/characterise.py sizing/gmid.sp
 	$(PY) sizing/characterise.py $@
 
 # ---- split search ---------------------------------------------------------------
-split: gmid
+split: gmid layout
 	$(PY) sizing/search.py --table build/sizing/gmid_table.csv --out doc/sizing.md
 
 # ---- layout of the first stage (KLayout's Python when set) ------------------------
@@ -41,6 +41,22 @@ signoff:
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	    { echo "signoff run $$c did not end PASS or OPEN"; exit 1; }; \
 	done
+
+# ---- crossings, outside CI ------------------------------------------------------
+# A missed row does not stop the target: the record lists it.
+CROSSINGS_CONFIG  := crossings/hailin.toml
+CROSSINGS_CORNERS := tt,ss_cold,ff_hot,ss_cold_rlow,ff_hot_lowv_rlow,ff_hot_lowv_rhigh,ff_hot_rhigh,ss_cold_highv_rlow,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSINGS_BENCHES := op startup ol stb_dm stb_cm gain settle recover
+CROSSINGS_JOBS    ?= 4
+crossings: layout
+	-signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 \
+	  -j $(CROSSINGS_JOBS) --out build/crossings/corners
+	-signoff sim $(CROSSINGS_CONFIG) offset --corner tt --samples 300 --at vicm=0.0,0.2,0.4 \
+	  -j $(CROSSINGS_JOBS) --out build/crossings/offset
+	-signoff sim $(CROSSINGS_CONFIG) recover_ramp --corner tt,ss_cold,ff_hot --samples 0 \
+	  -j $(CROSSINGS_JOBS) --out build/crossings/recover
+	$(PY) crossings/report.py build/crossings/corners build/crossings/offset build/crossings/recover \
+	  doc/crossings.md
 
 clean:
 	rm -rf build
