@@ -12,10 +12,15 @@ Vss VSS 0 0
 .include ip/hailin.spice
 Xdut VDD VSS INP INN OUTP OUTN VOCM hailin
 
-* ---- sources ------------------------------------------------------------------
-* +/-0.12 V a side through 1 k into the 5 k Rg puts 0.4 Vppd at the pins (1.6 Vppd out)
-VSP SP 0 DC {vicm} SIN({vicm}  0.12 20k 40u 0 0)
-VSN SN 0 DC {vicm} SIN({vicm} -0.12 20k 40u 0 0)
+* ---- Rg replica ---------------------------------------------------------------
+* A second network with every pin but INP grounded reads Rg at this corner, so
+* the sources can put +/-0.1 V on each pin (1.6 Vppd out) whatever the resistors.
+XREP RGREP 0 0 0 0 0 0 hailin_fb
+VREP RGREP 0 0.1
+
+* ---- sources: 20 kHz from 40 us, 1 k a side -------------------------------------
+BSP SP 0 V = {vicm} + 0.1 * (1 + 1k * (-i(VREP)) / 0.1) * sin(2 * pi * 20k * (time - 40u)) * u(time - 40u)
+BSN SN 0 V = {vicm} - 0.1 * (1 + 1k * (-i(VREP)) / 0.1) * sin(2 * pi * 20k * (time - 40u)) * u(time - 40u)
 RSP SP INP 1k
 RSN SN INN 1k
 

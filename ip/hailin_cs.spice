@@ -1,28 +1,32 @@
-* hailin_cs: second stage of hailin, NMOS common source per side with a PMOS
-* current-source load on VBP and Miller compensation Cc in series with a
-* nulling resistor Rz from OUTx to O1x.
-* Ports: VDD VSS supply; O1P O1N inputs (stage-1 outputs); OUTP OUTN outputs
-* (0.4-1.2 V into 2 pF and the feedback network); VBP load bias line.
-* O1P drives OUTP (inverting). Current 175 uA a side at tt (about 27 uA of it
-* goes into the feedback network).
+* ============================================================================
+* hailin_cs.spice
+* Second stage: common source with Miller compensation
+* ============================================================================
+* O1P drives OUTP (inverting). About 27 uA of each side's 175 uA goes into
+* the feedback network.
 .subckt hailin_cs VDD VSS O1P O1N OUTP OUTN VBP
+
+* ---- common source and loads ---------------------------------------------------
 * [cs2] share 0.175, gm/Id 8, L 1.5: 175 uA; Vgs ~0.85 V holds O1's sink and cascode (DR-4)
-XM2P OUTP O1P VSS VSS sky130_fd_pr__nfet_01v8 W=26.46 L=1.5 nf=3 ad=5.116 as=5.116 pd=37.6 ps=37.6
+XM2P OUTP O1P VSS VSS sky130_fd_pr__nfet_01v8 W=26.46  L=1.5 nf=3  ad=5.116 as=5.116 pd=37.6  ps=37.6
 * [cs2] share 0.175, gm/Id 8, L 1.5: matched to XM2P
-XM2N OUTN O1N VSS VSS sky130_fd_pr__nfet_01v8 W=26.46 L=1.5 nf=3 ad=5.116 as=5.116 pd=37.6 ps=37.6
+XM2N OUTN O1N VSS VSS sky130_fd_pr__nfet_01v8 W=26.46  L=1.5 nf=3  ad=5.116 as=5.116 pd=37.6  ps=37.6
 * [load2] share 0, gm/Id 10, L 1.5: 175 uA on VBP, 35 fold-source fingers (6.6225 um, 5 uA), Vdsat ~0.18 V (DR-5)
 XL2P OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=231.79 L=1.5 nf=35 ad=34.23 as=34.23 pd=256.4 ps=256.4
 * [load2] share 0, gm/Id 10, L 1.5: matched to XL2P
 XL2N OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=231.79 L=1.5 nf=35 ad=34.23 as=34.23 pd=256.4 ps=256.4
+
+* ---- compensation ------------------------------------------------------------------
 * [rz] nulling resistor, about 1.2 kohm (~1.3/gm2, gm2 ~1.1 mS): moves the Miller zero into the left half plane
 XRZP OUTP CZP VSS sky130_fd_pr__res_high_po_1p41 L=5
 XRZN OUTN CZN VSS sky130_fd_pr__res_high_po_1p41 L=5
 * [cc] Miller cap 3.0 pF: DM crossover beta*gm1/(2 pi Cc) ~8 MHz with beta ~0.12, gm1 ~1.3 mS
-XCCP O1P CZP sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
-XCCN O1N CZN sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
-* estimated wire loads until drawn
+XCCP O1P  CZP sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
+XCCN O1N  CZN sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
+
+* ---- estimated wire loads until drawn -----------------------------------------------
 CWOP OUTP VSS 20f
 CWON OUTN VSS 20f
-CWZP CZP VSS 10f
-CWZN CZN VSS 10f
+CWZP CZP  VSS 10f
+CWZN CZN  VSS 10f
 .ends hailin_cs
