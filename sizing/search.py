@@ -72,7 +72,11 @@ def tagged_devices(text):
 
 
 def resize(text, cell, table, base, cand):
-    """The netlist text of one cell with every tagged device of a ROLES group resized."""
+    """The netlist text of one cell with every tagged device of a ROLES group resized.
+
+    Current sources are drawn in unit fingers that the bias replicas copy, so a
+    share moves the finger count and an L moves the finger width (same current
+    a finger at the group's gm/Id)."""
     lines = text.split("\n")
     stage = CELL_STAGE[cell]
     for idx, group, line in tagged_devices(text):
@@ -80,15 +84,16 @@ def resize(text, cell, table, base, cand):
             continue
         role = S.ROLES[group]
         g = cand.groups[group]
-        w0, l0, nf = get_param(line, "W"), get_param(line, "L"), int(get_param(line, "nf"))
+        w0, l0, nf0 = get_param(line, "W"), get_param(line, "L"), int(get_param(line, "nf"))
         j0 = table.lookup(role.device, "tt", l0, role.gm_id, role.vds).id_w
+        j1 = table.lookup(role.device, "tt", g.l_um, role.gm_id, role.vds).id_w
         scale = cand.split[stage] / base[stage] if stage else 1.0
-        w = w0 * j0 / table.lookup(role.device, "tt", g.l_um, role.gm_id, role.vds).id_w * scale
-        nf = max(nf, math.ceil(w / S.W_FINGER_MAX_UM))
-        w = round(w / nf, 2) * nf
-        ad = round(0.29 * w / nf * (nf + 1) / 2, 3)
-        pd = round(2 * (w / nf + 0.58) * (nf + 1) / 2, 3)
-        new = set_param(set_param(line, "W", f"{w:g}"), "L", f"{g.l_um:g}")
+        finger = round(w0 / nf0 * j0 / j1, 4)
+        nf = max(1, round(nf0 * scale))
+        w = finger * nf
+        ad = round(0.29 * finger * (nf + 1) / 2, 3)
+        pd = round(2 * (finger + 0.58) * (nf + 1) / 2, 3)
+        new = set_param(set_param(line, "W", f"{w:.6g}"), "L", f"{g.l_um:g}")
         new = set_param(new, "nf", str(nf))
         for k, v in (("ad", ad), ("as", ad), ("pd", pd), ("ps", pd)):
             new = set_param(new, k, f"{v:g}")

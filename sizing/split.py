@@ -57,9 +57,9 @@ ROLES = {
     "cs2":      Role("nfet_01v8", "stage2", 8.0, 1.0, 0.50, 0.0, 1000.0, 0.45),
     "load2":    Role("pfet_01v8", "stage2", 10.0, 1.0, 0.50, 0.0, 1000.0, 0.45),
     "cm_pair":  Role("nfet_01v8", "cmfb", 21.0, 0.5, 0.13, 0.0, 500.0, 0.45),
-    "cm_tail":  Role("nfet_01v8", "cmfb", 16.0, 2.0, 0.27, 0.0, 500.0, 0.2),
+    "cm_tail":  Role("nfet_01v8", "cmfb", 19.0, 2.0, 0.27, 0.0, 1000.0, 0.2),
     "cm_load":  Role("pfet_01v8", "cmfb", 14.0, 0.5, 0.13, 0.0, 500.0, 0.45),
-    "cm_mirror": Role("pfet_01v8", "cmfb", 14.0, 0.5, 0.56, 0.0, 500.0, 0.45),
+    "cm_mirror": Role("pfet_01v8", "cmfb", 14.0, 0.5, 0.107, 0.0, 500.0, 0.45),
 }
 STAGES = ("bias", "stage1", "stage2", "cmfb")
 # How the bias generator scales every current away from tt (weak-inversion
