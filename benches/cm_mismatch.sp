@@ -1,7 +1,9 @@
-* cm_mismatch: output common-mode error at idle, from a supply ramp
-* The operating point is the end of a 30 us transient from a 2 us supply ramp
-* (a failed .op could leave the self-biased loops where they fell). Figure:
-* cm_err_mv = |output CM - VOCM| averaged over 28-30 us, one value a sample.
+* ============================================================================
+* cm_mismatch.sp
+* Output common-mode error at idle, per mismatch sample
+* ============================================================================
+* The operating point is the end of a 30 us transient from a supply ramp:
+* a failed .op can leave the self-biased loops where they fell.
 .param vicm = 0.2
 .param tramp = 2u
 Vdd VDD 0 PWL(0 0 0.1u 0 {0.1u+tramp} {vdd})

@@ -1,9 +1,9 @@
-* op: headroom and bias-replica ratios of hailin, idle (DR-10, LR-2)
-* The operating point is the end of a transient (a failed .op would silently
-* leave the self-biased loops wherever they fell). ngspice's `show` lists
-* Vds, Vdsat, Id and gm of every MOS; benches/post_op.py prints, per block and overall,
-* the least |Vds| - |Vdsat| in mV over the devices meant to be saturated
-* (tags in ip/*.spice: start-up devices and devices marked "no-headroom" are left out).
+* ============================================================================
+* op.sp
+* Headroom and bias-replica ratios, idle
+* ============================================================================
+* The operating point is the end of a transient: a failed .op would leave
+* the self-biased loops wherever they fell.
 .param vicm = 0.2
 Vdd VDD 0 PWL(0 0 1u 0 6u {vdd})
 Vss VSS 0 0
@@ -18,6 +18,7 @@ ROC VOCS VOCM 1k
 CLP OUTP VSS 2p
 CLN OUTN VSS 2p
 .control
+set num_threads=1
 save OUTP OUTN
 tran 50n 30u 0 100n
 set width=400

@@ -1,10 +1,9 @@
-* recover: start-up and recovery from railed outputs (DR-11)
-* The supply ramps from 0 over {tramp}; from t = 0 a 10 mA current source drives
-* each output to a rail ({rail} = 1: up to VDD, 0: down to VSS; a forced overload,
-* as at power-up with the outputs railed) and lets go at 10 us with a 1 ns edge
-* (a current source at 0 A is an open circuit: nothing of the bench stays).
-* Figures: vocm_err_mv = |output CM - VOCM| averaged over 38-40 us; the outputs'
-* differential |OUTP - OUTN| there (vdiff_mv), which must also return to ~0.
+* ============================================================================
+* recover.sp
+* Recovery from outputs forced to a rail at power-up
+* ============================================================================
+* A 10 mA current source into each output holds it past a rail through the
+* supply ramp and lets go 10 us after it; at 0 A it is an open circuit.
 .param vicm = 0.2
 .param rail = 1
 .param tramp = 1u
@@ -24,6 +23,7 @@ CLN OUTN VSS 2p
 IFP VSS OUTP PWL(0 {(2*rail-1)*10m} {max(tramp,1u)+10u} {(2*rail-1)*10m} {max(tramp,1u)+10.001u} 0)
 IFN VSS OUTN PWL(0 {(2*rail-1)*10m} {max(tramp,1u)+10u} {(2*rail-1)*10m} {max(tramp,1u)+10.001u} 0)
 .control
+set num_threads=1
 save OUTP OUTN VOCM
 let tend = 40u
 tran 50n 40u 0 100n

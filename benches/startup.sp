@@ -1,27 +1,10 @@
-* startup: bias generator with its loads; VDD from 0 over {tramp}
-* What it is: hailin_bias on its own supply source (Vddb), and the four other
-* leaves (hailin_fb, hailin_fc, hailin_cs, hailin_cmfb, wired as in
-* ip/hailin.spice) on a second source (Vdda) with the same ramp, so every bias
-* line carries its real gate load. Inputs at {vicm} and VOCM 0.8 V through
-* 1 kohm, 2 pF per output. Both supplies ramp from 0 to {vdd} over {tramp};
-* the run goes on to 1.2 tramp + 100 us (tmax = tstop/200, no uic: a 10 ms
-* ramp takes well under a second), and the figures are read at the end.
-* Figures:
-*   ibias_ua     core (reference) current = V(core resistor XR1) / R, with R
-*                read at this corner from a replica of XR1 in this deck
-*                (same device and L, 50 mV across it): the core current itself,
-*                whatever the mirrors do. A stuck core reads nA or less.
-*                This is the locked row's figure (>= 1 uA).
-*   istart_ua    drain current of the start-up injector xbias.xs3, averaged
-*                over the last 5 % of the run: ~0 once the core runs.
-*   istart_pk_ua its peak over the run (shows when the injector acted).
-*   isup_ua      supply current of the bias block alone (nine 1:1 branches of
-*                I0 plus the start-up pull-up: about 9.1 x ibias_ua).
-*   v_vbp .. v_vbnt  the six bias lines at the end of the run.
-* Run for: the locked row startup.ibias_ua >= 1 uA at tramp = 1u, 100u, 10m,
-* at tt, ss_cold and ff_hot (all met on the schematic; with the injector
-* removed, a dev copy stays stuck at tt 1u/100u and at ss_cold, so the row
-* tests the start-up there).
+* ============================================================================
+* startup.sp
+* Bias generator start-up on a supply ramp
+* ============================================================================
+* The bias block has its own supply source so its current can be read alone;
+* the other blocks load its lines as in the amplifier. No uic: a 10 ms ramp
+* takes well under a second.
 .param vdd = 1.8
 .param vicm = 0.2
 .param tramp = 100u

@@ -1,9 +1,9 @@
-* startup_hold: bias generator held off at full supply, then released
-* The bias block and its loads are wired as in benches/startup.sp, but both
-* supplies stand at {vdd} from t = 0. Initial conditions hold the core off
-* (VPC at VDD, VN and the injector gate X at 0 V) for the operating point,
-* and the transient releases them: the injector must start the core from a
-* dead state at full supply. Figures as in the startup bench, read at 50 us.
+* ============================================================================
+* startup_hold.sp
+* Bias core held off at full supply, then released
+* ============================================================================
+* Initial conditions hold the core off (VPC at VDD, VN and X at 0 V) for the
+* operating point only; the transient releases them at full supply.
 .param vdd = 1.8
 .param vicm = 0.2
 

@@ -1,31 +1,211 @@
-# hailin: review table
+.. ============================================================================
+.. design_review.rst
+.. Review findings of hailin, with fix and test
+.. ============================================================================
 
-Each finding of the plan's design review (DR-1..DR-13) and of the second review
-(R2-1, R2-2), with the test or run that answers it. "CI" means
-`signoff run signoff/hailin.toml` as `.ci/run` calls it (tt, ss_cold, ff_hot,
-schematic netlists). Figures named here are those of the last CI run recorded in
-the README.
+===========================
+hailin: design review table
+===========================
 
-| finding | fix in the design | test or run that answers it | status |
-|---|---|---|---|
-| DR-1 input pair has no headroom at ss_cold, vicm 0.4 | Rsh = 1 unit (5 k) from each summing node to VSS (`ip/hailin_fb.spice`): summing nodes 0.26 V at vicm 0.4; split search line `pair_tail` at tt/ss/ff (`sizing/split.py`) | row `headroom` (op bench, least Vds - Vdsat of every stage, vicm 0 and 0.4) at the three corners in CI; the slow/cold/low-R crossing | answered at the three corners; crossing pending (`crossings`) |
-| DR-2 CMFB error pair cannot be PMOS | NMOS error pair in weak inversion on its own tail VBNT, gates at VOCM and the sensed CM (`ip/hailin_cmfb.spice`); split line `cm_pair` | rows `headroom` (sat_cmfb_mv) and `output_cm` in CI | headroom met at every corner; output_cm met at tt and ss_cold, missed at ff_hot (pending) |
-| DR-3 offset budget left out referral and network | pair W*L 323 um^2, sinks 187 um^2 and fold sources 238 um^2 (area floors in the split search), units 1.41 um wide | row `offset` (30 fixed-seed samples) at tt, ss_cold, ff_hot in CI; the bench also prints the core's V(VIP,VIN) | met at the three corners; the 300-sample run at vicm 0.2 and 0.4 is pending (`crossings`) |
-| DR-4 O1 has no room for sink and cascode at ff_hot | split line `o1_stack`; stage-2 NMOS at gm/Id 8 (O1 ~0.85 V at tt), sinks gm/Id 10 at L 3 | rows `headroom` and `dc_gain` at ff_hot in CI | met at ff_hot; fast/hot/1.62 V crossing pending |
-| DR-5 THD budget used loop gain at 20 kHz | stage-2 loads at gm/Id 10 (split line `load2`), DM crossover ~8 MHz | row `thd` at vicm 0 and 0.4 at the three corners in CI | met at every corner on the schematic; extracted-stage run pending (`layout-hailin_fc`) |
-| DR-6 noise budget counted white noise only | sinks lengthened to L 3 um by the area floor (the first cut's sinks dominated the flicker); noise bench prints flicker and white parts | row `dynamic_range` at the three corners in CI (noise bench: dr_db, flicker_uv, white_uv) | met (binding 68 dB); stretch 74 dB missed, printed |
-| DR-7 tail shared the fold sources' bias | own tail lines VBPT and VBNT from self-cascode replicas (`ip/hailin_bias.spice`) | row `headroom` (tails) at ss_cold in CI | met |
-| DR-8 CM loop crossover never budgeted | lag-lead CMFB: 0.8x I(E2) direct, 4.2x through an RC low-pass; VCMFB diode at 100 uA so its pole sits above the CM crossover | `stb_cm` (pm_deg, ugf_mhz beside stb_dm's) and `main` (vocm_err_mv, a 50 mV VOCM step: vocm_step_pct) at the three corners in CI | pm_cm met at every corner; output_cm missed at ff_hot (pending) |
-| DR-9 stability held only at tt | beta multiplier core in weak inversion (I0 R ~ n Vt ln 8): weak-inversion gm tracks 1/R | row `pm_dm` at ff_hot in CI | met on the schematic; extracted stage pending |
-| DR-10 headroom judged only at tt | gm/Id table at tt, ss -40 C, ff 125 C from Vds 0.05 V; every split-search line at the three corners with the bias spread | project row `headroom` at the three corners in CI | met; crossings pending |
-| DR-11 power-up with railed outputs can latch | fixed sink 100 uA < fold source 120 uA; attenuating CMFB | project row `recover` (10 mA overload to either rail during a 1 us ramp, released at 11 us) at vicm 0 and 0.4, three corners, in CI | recovers at every corner; its CM figure misses at ff_hot by the same 12.8 mV as output_cm (pending); 10 ms ramps pending |
-| DR-12 planned Rz fault would not be caught | split sums to 1 (bias 0.05, stage 1 0.40, stage 2 0.35, CMFB 0.15, reserve 0.05) | the circuit fault caught by pm_dm | pending (`fault-circuit-pm`) |
-| DR-13 large pair makes a pole at the summing nodes | pair at L 0.75 um: Cgg 1.37 pF (ngspice `show`, tt) on Rg+Rs || Rf || Rsh = 2.4 k puts the pole at ~48 MHz, 5.7x the 8.4 MHz DM crossover (budget: 4x); no lead capacitor needed | row `pm_dm` at ff_hot | met on the schematic; extracted stage pending |
-| R2-1 the model's distortion is not tied to the transistors | the cubic term must sit in the modelled second stage, inside the loop; model and transistor THD compared at 20 kHz and 100 kHz before sweeps are published | written into the `model` item of `signoff/pending` | not built yet (model) |
-| R2-2 a divided-down CMFB would load VOCM | no divider: VOCM drives only the gate of XE2 (`ip/hailin_cmfb.spice`) | project row `vocm_load` (main bench: current into the VOCM pin <= 1 nA) at the three corners in CI | met (pA or less) |
+1. Scope
+========
 
-R2-1 held for the plan as written: the plan did not say where the model's
-third-order term acts, and a term on the closed-loop output would give a
-THD-versus-frequency curve that ignores the loop gain falling at the
-harmonics. R2-2 held for the plan too: it allowed a divided-down compare, which
-would load a pin the pin table calls a gate.
+The plan was reviewed before any circuit (DR-1 to DR-13), the plan's model
+was reviewed again (R2-1, R2-2), the first whole circuit was read and
+simulated at its corners (LR-1 to LR-9), and the plan for corners, layout and
+model was reviewed by hand analysis (PR-1 to PR-5). Each finding has a failing
+case, a severity, the fix or the reason for none, and the test or run that
+answers it. "CI" is ``signoff run`` on every configuration in ``signoff/``
+as ``.ci/run`` calls it; its figures are in the README. Severity: high (a
+binding row fails), medium (a row fails at a corner or crossing, or a figure
+is not what it claims), low (margin or method).
+
+2. Review of the plan
+=====================
+
+The first table holds the findings on the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - Input pair out of headroom at ss_cold, vicm 0.4 V (summing nodes 0.49 V)
+     - high
+     - Rsh from each summing node to VSS (``hailin_fb``), summing nodes 0.26 V at vicm 0.4 V
+     - Row ``headroom`` (op) at the three corners, vicm 0 and 0.4, in CI; crossings record
+   * - DR-2
+     - A PMOS CMFB error pair cannot take 0.8 V at ss_cold
+     - high
+     - NMOS error pair in weak inversion; VOCM drives gates only
+     - Rows ``headroom`` and ``output_cm`` in CI
+   * - DR-3
+     - Offset budget left out the noise-gain referral and the network
+     - high
+     - Pair 323 um², sinks and fold sources over 100 um²; Rg and Rsh as series-parallel groups of units
+     - Row ``offset`` (30 samples) in CI; 300-sample run at vicm 0, 0.2, 0.4 in the crossings record
+   * - DR-4
+     - O1 has no room for sink and cascode at ff_hot
+     - high
+     - O1 stack line in the split search; stage-2 NMOS at gm/Id 8, sinks gm/Id 10 at L 3
+     - Rows ``headroom`` and ``dc_gain`` in CI; fast, hot, 1.62 V crossings
+   * - DR-5
+     - THD budget used the loop gain at 20 kHz instead of at the harmonics
+     - medium
+     - Stage-2 loads at gm/Id 10; DM crossover near 8 MHz
+     - Row ``thd`` at vicm 0 and 0.4 in CI, extracted stage
+   * - DR-6
+     - Noise budget counted white noise only
+     - medium
+     - Sinks at L 3 by their area floor; the noise bench prints flicker and white parts
+     - Row ``dynamic_range`` in CI
+   * - DR-7
+     - Tails shared the fold sources' bias
+     - medium
+     - Own tail lines VBPT (bias block) and VTL (a CT replica inside ``hailin_cmfb``)
+     - Row ``headroom`` at ss_cold in CI
+   * - DR-8
+     - CM crossover never budgeted
+     - high
+     - Direct path sets the CM crossover; an integrating trim path gives the DC accuracy
+     - ``stb_cm`` (pm_deg, ugf_mhz) and ``main`` (vocm_err_mv, vocm_step_pct) in CI
+   * - DR-9
+     - Stability held at tt only (strong-inversion constant-gm bias)
+     - high
+     - Beta-multiplier core in weak inversion, I0 R about n Vt ln 8
+     - Row ``pm_dm`` at ff_hot, extracted stage, in CI
+   * - DR-10
+     - Headroom judged at tt only
+     - medium
+     - gm/Id table at tt, ss -40 C and ff 125 C from Vds 0.05 V; split-search lines at the three corners
+     - Row ``headroom`` in CI; ``make crossings``
+   * - DR-11
+     - Power-up with railed outputs could latch
+     - high
+     - Fixed sink 100 uA below the 120 uA fold source; attenuating direct CMFB path
+     - Row ``recover`` (10 mA overload to either rail) in CI; 10 ms ramps in the crossings record
+   * - DR-12
+     - The planned Rz fault moves pm_dm by 2.5 deg only
+     - medium
+     - Split summing to 1; a compensation fault that moves pm_dm far
+     - ``[[fault]] cc_other_side`` (Cc returned to the other side's O1), ``fails = "spec:pm_dm"``
+   * - DR-13
+     - The large pair makes a pole at the summing nodes
+     - medium
+     - Pair at L 0.75 um; the pole counted against the crossover
+     - Row ``pm_dm`` at ff_hot on the extracted stage in CI
+   * - R2-1
+     - The model's distortion is not tied to the transistors
+     - medium
+     - The cubic term in the modelled second stage inside the loop; THD compared with the transistors before sweeps
+     - Not built yet (the model)
+   * - R2-2
+     - A divided-down CMFB would load VOCM
+     - medium
+     - No divider; VOCM drives gates only (error pair, integrator pair, tail-line replica)
+     - Row ``vocm_load`` (current into VOCM at most 1 nA) in CI
+
+3. Review of the first whole circuit
+====================================
+
+The second table holds the findings on the first circuit at its corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR-1
+     - Output CM error 12.8 mV at ff_hot; 20 of 30 mismatch samples over 10 mV
+     - high
+     - Integrating trim path (OTA on SNS and VOCM into 8 pF driving a PMOS trim); bulk current without signal
+     - Rows ``output_cm``, ``recover`` and ``output_cm_mismatch`` (30 samples, every sample) in CI
+   * - LR-2
+     - Bias replicas do not track their consumers over corners
+     - medium
+     - Unit-finger replicas at the consumers' drain voltage, no trimmed width
+     - Row ``bias_replicas`` (every group within 3 %) in CI; op prints each group's ratio and gm/Id
+   * - LR-3
+     - CMFB tail out of headroom with passives against transistors
+     - medium
+     - Tail fingers at gm/Id 19 with their own replica at CT
+     - ``make crossings`` (doc/crossings.md)
+   * - LR-4
+     - Offset and gain error come from single resistor units
+     - medium
+     - Rg 2 series x 2, Rsh 3 series x 3 of the same unit
+     - Rows ``offset`` and ``gain_mismatch`` (30 samples, every sample within 1 %) in CI
+   * - LR-5
+     - The start-up injector never acts at slow ramps; no case holds the core off
+     - medium
+     - Injector released by one core finger against the pull-up (about 0.4 I0)
+     - Row ``startup_held`` (core held off, then released) in CI
+   * - LR-6
+     - Power-up has no figure
+     - low
+     - None needed once bounded
+     - Row ``power_up`` (at most 12 us) in CI
+   * - LR-7
+     - The THD bench does not hold 1.6 Vppd
+     - medium
+     - Source amplitude from an Rg replica; post script rejects more than 1 %
+     - Row ``thd``; halved-tmax run in the design notes
+   * - LR-8
+     - The split search ranked by a tie
+     - low
+     - Candidates rank by their margins sorted from the worst
+     - ``tests/test_sizing.py`` synthetic tie; doc/sizing.md
+   * - LR-9
+     - Little CM phase margin left for extraction
+     - medium
+     - Larger sense capacitors (1.5 pF) against the SNS gates
+     - Row ``pm_cm`` on the extracted stage in CI
+
+4. Review of the plan for corners, layout and model
+===================================================
+
+The third table holds the findings on the plan for the later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PR-1
+     - A two-pole model settles 10 to 17 % late; the 0.1 % time jumps near a band edge
+     - high
+     - A pole in the modelled network; poles fitted to stb_dm's crossover and phase margin
+     - Not built yet (the model)
+   * - PR-2
+     - A bare cubic in stage 2 gets THD against frequency wrong
+     - medium
+     - Stage 2 with its own Miller capacitor in the model
+     - Not built yet (the model)
+   * - PR-3
+     - An integrator on the 3 pF lag capacitor is unstable at natural current scale
+     - high
+     - Integrator of 0.8 uA tail into 8 pF, its zero far below the CM crossover; trim current bounded by its mirror
+     - Rows ``pm_cm``, ``output_cm_mismatch``, ``recover``, ``power_up`` in CI
+   * - PR-4
+     - Neither circuit fault is sure to be caught
+     - medium
+     - pm fault chosen by its shift at ss_cold, the corner with the most margin
+     - ``[[fault]] cc_other_side`` caught at every corner; the model fault is not built yet
+   * - PR-5
+     - Mismatch rows on the main bench would double CI
+     - low
+     - Mismatch rows on short benches (cm_mismatch, gain)
+     - ``.ci/run`` time in the closing record

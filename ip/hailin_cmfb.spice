@@ -34,19 +34,19 @@ XCSN  OUTN SNS  sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
 
 * ---- error pair ------------------------------------------------------------------
 * [cm_tail] share 0.04, gm/Id 19, L 3: 40 uA on VTL, 8 fingers of 21.6 um (5 uA); low density for Vds ~0.12 V at ss_cold (LR-3)
-XET   CT   VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=172.8  L=3    nf=8  ad=27.84  as=27.84  pd=194.6  ps=194.6
+XET   CT   VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=230.662  L=4    nf=8  ad=37.627  as=37.627  pd=264.714  ps=264.714
 * [cm_pair] share 0.02, gm/Id 21, L 0.75: 20 uA in weak inversion, gate on the sensed CM (DR-2)
-XE1   D1   SNS  CT   VSS sky130_fd_pr__nfet_01v8 W=82.71  L=0.75 nf=9  ad=13.325 as=13.325 pd=97.7   ps=97.7
+XE1   D1   SNS  CT   VSS sky130_fd_pr__nfet_01v8 W=102.626  L=1 nf=9  ad=16.534 as=16.534 pd=119.829   ps=119.829
 * [cm_pair] share 0.02, gm/Id 21, L 0.75: matched to XE1, gate on VOCM only
-XE2   D2   VOCM CT   VSS sky130_fd_pr__nfet_01v8 W=82.71  L=0.75 nf=9  ad=13.325 as=13.325 pd=97.7   ps=97.7
+XE2   D2   VOCM CT   VSS sky130_fd_pr__nfet_01v8 W=102.626  L=1 nf=9  ad=16.534 as=16.534 pd=119.829   ps=119.829
 * [cm_load] share 0.02, gm/Id 14, L 0.75: PMOS diode of E1, 5 fingers of 4 uA
-XP1   D1   D1   VDD  VDD sky130_fd_pr__pfet_01v8 W=41.05  L=0.75 nf=5  ad=7.143  as=7.143  pd=52.74  ps=52.74
+XP1   D1   D1   VDD  VDD sky130_fd_pr__pfet_01v8 W=54.1845  L=1 nf=5  ad=9.428  as=9.428  pd=68.501  ps=68.501
 * [cm_load] share 0.02, gm/Id 14, L 0.75: PMOS diode of E2, matched to XP1
-XP2   D2   D2   VDD  VDD sky130_fd_pr__pfet_01v8 W=41.05  L=0.75 nf=5  ad=7.143  as=7.143  pd=52.74  ps=52.74
+XP2   D2   D2   VDD  VDD sky130_fd_pr__pfet_01v8 W=54.1845  L=1 nf=5  ad=9.428  as=9.428  pd=68.501  ps=68.501
 
 * ---- paths into the VCMFB diode ----------------------------------------------------
 * [cm_mirror] share 0.016, gm/Id 14, L 0.75: direct path, 0.8 I(E2); sets the CM crossover
-XP2A  VCMFB D2  VDD  VDD sky130_fd_pr__pfet_01v8 W=32.84  L=0.75 nf=4  ad=5.952  as=5.952  pd=43.95  ps=43.95
+XP2A  VCMFB D2  VDD  VDD sky130_fd_pr__pfet_01v8 W=43.3476  L=1 nf=4  ad=7.857  as=7.857  pd=57.084  ps=57.084
 * [cm_bulk] share 0.005, gm/Id 19, L 3: one CMFB-tail finger on VBNT, 5 uA into the bulk diode
 XBN   BP   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=21.6   L=3    nf=1  ad=6.264  as=6.264  pd=43.78  ps=43.78
 * [cm_bulk] share 0.005, gm/Id 14, L 0.75: bulk diode, one 8.21 um finger of XP1's; carries no CM signal
@@ -54,7 +54,7 @@ XBP   BP   BP   VDD  VDD sky130_fd_pr__pfet_01v8 W=8.21   L=0.75 nf=1  ad=2.381 
 * [cm_bulk] share 0.05, gm/Id 14, L 0.75: bulk, 10 fingers of XBP's (50 uA), kept off D1 and D2 so their poles stay high
 XPB   VCMFB BP  VDD  VDD sky130_fd_pr__pfet_01v8 W=82.1   L=0.75 nf=10 ad=12.73  as=12.73  pd=94.0   ps=94.0
 * [sink_cm] share 0.10, gm/Id 10, L 3: VCMFB diode, 20 fingers of the CMFB sinks' 3.1115 um (100 uA)
-XD    XDX  VCMFB VSS VSS sky130_fd_pr__nfet_01v8 W=62.23  L=3    nf=20 ad=9.475  as=9.475  pd=77.522 ps=77.522
+XD    XDX  VCMFB VSS VSS sky130_fd_pr__nfet_01v8 W=83.544  L=4    nf=20 ad=12.72  as=12.72  pd=99.901 ps=99.901
 * [cm_dcasc] share 0, gm/Id 15, L 0.75: cascode on VKC at the stage-1 NMOS cascodes' density, holds XDX at the sinks' 4 I0 R
 XDC   VCMFB VKC XDX  VSS sky130_fd_pr__nfet_01v8 W=47.84  L=0.75 nf=8  ad=7.805  as=7.805  pd=58.18  ps=58.18
 
@@ -64,9 +64,9 @@ XDC   VCMFB VKC XDX  VSS sky130_fd_pr__nfet_01v8 W=47.84  L=0.75 nf=8  ad=7.805 
 * [cm_bulk] share 0.005, gm/Id 14, L 0.75: one XBP finger, 5 uA into the line
 XTP   VTL  BP   VDD  VDD sky130_fd_pr__pfet_01v8 W=8.21   L=0.75 nf=1  ad=2.381  as=2.381  pd=17.2   ps=17.2
 * [cm_pair] share 0, gm/Id 21, L 0.75: error-pair copy at its density (5 uA), gate on VOCM only: holds CTR at CT
-XEC   VTL  VOCM CTR  VSS sky130_fd_pr__nfet_01v8 W=20.68  L=0.75 nf=2  ad=4.498  as=4.498  pd=32.76  ps=32.76
+XEC   VTL  VOCM CTR  VSS sky130_fd_pr__nfet_01v8 W=25.6596  L=1 nf=2  ad=5.581  as=5.581  pd=40.229  ps=40.229
 * [cm_tail] share 0, gm/Id 19, L 3: one tail finger (21.6 um, 5 uA) at CT's voltage; XET is 8 of it
-XTL   CTR  VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=21.6   L=3    nf=1  ad=6.264  as=6.264  pd=43.78  ps=43.78
+XTL   CTR  VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=28.8327   L=4    nf=1  ad=8.361  as=8.361  pd=58.825  ps=58.825
 
 * ---- VKC: the NMOS cascode line, rebuilt here ----------------------------------------
 * XD alone sat at 0.75 V against the sinks' 0.29 V, 3 % off by channel-length

@@ -8,13 +8,13 @@
 
 * ---- common source and loads ---------------------------------------------------
 * [cs2] share 0.175, gm/Id 8, L 1.5: 175 uA; Vgs ~0.85 V holds O1's sink and cascode (DR-4)
-XM2P OUTP O1P VSS VSS sky130_fd_pr__nfet_01v8 W=26.46  L=1.5 nf=3  ad=5.116 as=5.116 pd=37.6  ps=37.6
+XM2P OUTP O1P VSS VSS sky130_fd_pr__nfet_01v8 W=39.8511  L=2 nf=3  ad=7.705 as=7.705 pd=55.455  ps=55.455
 * [cs2] share 0.175, gm/Id 8, L 1.5: matched to XM2P
-XM2N OUTN O1N VSS VSS sky130_fd_pr__nfet_01v8 W=26.46  L=1.5 nf=3  ad=5.116 as=5.116 pd=37.6  ps=37.6
+XM2N OUTN O1N VSS VSS sky130_fd_pr__nfet_01v8 W=39.8511  L=2 nf=3  ad=7.705 as=7.705 pd=55.455  ps=55.455
 * [load2] share 0, gm/Id 10, L 1.5: 175 uA on VBP, 35 fold-source fingers (6.6225 um, 5 uA), Vdsat ~0.18 V (DR-5)
-XL2P OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=231.79 L=1.5 nf=35 ad=34.23 as=34.23 pd=256.4 ps=256.4
+XL2P OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=353.508 L=2 nf=40 ad=52.54 as=52.54 pd=386.126 ps=386.126
 * [load2] share 0, gm/Id 10, L 1.5: matched to XL2P
-XL2N OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=231.79 L=1.5 nf=35 ad=34.23 as=34.23 pd=256.4 ps=256.4
+XL2N OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=353.508 L=2 nf=40 ad=52.54 as=52.54 pd=386.126 ps=386.126
 
 * ---- compensation ------------------------------------------------------------------
 * [rz] nulling resistor, about 1.2 kohm (~1.3/gm2, gm2 ~1.1 mS): moves the Miller zero into the left half plane

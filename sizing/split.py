@@ -37,6 +37,8 @@ class Role:
     area_floor: float    # um^2 per device (matching, flicker)
     area_cap: float      # um^2 per device
     vds: float           # Vds at which the table is read
+    unit: bool = False   # drawn in unit fingers that a bias replica copies
+    multiple: int = 1    # finger count the layout's rows take (ABBA rows, interdigitated pairs)
 
 
 # Fractions of each stage's current: stage 1 = tail 0.4, fold sources and both
@@ -48,16 +50,16 @@ class Role:
 # it, the sinks and the CMFB tail twice it (matching and flicker by area).
 ROLES = {
     "pair":     Role("pfet_01v8", "stage1", 16.5, 0.5, 0.20, 150.0, 1000.0, 0.45),
-    "tail":     Role("pfet_01v8", "stage1", 14.0, 1.0, 0.40, 0.0, 2000.0, 0.2),
-    "fold_src": Role("pfet_01v8", "stage1", 10.0, 1.0, 0.30, 100.0, 1000.0, 0.45),
+    "tail":     Role("pfet_01v8", "stage1", 14.0, 1.0, 0.40, 0.0, 2000.0, 0.2, unit=True, multiple=4),
+    "fold_src": Role("pfet_01v8", "stage1", 10.0, 1.0, 0.30, 100.0, 1000.0, 0.45, unit=True, multiple=8),
     "pcasc":    Role("pfet_01v8", "stage1", 15.0, 0.5, 0.30, 0.0, 1000.0, 0.45),
-    "sink_fix": Role("nfet_01v8", "stage1", 10.0, 2.0, 0.25, 100.0, 1000.0, 0.45),
-    "sink_cm":  Role("nfet_01v8", "stage1", 10.0, 2.0, 0.25, 100.0, 1000.0, 0.45),
+    "sink_fix": Role("nfet_01v8", "stage1", 10.0, 2.0, 0.25, 100.0, 1000.0, 0.45, unit=True, multiple=4),
+    "sink_cm":  Role("nfet_01v8", "stage1", 10.0, 2.0, 0.25, 100.0, 1000.0, 0.45, unit=True, multiple=4),
     "ncasc":    Role("nfet_01v8", "stage1", 15.0, 0.5, 0.30, 0.0, 1000.0, 0.45),
     "cs2":      Role("nfet_01v8", "stage2", 8.0, 1.0, 0.50, 0.0, 1000.0, 0.45),
-    "load2":    Role("pfet_01v8", "stage2", 10.0, 1.0, 0.50, 0.0, 1000.0, 0.45),
+    "load2":    Role("pfet_01v8", "stage2", 10.0, 1.0, 0.50, 0.0, 1000.0, 0.45, unit=True),
     "cm_pair":  Role("nfet_01v8", "cmfb", 21.0, 0.5, 0.13, 0.0, 500.0, 0.45),
-    "cm_tail":  Role("nfet_01v8", "cmfb", 19.0, 2.0, 0.27, 0.0, 1000.0, 0.2),
+    "cm_tail":  Role("nfet_01v8", "cmfb", 19.0, 2.0, 0.27, 0.0, 1000.0, 0.2, unit=True),
     "cm_load":  Role("pfet_01v8", "cmfb", 14.0, 0.5, 0.13, 0.0, 500.0, 0.45),
     "cm_mirror": Role("pfet_01v8", "cmfb", 14.0, 0.5, 0.107, 0.0, 500.0, 0.45),
 }

@@ -3,6 +3,7 @@
 # Netlists against the sizing choice and netlist rules
 # ============================================================================
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -87,3 +88,42 @@ def test_resize_reproduces_the_choice_on_a_known_case():
 def test_designed_split_is_the_chosen_one():
     """ip/ is sized at the chosen split, so the next search resizes from it."""
     assert search.design_split() == pytest.approx(CHOICE["split"])
+
+
+def test_resize_moves_unit_fingers_in_whole_layout_groups():
+    """At 0.875 of stage 1's share the unit-finger groups keep their finger and round their count up
+    to whole layout groups (tail and sinks rows of 4, fold sources rows of 8); the pair keeps its
+    48 fingers and scales its width."""
+    from gmid import Table
+    table = Table.load(ROOT / "sizing" / "gmid_table.csv")
+    text = (ROOT / "ip" / "hailin_fc.spice").read_text()
+    base = search.design_split()
+    l_um = search.get_param(next(ln for ln in text.split("\n") if ln.startswith("XMT")), "L")
+    groups, lines = split.realise(table, base, l_um)
+    scaled = dict(base, stage1=0.875 * base["stage1"], reserve=base["reserve"] + 0.125 * base["stage1"])
+    new = search.resize(text, "hailin_fc", table, base, split.Candidate(scaled, l_um, "shortest", groups, lines))
+    old = {search.DEV.match(ln).group(1): ln for _, _, ln in search.tagged_devices(text)}
+    got = {search.DEV.match(ln).group(1): ln for _, _, ln in search.tagged_devices(new)}
+    nf = {k: int(search.get_param(v, "nf")) for k, v in got.items()}
+    nf0 = {k: int(search.get_param(v, "nf")) for k, v in old.items()}
+    assert nf["XMT"] == 4 * math.ceil(nf0["XMT"] * 0.875 / 4)
+    assert nf["XMSP"] == 8 * math.ceil(nf0["XMSP"] * 0.875 / 8)
+    assert nf["XMFP"] == 4 * math.ceil(nf0["XMFP"] * 0.875 / 4)
+    assert nf["XM1P"] == nf0["XM1P"]
+    finger = lambda ln: search.get_param(ln, "W") / search.get_param(ln, "nf")
+    assert finger(got["XMT"]) == pytest.approx(finger(old["XMT"]), rel=1e-3)
+    assert search.get_param(got["XM1P"], "W") == pytest.approx(0.875 * search.get_param(old["XM1P"], "W"), rel=1e-3)
+
+
+def test_resize_keeps_the_replicas_fingers():
+    """The bias block's replicas keep their finger counts: a layout multiple binds only the consumers."""
+    from gmid import Table
+    table = Table.load(ROOT / "sizing" / "gmid_table.csv")
+    text = (ROOT / "ip" / "hailin_bias.spice").read_text()
+    base = search.design_split()
+    l_um = search.get_param(next(ln for ln in (ROOT / "ip" / "hailin_fc.spice").read_text().split("\n")
+                                 if ln.startswith("XMT")), "L")
+    groups, lines = split.realise(table, base, l_um)
+    new = search.resize(text, "hailin_bias", table, base, split.Candidate(base, l_um, "shortest", groups, lines))
+    for (_, _, a), (_, _, b) in zip(search.tagged_devices(text), search.tagged_devices(new)):
+        assert search.get_param(a, "nf") == search.get_param(b, "nf"), a

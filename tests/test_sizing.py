@@ -221,3 +221,13 @@ def test_summing_node_matches_hand_calculation():
     v = (0.8 / 20e3 + 0.4 / 6e3) / (1 / 20e3 + 1 / 6e3 + 1 / 5e3)
     assert split.summing_node(0.4) == pytest.approx(v, rel=1e-12)
     assert split.summing_node(0.0) < split.summing_node(0.4)
+
+
+def test_worst_value_over_corners_both_ways():
+    import search
+    assert search.worst_value([60.0, 55.0, 70.0], 45.0, None) == 55.0      # a minimum: the least
+    assert search.worst_value([70.0, 55.0, 60.0], 45.0, None) == 55.0
+    assert search.worst_value([100.0, 140.0, 90.0], None, 400.0) == 140.0  # a maximum: the most
+    assert search.worst_value([90.0, 140.0, 100.0], None, 400.0) == 140.0
+    assert math.isnan(search.worst_value([60.0, 55.0], 45.0, None))        # a corner missing
+    assert math.isnan(search.worst_value([60.0, float("nan"), 70.0], 45.0, None))

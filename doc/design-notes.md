@@ -1,10 +1,11 @@
 # hailin: design notes
 
 Each design failure met while building hailin, with its cause and its fix.
-Figures are from the schematic in ngspice unless a note says otherwise; each
-names the run that showed it.
+Figures are from the schematic in ngspice unless a note says otherwise, and
+each section names the runs that showed them.
 
-## Sizing and the gm/Id table
+## 1. Sizing and the gm/Id table
+
 
 - **Every gm/Id column but Id came out constant along the sweep.** The table
   deck saved `@m[...]` vectors once and then reset the circuit for each Vds;
@@ -30,7 +31,8 @@ names the run that showed it.
   which eases the O1 stack (DR-4) but makes the CMFB NMOS pair under VOCM =
   0.8 V the tightest line at ff_hot (`python3 sizing/split.py` diagnostics).
 
-## Bias generator (hailin_bias)
+## 2. Bias generator (hailin_bias)
+
 
 From runs of `benches/startup.sp` and of one-off decks at tt, ss_cold and
 ff_hot that were not kept (branch currents, consumer replicas), schematic.
@@ -57,7 +59,8 @@ ff_hot that were not kept (branch currents, consumer replicas), schematic.
   a fixed 10 us averaging window held no points at the 10 ms ramp. Fix: `.tran`
   in the netlist, averages over the last 5 % of the run.
 
-## Benches and measurement
+## 3. Benches and measurement
+
 
 From `signoff sim` runs of the benches named, at tt, schematic.
 
@@ -80,7 +83,8 @@ From `signoff sim` runs of the benches named, at tt, schematic.
   instances have short names (XB, XN, X1, X2, XCM), and the op bench reads the
   block from the path.
 
-## Signal path and common-mode loop (hailin_fc, hailin_cs, hailin_cmfb)
+## 4. Signal path and common-mode loop (hailin_fc, hailin_cs, hailin_cmfb)
+
 
 From `signoff sim` runs of ol, stb_dm, stb_cm and settle and of a one-off op
 deck, on the first cut with ideal stand-in bias currents (never committed) and
@@ -103,7 +107,8 @@ then with hailin_bias, schematic.
 - **Probes by hierarchical name broke** when the top cell's instance names
   changed. Fix: loop-breaking benches instantiate the five leaves directly.
 
-## Integration at tt
+## 5. Integration at tt
+
 
 From `signoff sim signoff/hailin.toml BENCH --corner tt` (main, stb_cm, op)
 and a one-off deck printing branch currents, schematic; the ff_hot figure from
@@ -135,7 +140,8 @@ and a one-off deck printing branch currents, schematic; the ff_hot figure from
   consumers to about 13 % at 125 C with the diode-loaded error stage's 95 mV per
   100 % sensitivity. Open, in `signoff/pending`, for the corners issue.
 
-## The split search
+## 6. The split search
+
 
 - **The first ranking simulated only the four splits with the most headroom**,
   all with the least stage-1 current. Fix: every feasible split's two
@@ -147,43 +153,8 @@ and a one-off deck printing branch currents, schematic; the ff_hot figure from
   and the next-smallest margin decides (`sizing/split.py`, `rank`), tested in
   both orders.
 
-## Layout of hailin_fc
+## 7. Common-mode loop and bias
 
-The stage is drawn by `layout/hailin_fc.py` (`make layout`) and checked by
-`signoff run signoff/hailin_fc.toml`. Every device is a row of two-finger
-units (source, gate, drain, gate, source) or a strip of fingers, with its tap
-below, drain buses in metal 2 under the row and gate buses above it. Buses
-reach vertical metal-3 trunks at both sides of the cell, one trunk a net, with
-the P half of each symmetric net (VIP, O1P, FP, SP) on the left and its N half
-at the mirrored place on the right.
-
-- **Via1 merged at every row tap** (KLayout via.1a_b and via.2, Magic
-  via.2 - 2 * via.4a; 48, 68 and 84 places). The source straps to the body
-  bus dropped a via1 onto the metal-1 strip of the tap, where the tap's own
-  via1 line already sat, and the two cuts overlapped. Fix: a strap whose net
-  is the row's body joins the tap's metal 1 and gets no via1 of its own.
-- **The stage row failed because the bias block has no layout.** With
-  hailin_bias listed as a cell with an empty layout, signoff judged the stage
-  row "met on the schematic" and failed it. Fix: the configuration lists
-  hailin_fc alone, and the bench includes the bias schematic as its fixture;
-  signoff notes the 32 kit devices that are in no layout.
-- **FP and FN wiring differed by 18 %** (168 against 198 fF, first
-  extraction, `signoff extract signoff/hailin_fc.toml`). The drain buses were
-  sorted by name, so FN sat next to the VSS tap bus in every sink row. Fix:
-  the two halves of each symmetric net swap bus places every other row; FP
-  and FN now differ by 0.2 % and O1P and O1N by 0.3 %.
-- **VIN coupled 4 fF more to TAIL than VIP did.** TAIL had one trunk, on the
-  right, and in the first pair row the top gate bus (VIN) faced the second
-  row's TAIL tap bus. Fix: TAIL, VBPC and VBNC get a trunk on each side, and
-  the dummies' gate bus (TAIL) is the top bus of each pair row, so it shields
-  the input buses from the next row. VIP and VIN now carry 81.0 and 80.8 fF.
-
-The drawn widths are the schematic's finger widths on the 5 nm grid (8.975
-against 8.9731 um for the pair, 9.59 against 9.5922 for the tail); LVS merges
-the fingers and compares the totals within 1 %, and the largest difference
-is 0.05 % (the sinks, 3.11 against 3.1115 um).
-
-## Common-mode loop and bias
 
 From `signoff sim signoff/hailin.toml BENCH --corner CORNER` runs of op,
 stb_cm, stb_dm, main, recover, cm_mismatch (with `--samples 30`) and
@@ -220,11 +191,16 @@ that printed the CM loop gain at fixed frequencies, schematic.
   slewed for about 20 us. Fix: the 8 pF split 2:3 between VDD and VSS, so G2
   starts near 0.4 VDD, close to where it rests.
 - **The VBNT replica on its self-cascode sat in triode** (Vds 0.077 V at tt),
-  and the CMFB tail carried 27 % too much. Fix: the replica under a cascode.
-  Gated on VBN it fell into triode again (NT too low, outputs railed); gated
-  on VBNC with a narrow cascode (W 0.8 um) it tracks within 1 % at every
-  corner, but that cascode has only 19 mV of Vds - Vdsat at ff_hot (op row
-  limit 50 mV). Open.
+  and the CMFB tail carried 27 % too much. A cascode on VBNC tracked within
+  1 % but had only 19 mV of Vds - Vdsat at ff_hot (op row limit 50 mV), and a
+  plain diode replica at VBNT's 0.55-0.64 V read the tail, whose drain CT sits
+  at 0.14-0.24 V, 3-7 % high (op). A wide self-cascode cannot reach CT either:
+  even at 80 um its Vgs at 5 uA leaves the replica's drain at 0.08 V.
+  Fix: the tail takes its own line VTL, made in hailin_cmfb, where VOCM is:
+  5 uA through an error-pair copy on VOCM (XEC, the pair's density) into one
+  tail finger (XTL), so the replica's drain sits where CT sits. The tail now
+  carries its design value within 0.4 % at every corner, and VBNT is a plain
+  diode that only sets the replica's 5 uA and the integrator's tail.
 - **The CMFB tail had 48 mV of headroom at ss_cold** (op). Fix: its fingers
   twice as wide (21.6 um, gm/Id 19), with the VBNT replica, the bulk
   reference and the integrator tail on the same finger: 76 mV.
@@ -247,7 +223,8 @@ that printed the CM loop gain at fixed frequencies, schematic.
   X only when the core carries more than about 0.4 I0 against XS1's pull-up.
   No change was needed.
 
-## Feedback network and benches
+## 8. Feedback network and benches
+
 
 From `signoff sim` runs named in each note, schematic.
 
@@ -277,3 +254,71 @@ From `signoff sim` runs named in each note, schematic.
   recover_ramp bench whose times follow tramp. Its first cut averaged the
   last 2 us, which held no point once the step had grown after the release;
   it now reads the error at one instant 1 us before the end.
+
+## 9. Layout of hailin_fc
+
+
+The stage is drawn by `layout/hailin_fc.py` (`make layout`) and checked by
+`signoff run signoff/hailin_fc.toml`. Every device is a row of two-finger
+units (source, gate, drain, gate, source) or a strip of fingers, with its tap
+below, drain buses in metal 2 under the row and gate buses above it. Buses
+reach vertical metal-3 trunks at both sides of the cell, one trunk a net, with
+the P half of each symmetric net (VIP, O1P, FP, SP) on the left and its N half
+at the mirrored place on the right.
+
+- **Via1 merged at every row tap** (KLayout via.1a_b and via.2, Magic
+  via.2 - 2 * via.4a; 48, 68 and 84 places). The source straps to the body
+  bus dropped a via1 onto the metal-1 strip of the tap, where the tap's own
+  via1 line already sat, and the two cuts overlapped. Fix: a strap whose net
+  is the row's body joins the tap's metal 1 and gets no via1 of its own.
+- **The stage row failed because the bias block has no layout.** With
+  hailin_bias listed as a cell with an empty layout, signoff judged the stage
+  row "met on the schematic" and failed it. Fix: the configuration lists
+  hailin_fc alone, and the bench includes the bias schematic as its fixture;
+  signoff notes the 32 kit devices that are in no layout.
+- **FP and FN wiring differed by 18 %** (168 against 198 fF, first
+  extraction, `signoff extract signoff/hailin_fc.toml`). The drain buses were
+  sorted by name, so FN sat next to the VSS tap bus in every sink row. Fix:
+  the two halves of each symmetric net swap bus places every other row; FP
+  and FN now differ by 0.2 % and O1P and O1N by 0.3 %.
+- **VIN coupled 4 fF more to TAIL than VIP did.** TAIL had one trunk, on the
+  right, and in the first pair row the top gate bus (VIN) faced the second
+  row's TAIL tap bus. Fix: TAIL, VBPC and VBNC get a trunk on each side, and
+  the dummies' gate bus (TAIL) is the top bus of each pair row, so it shields
+  the input buses from the next row. VIP and VIN now carry 81.0 and 80.8 fF.
+
+The drawn widths are the schematic's finger widths on the 5 nm grid (8.975
+against 8.9731 um for the pair, 9.59 against 9.5922 for the tail); LVS merges
+the fingers and compares the totals within 1 %, and the largest difference
+is 0.05 % (the sinks, 3.11 against 3.1115 um).
+
+## 10. Integration of the drawn stage
+
+From `signoff sim signoff/hailin.toml BENCH --corner CORNER` runs with the
+extracted hailin_fc, and `make split`.
+
+- **The headroom row read -43 mV once the stage was extracted**: the op
+  script counted the drawn dummies (all terminals on one net, Vds 0), and it
+  found bias consumers by schematic name, which the extraction renumbers
+  (X0 to X401, one a finger). Fix: benches/post_op.py reads the netlists that
+  the run simulated (cells.spice in the run folder), leaves out devices whose
+  drain is their source, and finds each consumer group by its gate and drain
+  nets, summing its fingers.
+- **The power-up time read 9.4-9.7 us at ss_cold** (main), against 2.7 us at
+  tt: the integrator's 0.8 uA tail, lower at ss_cold, slews its 8 pF from the
+  split start point. It is kept: the project row bounds it at 12 us.
+- **The split search, rerun with the ranking by margins sorted from the
+  worst, chose the same split at L 2 um** (pm_dm 64.4 deg at tt on the
+  schematic). With the drawn stage at that L, pm_dm fell to 56.6 deg and
+  pm_cm to 47.5 deg at ff_hot (stb_dm, stb_cm). The search judged the
+  candidates at tt alone. Fix: every candidate is simulated at tt, ss_cold
+  and ff_hot and each figure is taken at its worst corner (`make split`).
+- **The search scaled unit-finger current sources in width**, which breaks
+  their replicas. Fix: a group drawn in unit fingers (tail, fold sources,
+  sinks, stage-2 loads, CMFB tail) changes its finger count with its share,
+  every other group its width (`sizing/search.py`, `resize`).
+- **Choosing the circuit fault.** Cc returned to the other side's O1 gives
+  pm_dm -56.5 deg at ss_cold and -59.8 deg at ff_hot (stb_dm on a patched
+  copy), far past the 55 deg row at the corner with the most margin; Cc of
+  1 pF instead of 3 pF would leave 47.6 deg at ss_cold, caught by 7 deg only.
+  The first is the planted fault `cc_other_side`.
