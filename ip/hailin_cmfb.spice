@@ -48,7 +48,7 @@ XP2   D2   D2   VDD  VDD sky130_fd_pr__pfet_01v8 W=54.1845  L=1 nf=5  ad=9.428  
 * [cm_mirror] share 0.016, gm/Id 14, L 0.75: direct path, 0.8 I(E2); sets the CM crossover
 XP2A  VCMFB D2  VDD  VDD sky130_fd_pr__pfet_01v8 W=43.3476  L=1 nf=4  ad=7.857  as=7.857  pd=57.084  ps=57.084
 * [cm_bulk] share 0.005, gm/Id 19, L 3: one CMFB-tail finger on VBNT, 5 uA into the bulk diode
-XBN   BP   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=21.6   L=3    nf=1  ad=6.264  as=6.264  pd=43.78  ps=43.78
+XBN   BP   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=28.8327 L=4   nf=1  ad=8.361  as=8.361  pd=58.825 ps=58.825
 * [cm_bulk] share 0.005, gm/Id 14, L 0.75: bulk diode, one 8.21 um finger of XP1's; carries no CM signal
 XBP   BP   BP   VDD  VDD sky130_fd_pr__pfet_01v8 W=8.21   L=0.75 nf=1  ad=2.381  as=2.381  pd=17.2   ps=17.2
 * [cm_bulk] share 0.05, gm/Id 14, L 0.75: bulk, 10 fingers of XBP's (50 uA), kept off D1 and D2 so their poles stay high
@@ -57,6 +57,16 @@ XPB   VCMFB BP  VDD  VDD sky130_fd_pr__pfet_01v8 W=82.1   L=0.75 nf=10 ad=12.73 
 XD    XDX  VCMFB VSS VSS sky130_fd_pr__nfet_01v8 W=83.544  L=4    nf=20 ad=12.72  as=12.72  pd=99.901 ps=99.901
 * [cm_dcasc] share 0, gm/Id 15, L 0.75: cascode on VKC at the stage-1 NMOS cascodes' density, holds XDX at the sinks' 4 I0 R
 XDC   VCMFB VKC XDX  VSS sky130_fd_pr__nfet_01v8 W=47.84  L=0.75 nf=8  ad=7.805  as=7.805  pd=58.18  ps=58.18
+
+* ---- load diode on VCMFB --------------------------------------------------------
+* The sink gates at L 4 put about 6 pF on VCMFB; against XD alone that pole sat
+* near 25 MHz and left pm_cm at 49 deg at ff_hot. A second diode, fed its own
+* bulk current, lowers the node's impedance: the pole rises and the CM
+* crossover falls, each by about 1.5.
+* [cm_dload] share 0.05, gm/Id 10, L 4: 10 sink fingers (4.1772 um) as a diode, 50 uA; mirrors into nothing
+XDL   VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 W=41.772  L=4    nf=10 ad=6.662  as=6.662  pd=52.329 ps=52.329
+* [cm_dload] share 0.05, gm/Id 14, L 0.75: its bulk, 10 fingers of XBP's (50 uA)
+XPL   VCMFB BP  VDD  VDD sky130_fd_pr__pfet_01v8 W=82.1   L=0.75 nf=10 ad=12.73  as=12.73  pd=94.0   ps=94.0
 
 * ---- VTL: the error-pair tail line, replica at CT ------------------------------------
 * A tail finger at VBNT's 0.6 V carried 4-7 % more than the tail at CT's 0.14-0.24 V;
@@ -83,7 +93,7 @@ XRK4  RK3  VSS  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 
 * ---- integrator ---------------------------------------------------------------------
 * [cm_int_tail] share 0.0008, gm/Id 19, L 3: 0.8 uA on VBNT, sets the integrator's gm
-XIT   CI   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=3.456  L=3    nf=1  ad=1.002  as=1.002  pd=7.78   ps=7.78
+XIT   CI   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=4.613  L=4    nf=1  ad=1.338  as=1.338  pd=10.39  ps=10.39
 * [cm_int_pair] share 0.0004, gm/Id 25, L 2: 0.4 uA, deep weak inversion; small gate on SNS, its offset is the loop's
 XI1   NI   SNS  CI   VSS sky130_fd_pr__nfet_01v8 W=8      L=2    nf=2  ad=1.16   as=1.16   pd=10.9   ps=10.9
 * [cm_int_pair] share 0.0004, gm/Id 25, L 2: matched to XI1, gate on VOCM only
