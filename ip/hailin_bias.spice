@@ -43,15 +43,15 @@ XM6   NM   NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=20    L=4   nf=2  ad=4.35  as
 * ---- VBN: fixed-sink replica, cascoded ----------------------------------------------
 * [bias_mirror] share 0.005, gm/Id 12, L 2.0: PMOS copy of I0
 XM7   VBN  VPC  VDD  VDD sky130_fd_pr__pfet_01v8 W=18    L=2   nf=2  ad=3.92  as=3.92  pd=27.9  ps=27.9
-* [bias_ref] share 0, gm/Id 15, L 0.75: cascode at the stage-1 cascodes' density (7.175 um per 15 uA), holds NRN at FP's voltage
+* [bias_ref] share 0, gm/Id 15, L 0.75: cascode on VBNC, holds NRN near the sinks' drain voltage
 XRNK  VBN  VBNC NRN  VSS sky130_fd_pr__nfet_01v8 W=2.392 L=0.75 nf=1 ad=0.694 as=0.694 pd=5.96  ps=5.96
-* [sink_fix] share 0, gm/Id 10, L 3: one sink finger (3.1115 um, 5 uA); the sinks are 20 of it
+* [sink_fix] share 0, gm/Id 10, L 4: one sink finger (4.1772 um, 5 uA); the sinks are 20 of it
 XRN   NRN  VBN  VSS  VSS sky130_fd_pr__nfet_01v8 W=4.1772 L=4  nf=1  ad=1.211 as=1.211 pd=9.514  ps=9.514
 
 * ---- VBNC: NMOS cascode line, 4 I0 R above VSS -------------------------------------
 * [bias_mirror] share 0.005, gm/Id 12, L 2.0: PMOS copy of I0
 XM8   VBNC VPC  VDD  VDD sky130_fd_pr__pfet_01v8 W=18    L=2   nf=2  ad=3.92  as=3.92  pd=27.9  ps=27.9
-* [ncasc] share 0, gm/Id 15, L 0.75: cascode replica diode at the cascodes' density, body at VSS like them
+* [ncasc] share 0, gm/Id 15, L 1: cascode replica diode near the cascodes' density, body at VSS like them
 XRNC  VBNC VBNC SNC  VSS sky130_fd_pr__nfet_01v8 W=3.1074 L=1 nf=1 ad=0.901 as=0.901 pd=7.375  ps=7.375
 * 4 units of R: the replica's source, and so the sinks' drains, at 4 I0 R
 XRNC1 SNC  RNC1 VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
@@ -64,7 +64,7 @@ XRNC4 RNC3 VSS  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 XM9   VBNT VPC  VDD  VDD sky130_fd_pr__pfet_01v8 W=18    L=2   nf=2  ad=3.92  as=3.92  pd=27.9  ps=27.9
 * No cascode fits under VBNT at 125 C. The CMFB tail itself takes its line from a
 * replica in hailin_cmfb; VBNT only sets that replica's 5 uA and the integrator's tail.
-* [cm_tail] share 0, gm/Id 19, L 3: one CMFB-tail finger (21.6 um, 5 uA) as a diode
+* [cm_tail] share 0, gm/Id 19, L 4: one CMFB-tail finger (28.8327 um, 5 uA) as a diode
 XRNT  VBNT VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=28.8327  L=4   nf=1  ad=8.361 as=8.361 pd=58.825 ps=58.825
 
 * ---- VBP: fold-source and stage-2 load replica, cascoded ----------------------------
@@ -72,13 +72,13 @@ XRNT  VBNT VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=28.8327  L=4   nf=1  ad=8.361
 XM10  VBP  NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=20    L=4   nf=2  ad=4.35  as=4.35  pd=30.9  ps=30.9
 * [bias_ref] share 0, gm/Id 20, L 0.75: cascode at a quarter of the PMOS cascodes' density, body at source: holds the replica at ~0.4 V, between the fold sources' 0.28 V and the stage-2 loads' ~1 V
 XRPK  VBP  VBPC PRP  PRP sky130_fd_pr__pfet_01v8 W=58.4  L=0.75 nf=8 ad=8.468 as=8.468 pd=63.4  ps=63.4
-* [fold_src] share 0, gm/Id 10, L 1.5: one fold-source finger (6.6225 um, 5 uA)
+* [fold_src] share 0, gm/Id 10, L 2: one fold-source finger (8.8376 um, 5 uA)
 XRP   PRP  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 W=8.8376 L=2 nf=1  ad=2.563 as=2.563 pd=18.835 ps=18.835
 
 * ---- VBPC: PMOS cascode line, 4 I0 R below VDD ---------------------------------------
 * [bias_mirror] share 0.005, gm/Id 17, L 4.0: NMOS copy of I0, matched to XM6
 XM11  VBPC NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=20    L=4   nf=2  ad=4.35  as=4.35  pd=30.9  ps=30.9
-* [pcasc] share 0, gm/Id 15, L 0.75: cascode replica diode at the cascodes' density, body at VDD like them
+* [pcasc] share 0, gm/Id 15, L 1: cascode replica diode near the cascodes' density, body at VDD like them
 XRPC  VBPC VBPC SPC  VDD sky130_fd_pr__pfet_01v8 W=19.264  L=1 nf=2  ad=4.19 as=4.19 pd=30.636 ps=30.636
 * 4 units of R: the replica's source, and so the fold sources' drains, 4 I0 R below VDD
 XRPC1 VDD  RPC1 VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
@@ -91,7 +91,7 @@ XRPC4 RPC3 SPC  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 XM12  VBPT NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=20    L=4   nf=2  ad=4.35  as=4.35  pd=30.9  ps=30.9
 * [bias_ref] share 0, gm/Id 15, L 0.75: cascode on VBPC at the PMOS cascodes' density, holds PT 4 I0 R below VDD
 XRPTK VBPT VBPC PT   VDD sky130_fd_pr__pfet_01v8 W=14.6  L=0.75 nf=2 ad=2.117 as=2.117 pd=16.78 ps=16.78
-* [tail] share 0, gm/Id 14, L 1.5: two tail fingers (9.5922 um, 2.5 uA each); the tail is 64 of it
+* [tail] share 0, gm/Id 14, L 2: two tail fingers (12.643 um, 2.5 uA each); the tail is 56 of it
 XRPT  PT   VBPT VDD  VDD sky130_fd_pr__pfet_01v8 W=25.286 L=2 nf=2 ad=5.5 as=5.5 pd=39.669 ps=39.669
 
 * ---- estimated wire loads until drawn ---------------------------------------------------

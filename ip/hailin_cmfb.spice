@@ -2,19 +2,13 @@
 * hailin_cmfb.spice
 * Common-mode feedback: direct error path plus integrating trim
 * ============================================================================
-* The NMOS error pair compares the sensed output CM (SNS) with VOCM. Its
-* drains feed PMOS diodes, and the VCMFB diode XD, copied 1:1 into the stage-1
-* CMFB sinks, is fed by three paths:
-*   direct   0.8 I(E2), the only path that carries the signal at the crossover
-*   bulk     50 uA from a VBNT finger through a PMOS mirror, no signal
-*   trim     XTR, set by the integrator on G2 (about 37 uA at tt)
-* The integrator (XI1, XI2 with a PMOS mirror, 8 pF on G2) drives the CM
-* error to its own offset at DC, whatever the gap between the sink current
-* that the stage needs and what the bias lines give. Its zero sits near
-* 0.2 MHz, about a thirtieth of the CM crossover. G2 is bounded by the OTA
-* (XI2's source below, VDD above), so a wound-up trim gives at most its full
-* current and comes back at 0.8 uA / 8 pF (0.1 V/us).
-* A rise of the output CM lowers I(E2) and raises G2, so VCMFB falls.
+* The VCMFB diode XD, copied 1:1 into the stage-1 CMFB sinks, and a load
+* diode XDL take three feeds: the direct path (0.8 I(E2), the only one that
+* carries the signal at the crossover), a bulk current with no signal, and a
+* trim set by the integrator on G2, which drives the CM error to the
+* integrator's own offset at DC. Its zero sits about a thirtieth of the CM
+* crossover down. A wound-up trim gives at most its full current and comes
+* back at 0.8 uA / 8 pF (0.1 V/us).
 .subckt hailin_cmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT
 
 * ---- sense --------------------------------------------------------------------
@@ -33,29 +27,29 @@ XCSP  OUTP SNS  sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
 XCSN  OUTN SNS  sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
 
 * ---- error pair ------------------------------------------------------------------
-* [cm_tail] share 0.04, gm/Id 19, L 3: 40 uA on VTL, 8 fingers of 21.6 um (5 uA); low density for Vds ~0.12 V at ss_cold (LR-3)
+* [cm_tail] share 0.04, gm/Id 19, L 4: 40 uA on VTL, 8 fingers of 28.8327 um (5 uA); low density for headroom at ss_cold (LR-3)
 XET   CT   VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=230.662  L=4    nf=8  ad=37.627  as=37.627  pd=264.714  ps=264.714
-* [cm_pair] share 0.02, gm/Id 21, L 0.75: 20 uA in weak inversion, gate on the sensed CM (DR-2)
+* [cm_pair] share 0.02, gm/Id 21, L 1: 20 uA in weak inversion, gate on the sensed CM (DR-2)
 XE1   D1   SNS  CT   VSS sky130_fd_pr__nfet_01v8 W=102.626  L=1 nf=9  ad=16.534 as=16.534 pd=119.829   ps=119.829
-* [cm_pair] share 0.02, gm/Id 21, L 0.75: matched to XE1, gate on VOCM only
+* [cm_pair] share 0.02, gm/Id 21, L 1: matched to XE1, gate on VOCM only
 XE2   D2   VOCM CT   VSS sky130_fd_pr__nfet_01v8 W=102.626  L=1 nf=9  ad=16.534 as=16.534 pd=119.829   ps=119.829
-* [cm_load] share 0.02, gm/Id 14, L 0.75: PMOS diode of E1, 5 fingers of 4 uA
+* [cm_load] share 0.02, gm/Id 14, L 1: PMOS diode of E1, 5 fingers of 4 uA
 XP1   D1   D1   VDD  VDD sky130_fd_pr__pfet_01v8 W=54.1845  L=1 nf=5  ad=9.428  as=9.428  pd=68.501  ps=68.501
-* [cm_load] share 0.02, gm/Id 14, L 0.75: PMOS diode of E2, matched to XP1
+* [cm_load] share 0.02, gm/Id 14, L 1: PMOS diode of E2, matched to XP1
 XP2   D2   D2   VDD  VDD sky130_fd_pr__pfet_01v8 W=54.1845  L=1 nf=5  ad=9.428  as=9.428  pd=68.501  ps=68.501
 
 * ---- paths into the VCMFB diode ----------------------------------------------------
-* [cm_mirror] share 0.016, gm/Id 14, L 0.75: direct path, 0.8 I(E2); sets the CM crossover
+* [cm_mirror] share 0.016, gm/Id 14, L 1: direct path, 0.8 I(E2); sets the CM crossover
 XP2A  VCMFB D2  VDD  VDD sky130_fd_pr__pfet_01v8 W=43.3476  L=1 nf=4  ad=7.857  as=7.857  pd=57.084  ps=57.084
-* [cm_bulk] share 0.005, gm/Id 19, L 3: one CMFB-tail finger on VBNT, 5 uA into the bulk diode
+* [cm_bulk] share 0.005, gm/Id 19, L 4: one CMFB-tail finger on VBNT, 5 uA into the bulk diode
 XBN   BP   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=28.8327 L=4   nf=1  ad=8.361  as=8.361  pd=58.825 ps=58.825
-* [cm_bulk] share 0.005, gm/Id 14, L 0.75: bulk diode, one 8.21 um finger of XP1's; carries no CM signal
+* [cm_bulk] share 0.005, gm/Id 14, L 0.75: bulk diode, 5 uA; carries no CM signal
 XBP   BP   BP   VDD  VDD sky130_fd_pr__pfet_01v8 W=8.21   L=0.75 nf=1  ad=2.381  as=2.381  pd=17.2   ps=17.2
 * [cm_bulk] share 0.05, gm/Id 14, L 0.75: bulk, 10 fingers of XBP's (50 uA), kept off D1 and D2 so their poles stay high
 XPB   VCMFB BP  VDD  VDD sky130_fd_pr__pfet_01v8 W=82.1   L=0.75 nf=10 ad=12.73  as=12.73  pd=94.0   ps=94.0
-* [sink_cm] share 0.10, gm/Id 10, L 3: VCMFB diode, 20 fingers of the CMFB sinks' 3.1115 um (100 uA)
+* [sink_cm] share 0.10, gm/Id 10, L 4: VCMFB diode, 20 fingers of the CMFB sinks' 4.1772 um (100 uA)
 XD    XDX  VCMFB VSS VSS sky130_fd_pr__nfet_01v8 W=83.544  L=4    nf=20 ad=12.72  as=12.72  pd=99.901 ps=99.901
-* [cm_dcasc] share 0, gm/Id 15, L 0.75: cascode on VKC at the stage-1 NMOS cascodes' density, holds XDX at the sinks' 4 I0 R
+* [cm_dcasc] share 0, gm/Id 15, L 0.75: cascode on VKC, holds XDX at the sinks' 4 I0 R
 XDC   VCMFB VKC XDX  VSS sky130_fd_pr__nfet_01v8 W=47.84  L=0.75 nf=8  ad=7.805  as=7.805  pd=58.18  ps=58.18
 
 * ---- load diode on VCMFB --------------------------------------------------------
@@ -73,9 +67,9 @@ XPL   VCMFB BP  VDD  VDD sky130_fd_pr__pfet_01v8 W=82.1   L=0.75 nf=10 ad=12.73 
 * VOCM is here, so an error-pair copy on it holds the replica's drain where CT sits.
 * [cm_bulk] share 0.005, gm/Id 14, L 0.75: one XBP finger, 5 uA into the line
 XTP   VTL  BP   VDD  VDD sky130_fd_pr__pfet_01v8 W=8.21   L=0.75 nf=1  ad=2.381  as=2.381  pd=17.2   ps=17.2
-* [cm_pair] share 0, gm/Id 21, L 0.75: error-pair copy at its density (5 uA), gate on VOCM only: holds CTR at CT
+* [cm_pair] share 0, gm/Id 21, L 1: error-pair copy at its density (5 uA), gate on VOCM only: holds CTR at CT
 XEC   VTL  VOCM CTR  VSS sky130_fd_pr__nfet_01v8 W=25.6596  L=1 nf=2  ad=5.581  as=5.581  pd=40.229  ps=40.229
-* [cm_tail] share 0, gm/Id 19, L 3: one tail finger (21.6 um, 5 uA) at CT's voltage; XET is 8 of it
+* [cm_tail] share 0, gm/Id 19, L 4: one tail finger (28.8327 um, 5 uA) at CT's voltage; XET is 8 of it
 XTL   CTR  VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=28.8327   L=4    nf=1  ad=8.361  as=8.361  pd=58.825  ps=58.825
 
 * ---- VKC: the NMOS cascode line, rebuilt here ----------------------------------------
@@ -92,7 +86,7 @@ XRK3  RK2  RK3  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 XRK4  RK3  VSS  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 
 * ---- integrator ---------------------------------------------------------------------
-* [cm_int_tail] share 0.0008, gm/Id 19, L 3: 0.8 uA on VBNT, sets the integrator's gm
+* [cm_int_tail] share 0.0008, gm/Id 19, L 4: 0.8 uA on VBNT (0.16 of a tail finger), sets the integrator's gm
 XIT   CI   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=4.613  L=4    nf=1  ad=1.338  as=1.338  pd=10.39  ps=10.39
 * [cm_int_pair] share 0.0004, gm/Id 25, L 2: 0.4 uA, deep weak inversion; small gate on SNS, its offset is the loop's
 XI1   NI   SNS  CI   VSS sky130_fd_pr__nfet_01v8 W=8      L=2    nf=2  ad=1.16   as=1.16   pd=10.9   ps=10.9

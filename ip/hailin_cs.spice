@@ -2,25 +2,25 @@
 * hailin_cs.spice
 * Second stage: common source with Miller compensation
 * ============================================================================
-* O1P drives OUTP (inverting). About 27 uA of each side's 175 uA goes into
+* O1P drives OUTP (inverting). About 27 uA of each side's 200 uA goes into
 * the feedback network.
 .subckt hailin_cs VDD VSS O1P O1N OUTP OUTN VBP
 
 * ---- common source and loads ---------------------------------------------------
-* [cs2] share 0.175, gm/Id 8, L 1.5: 175 uA; Vgs ~0.85 V holds O1's sink and cascode (DR-4)
+* [cs2] share 0.2, gm/Id 8, L 2: 200 uA; Vgs ~0.85 V holds O1's sink and cascode (DR-4)
 XM2P OUTP O1P VSS VSS sky130_fd_pr__nfet_01v8 W=39.8511  L=2 nf=3  ad=7.705 as=7.705 pd=55.455  ps=55.455
-* [cs2] share 0.175, gm/Id 8, L 1.5: matched to XM2P
+* [cs2] share 0.2, gm/Id 8, L 2: matched to XM2P
 XM2N OUTN O1N VSS VSS sky130_fd_pr__nfet_01v8 W=39.8511  L=2 nf=3  ad=7.705 as=7.705 pd=55.455  ps=55.455
-* [load2] share 0, gm/Id 10, L 1.5: 175 uA on VBP, 35 fold-source fingers (6.6225 um, 5 uA), Vdsat ~0.18 V (DR-5)
+* [load2] share 0, gm/Id 10, L 2: 200 uA on VBP, 40 fold-source fingers (8.8376 um, 5 uA), Vdsat ~0.18 V (DR-5)
 XL2P OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=353.508 L=2 nf=40 ad=52.54 as=52.54 pd=386.126 ps=386.126
-* [load2] share 0, gm/Id 10, L 1.5: matched to XL2P
+* [load2] share 0, gm/Id 10, L 2: matched to XL2P
 XL2N OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=353.508 L=2 nf=40 ad=52.54 as=52.54 pd=386.126 ps=386.126
 
 * ---- compensation ------------------------------------------------------------------
-* [rz] nulling resistor, about 1.2 kohm (~1.3/gm2, gm2 ~1.1 mS): moves the Miller zero into the left half plane
+* [rz] nulling resistor, about 1.2 kohm (~1.9/gm2, gm2 ~1.6 mS): moves the Miller zero into the left half plane
 XRZP OUTP CZP VSS sky130_fd_pr__res_high_po_1p41 L=5
 XRZN OUTN CZN VSS sky130_fd_pr__res_high_po_1p41 L=5
-* [cc] Miller cap 3.0 pF: DM crossover beta*gm1/(2 pi Cc) ~8 MHz with beta ~0.12, gm1 ~1.3 mS
+* [cc] Miller cap 3.0 pF: DM crossover beta*gm1/(2 pi Cc) ~7 MHz with beta ~0.12, gm1 ~1.2 mS
 XCCP O1P  CZP sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
 XCCN O1N  CZN sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
 
