@@ -54,13 +54,13 @@ XDC   VCMFB VKC XDX  VSS sky130_fd_pr__nfet_01v8 W=47.84  L=0.75 nf=8  ad=7.805 
 
 * ---- load diode on VCMFB --------------------------------------------------------
 * The sink gates at L 4 put about 6 pF on VCMFB; against XD alone that pole sat
-* near 25 MHz and left pm_cm at 49 deg at ff_hot. A second diode, fed its own
-* bulk current, lowers the node's impedance: the pole rises and the CM
-* crossover falls, each by about 1.5.
-* [cm_dload] share 0.05, gm/Id 10, L 4: 10 sink fingers (4.1772 um) as a diode, 50 uA; mirrors into nothing
+* near 25 MHz and left pm_cm at 49 deg at ff_hot. A second diode lowers the
+* node's impedance: the pole rises and the CM crossover falls, each by about
+* 1.5.
+* [cm_dload] share 0.045, gm/Id 10, L 4: 10 sink fingers (4.1772 um) as a diode, a third of the node current; mirrors into nothing
 XDL   VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 W=41.772  L=4    nf=10 ad=6.662  as=6.662  pd=52.329 ps=52.329
-* [cm_dload] share 0.05, gm/Id 14, L 0.75: its bulk, 10 fingers of XBP's (50 uA)
-XPL   VCMFB BP  VDD  VDD sky130_fd_pr__pfet_01v8 W=82.1   L=0.75 nf=10 ad=12.73  as=12.73  pd=94.0   ps=94.0
+* [cm_dload] share 0.025, gm/Id 14, L 0.75: more bulk, 5 fingers of XBP's (25 uA); 50 uA left the trim 19 uA of downward range, too little for 1 sample in 300
+XPL   VCMFB BP  VDD  VDD sky130_fd_pr__pfet_01v8 W=41.05  L=0.75 nf=5  ad=7.143  as=7.143  pd=52.74  ps=52.74
 
 * ---- VTL: the error-pair tail line, replica at CT ------------------------------------
 * A tail finger at VBNT's 0.6 V carried 4-7 % more than the tail at CT's 0.14-0.24 V;

@@ -33,6 +33,8 @@ each section names the runs that showed them.
 
 ## 2. Bias generator (hailin_bias)
 
+These notes are from the first cut, whose reference widths were trimmed at tt;
+section 7 replaces them with unit-finger replicas.
 
 From runs of `benches/startup.sp` and of one-off decks at tt, ss_cold and
 ff_hot that were not kept (branch currents, consumer replicas), schematic.
@@ -310,13 +312,30 @@ extracted hailin_fc, and `make split`.
 - **The split search, rerun with the ranking by margins sorted from the
   worst, chose the same split at L 2 um** (pm_dm 64.4 deg at tt on the
   schematic). With the drawn stage at that L, pm_dm fell to 56.6 deg and
-  pm_cm to 47.5 deg at ff_hot (stb_dm, stb_cm). The search judged the
+  pm_cm to 47.5 deg at ff_hot (stb_dm, stb_cm): the search had judged the
   candidates at tt alone. Fix: every candidate is simulated at tt, ss_cold
-  and ff_hot and each figure is taken at its worst corner (`make split`).
+  and ff_hot, and each figure is taken at its worst corner (`make split`).
 - **The search scaled unit-finger current sources in width**, which breaks
-  their replicas. Fix: a group drawn in unit fingers (tail, fold sources,
-  sinks, stage-2 loads, CMFB tail) changes its finger count with its share,
-  every other group its width (`sizing/search.py`, `resize`).
+  their replicas, and its finger counts (21 fold-source fingers, 17.5 sink
+  fingers) did not fit the drawn rows. Fix: a group drawn in unit fingers
+  changes its finger count with its share, rounded up to whole layout rows
+  (tail and sinks 4, fold sources 8); every other group changes its width.
+  The first cut applied the rows' multiple to the bias block's one-finger
+  replicas too, which then carried four times their current, and every
+  candidate failed. Fix: the multiple binds only the drawn consumers.
+- **The search, judged at three corners, chose stage 1 0.35, stage 2 0.40
+  at L 2 um** (s35_40_15_L2), and the netlists took its sizes. On the drawn
+  stage pm_cm was then 48.9 deg at ff_hot (stb_cm): the CMFB sinks and the
+  VCMFB diode at L 4 put about 6 pF on VCMFB, a pole near 25 MHz against a
+  7.9 MHz CM crossover. Three changes were tried at ff_hot on copies:
+  1.5 pF sense capacitors raised to 2.5 and 3.5 pF gave 48.2 and 47.8 deg;
+  a 5 kohm degeneration of the direct path gave 44.2 deg (its lower
+  crossover met the integrator's phase); twice the integrator capacitor gave
+  49.3 deg. Fix: a load diode on VCMFB (10 sink fingers, 50 uA of its own
+  bulk) lowers the node's impedance, so its pole rises and the crossover
+  falls: 62.0 / 63.7 / 58.3 deg at tt / ss_cold / ff_hot, and 56.6 deg at
+  the worst crossing. It costs 50 uA (1.02 mA at tt). The search's figures
+  in doc/sizing.md are from before this diode.
 - **Choosing the circuit fault.** Cc returned to the other side's O1 gives
   pm_dm -56.5 deg at ss_cold and -59.8 deg at ff_hot (stb_dm on a patched
   copy), far past the 55 deg row at the corner with the most margin; Cc of
