@@ -203,6 +203,21 @@ def render(config, corner_values, offsets, recovers, corners_run):
             cells.append(text)
         lines.append(f"| {row} | {limit_text(spec)} | " + " | ".join(cells) + " |")
 
+    # recovery, judged before the failures are listed
+    recovery = ["", "## 5. Recovery on a 10 ms supply ramp", "",
+                "The recover_ramp bench holds the outputs at either rail through a 10 ms supply",
+                "ramp and reads the output CM error 29 us after release against the row",
+                f"recover_ramp_10ms ({limit_text(specs['recover_ramp_10ms'])}).",
+                "", "| corner and condition | output CM error (mV) |", "|---|---|"]
+    for row, corner, cond, value, unit in recovers:
+        if row != "recover_ramp_10ms":
+            continue
+        margin = judge(value, specs[row])
+        recovery.append(f"| {corner} {cond} | {value:.4g}{' MISSED' if margin < 0 else ''} |")
+        if margin < 0:
+            failures.append(f"{row} at {corner} {cond}".rstrip() +
+                            f": {value:.4g} against {limit_text(specs[row])}, by {-margin:.3g}")
+
     lines += ["", "## 3. Failures", ""]
     if failures:
         lines.append("These rows miss, or gave no value, at a corner:")
@@ -220,14 +235,7 @@ def render(config, corner_values, offsets, recovers, corners_run):
         n, mean, sigma, worst = statistics(offsets[key])
         lines.append(f"| {key.replace('_', ' ')} | {n} | {mean:.3f} | {sigma:.3f} | {worst:.3f} |")
 
-    # recovery
-    lines += ["", "## 5. Recovery on a 10 ms supply ramp", "",
-              "The recover_ramp bench holds the outputs at either rail through a 10 ms supply",
-              "ramp and reads the output CM error 29 us after release (limit of the recover row, 10 mV).",
-              "", "| corner and condition | output CM error (mV) |", "|---|---|"]
-    for row, corner, cond, value, unit in recovers:
-        if row == "recover_ramp_10ms":
-            lines.append(f"| {corner} {cond} | {value:.4g}{' MISSED' if value > 10 else ''} |")
+    lines += recovery
     return "\n".join(lines) + "\n", failures
 
 

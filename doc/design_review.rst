@@ -127,7 +127,7 @@ The second table holds the findings on the first circuit at its corners.
    * - LR-1
      - Output CM error 12.8 mV at ff_hot; 20 of 30 mismatch samples over 10 mV
      - high
-     - Integrating trim path (OTA on SNS and VOCM into 8 pF driving a PMOS trim); bulk current without signal
+     - Integrating trim path (OTA on SNS and VOCM into 8 pF driving a PMOS trim) with downward range for 300 mismatch samples; bulk current without signal
      - Rows ``output_cm``, ``recover`` and ``output_cm_mismatch`` (30 samples, every sample) in CI
    * - LR-2
      - Bias replicas do not track their consumers over corners
@@ -167,8 +167,8 @@ The second table holds the findings on the first circuit at its corners.
    * - LR-9
      - Little CM phase margin left for extraction
      - medium
-     - Larger sense capacitors (1.5 pF) against the SNS gates
-     - Row ``pm_cm`` on the extracted stage in CI
+     - 1.5 pF sense capacitors against the SNS gates; a load diode on VCMFB that raises its pole
+     - Row ``pm_cm`` on the extracted stage in CI; crossings record
 
 4. Review of the plan for corners, layout and model
 ===================================================

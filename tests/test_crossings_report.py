@@ -69,3 +69,16 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
     (bad / "run.log").write_text("offset: not a working amplifier\n")
     with pytest.raises(report.ReportError):
         report.sample_values(tmp_path, "offset", "vos_mv")
+
+
+def test_a_recovery_miss_is_a_failure_in_both_orders():
+    config = report.load_config(report.CONFIG)
+    offsets = report.sample_values(CASES / "offset", "offset", "vos_mv")
+    recovers = [("recover_ramp_10ms", "ss_cold", "rail=1 vicm=0.0", 11.37, "mV"),
+                ("recover_ramp_10ms", "tt", "rail=1 vicm=0.0", 0.92, "mV")]
+    for order in (recovers, list(reversed(recovers))):
+        text, failures = report.render(config, [], offsets, order, [])
+        assert failures == ["recover_ramp_10ms at ss_cold rail=1 vicm=0.0: 11.37 against <= 10 mV, by 1.37"]
+        assert "| ss_cold rail=1 vicm=0.0 | 11.37 MISSED |" in text
+        assert "| tt rail=1 vicm=0.0 | 0.92 |" in text
+        assert "Every row is met" not in text

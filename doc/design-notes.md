@@ -306,9 +306,6 @@ extracted hailin_fc, and `make split`.
   the run simulated (cells.spice in the run folder), leaves out devices whose
   drain is their source, and finds each consumer group by its gate and drain
   nets, summing its fingers.
-- **The power-up time read 9.4-9.7 us at ss_cold** (main), against 2.7 us at
-  tt: the integrator's 0.8 uA tail, lower at ss_cold, slews its 8 pF from the
-  split start point. It is kept: the project row bounds it at 12 us.
 - **The split search, rerun with the ranking by margins sorted from the
   worst, chose the same split at L 2 um** (pm_dm 64.4 deg at tt on the
   schematic). With the drawn stage at that L, pm_dm fell to 56.6 deg and
@@ -336,6 +333,35 @@ extracted hailin_fc, and `make split`.
   falls: 62.0 / 63.7 / 58.3 deg at tt / ss_cold / ff_hot, and 56.6 deg at
   the worst crossing. It costs 50 uA (1.02 mA at tt). The search's figures
   in doc/sizing.md are from before this diode.
+- **One sample in 300 left the output CM 50 mV high** (sample 244 of the
+  300-sample offset run at tt, every vicm; `make crossings`). Its integrator
+  output G2 sat at 1.76 V with the trim off: with the load diode's 50 uA of
+  bulk the trim rested at about 19 uA and had no more downward range than
+  that. Fix: the load diode's bulk at 25 uA, so the trim rests near 44 uA;
+  the sample now sits 0.6 mV from VOCM (the same deck rerun with the new
+  hailin_cmfb, ngspice in hsa mode as signoff runs it).
+- **At ss_cold the outputs sit near VSS for about 7 us of the power-up**
+  (main, vicm 0.4: output CM 0.78 V below VOCM from 9 to 16 us), while the
+  integrator's 0.56 uA tail slews its 8 pF; power-up ends at 11.2 us against
+  the 12 us row. Kept: it is inside the row, and a faster integrator moves
+  its zero toward the CM crossover. A slew-boosted integrator is the next
+  step if the row tightens.
+- **Recovery from outputs held at VDD through a 10 ms ramp misses at
+  ss_cold** (recover_ramp, `make crossings`): 11.37 mV at vicm 0 and 10.10 mV
+  at vicm 0.4, 29 us after release, against 10 mV. The integrating OTA's PMOS
+  mirror needs about 1.25 V at ss_cold, so its input range ends near 1.0 V:
+  with SNS held near VDD its input device falls into triode, G2 sinks to the
+  OTA's common source and the trim turns fully on, the wrong way, until the
+  outputs are released. Three changes were tried, none kept:
+  1. twice the integrator tail (1.6 uA): the outputs latched high at ss_cold
+     in main and in recover_ramp (775 mV), and pm_cm fell to 53.4 deg at
+     ff_hot;
+  2. mirror loads of 40 um for a lower Vsg: 162 mV in recover_ramp;
+  3. copies of the error pair's currents (1/40 each) steering G2 at any
+     error: power-up did not end by 20 us at any corner and pm_cm fell to
+     49.6 deg at ff_hot.
+  The miss stays in `signoff/pending` with its figure. Every other crossing
+  case and every CI row holds.
 - **Choosing the circuit fault.** Cc returned to the other side's O1 gives
   pm_dm -56.5 deg at ss_cold and -59.8 deg at ff_hot (stb_dm on a patched
   copy), far past the 55 deg row at the corner with the most margin; Cc of
