@@ -249,7 +249,9 @@ From `signoff sim` runs named in each note, schematic.
   1.5998 / 1.5998 / 1.5995 at tt / ss_cold / ff_hot, and post_thd rejects more
   than 1 %. Convergence at ff_hot (the worst THD) by halving tmax from 20 ns to
   10 ns (`signoff sim signoff/hailin.toml thd --corner ff_hot --at tmax=10n`):
-  -89.855 and -89.855 dBc at vicm 0, -89.1498 and -89.1499 dBc at vicm 0.4.
+  -89.855 and -89.855 dBc at vicm 0, -89.1498 and -89.1499 dBc at vicm 0.4 on
+  the first network; on the final design with the drawn stage, -92.196 and
+  -92.196 dBc at vicm 0, -91.519 and -91.519 dBc at vicm 0.4.
 - **`let x = (a > b) * a` failed in the gain deck**: `>` is read as output
   redirection in a control line. Fix: `gt` and `le`.
 - **The recover bench cannot run a 10 ms ramp**: it stops at 40 us. Fix: a
