@@ -18,14 +18,14 @@ Xdut VDD VSS INP INN OUTP OUTN VOCM hailin
 XREP RGREP 0 0 0 0 0 0 hailin_fb
 VREP RGREP 0 0.1
 
-* ---- sources: 20 kHz from 40 us, 1 k a side -------------------------------------
-BSP SP 0 V = {vicm} + 0.1 * (1 + 1k * (-i(VREP)) / 0.1) * sin(2 * pi * 20k * (time - 40u)) * u(time - 40u)
-BSN SN 0 V = {vicm} - 0.1 * (1 + 1k * (-i(VREP)) / 0.1) * sin(2 * pi * 20k * (time - 40u)) * u(time - 40u)
+* ---- sources: 20 kHz from 50 us, 1 k a side -------------------------------------
+BSP SP 0 V = {vicm} + 0.1 * (1 + 1k * (-i(VREP)) / 0.1) * sin(2 * pi * 20k * (time - 50u)) * u(time - 50u)
+BSN SN 0 V = {vicm} - 0.1 * (1 + 1k * (-i(VREP)) / 0.1) * sin(2 * pi * 20k * (time - 50u)) * u(time - 50u)
 RSP SP INP 1k
 RSN SN INN 1k
 
-* VOCM: 50 mV step at 20 us, back at 30 us
-VOC VOCS 0 PWL(0 0.8 20u 0.8 20.002u 0.85 30u 0.85 30.002u 0.8)
+* VOCM: 50 mV step at 30 us, back at 40 us
+VOC VOCS 0 PWL(0 0.8 30u 0.8 30.002u 0.85 40u 0.85 40.002u 0.8)
 ROC VOCS VOCM 1k
 
 * ---- ADC sampling capacitors ------------------------------------------------
@@ -38,23 +38,24 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save VDD OUTP OUTN INP INN VOCM i(Vdd) i(VOC)
-tran 20n 140u 0 50n
+tran 20n 150u 0 50n
 
+* idle: 19 us after the supply, once the slowest power-up (ss_cold) is over
 * idle supply current
 let idd = -i(Vdd)
-meas tran idd_a avg idd from=15u to=20u
+meas tran idd_a avg idd from=25u to=30u
 let idd_ma = idd_a * 1e3
 echo "idd_ma = $&idd_ma"
 
 * VOCM pin current: a gate only
-meas tran ivocm_a avg i(VOC) from=15u to=19.9u
+meas tran ivocm_a avg i(VOC) from=25u to=29.9u
 let ivocm_na = abs(ivocm_a) * 1e9
 echo "ivocm_na = $&ivocm_na"
 
 * output CM step response
 let vcm = (v(OUTP) + v(OUTN)) / 2
-meas tran cm0 avg vcm from=18u to=20u
-meas tran cm1 avg vcm from=29u to=30u
+meas tran cm0 avg vcm from=28u to=30u
+meas tran cm1 avg vcm from=39u to=40u
 let vocm_step_pct = (cm1 - cm0) / 0.05 * 100
 echo "vocm_step_pct = $&vocm_step_pct"
 

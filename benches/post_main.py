@@ -13,8 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 F0           = 20e3       # signal frequency, Hz
-T_END        = 140e-6     # end of the record
-T_VOCM_STEP  = 20e-6      # the VOCM step: power-up must be over before it
+T_END        = 150e-6     # end of the record
+T_VOCM_STEP  = 30e-6      # the VOCM step: power-up must be over before it
 CM_BAND      = 10e-3      # power-up ends when the output CM stays this close to VOCM
 SUPPLY_FINAL = 1e-3       # VDD counts as final within this of its end value
 

@@ -17,8 +17,8 @@ import post_main  # noqa: E402  (benches/ on the path above)
 
 
 def write_main(path, gain=4.0, cm=0.8, vocm=0.8, n=7001):
-    t = np.linspace(0, 140e-6, n)
-    s = np.where(t >= 40e-6, np.sin(2 * np.pi * 20e3 * (t - 40e-6)), 0.0)
+    t = np.linspace(0, 150e-6, n)
+    s = np.where(t >= 50e-6, np.sin(2 * np.pi * 20e3 * (t - 50e-6)), 0.0)
     vin = 0.1 * s                         # each pin +/-0.1 V: 0.4 Vppd differential
     outp, outn = cm + gain * vin, cm - gain * vin
     with open(path, "w") as f:

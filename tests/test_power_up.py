@@ -86,10 +86,10 @@ def test_failures():
 # ---- benches/post_main.py ---------------------------------------------------
 
 def write_main(path, tau=TAU, vdd_final=1.8):
-    t = np.linspace(0, 140e-6, 28001)
+    t = np.linspace(0, 150e-6, 30001)
     vdd = np.clip((t - 1e-6) / 5e-6, 0, 1) * vdd_final
     cm = 0.8 + np.where(t < 6e-6, -0.5, 0.1 * np.exp(-(t - 6e-6) / tau))
-    vin = np.where(t >= 40e-6, 0.1 * np.sin(2 * np.pi * 20e3 * (t - 40e-6)), 0.0)
+    vin = np.where(t >= 50e-6, 0.1 * np.sin(2 * np.pi * 20e3 * (t - 50e-6)), 0.0)
     cols = (t, vdd, cm + 4 * vin, cm - 4 * vin, 0.2 + vin, 0.2 - vin, np.full_like(t, 0.8))
     with open(path, "w") as f:
         f.write(" time vdd outp outn inp inn vocm\n")

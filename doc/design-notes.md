@@ -348,6 +348,13 @@ extracted hailin_fc, and `make split`.
   the 12 us row. Kept: it is inside the row, and a faster integrator moves
   its zero toward the CM crossover. A slew-boosted integrator is the next
   step if the row tightens.
+- **The VOCM pin drew 2.28 nA at ss_cold, vicm 0.4** (vocm_load row, limit
+  1 nA, in the first whole CI run after the changes above). It was no DC
+  load: main read it 9 to 14 us after the supply, while the slow power-up at
+  ss_cold was still charging the gates on VOCM (7.2 nA at 17 us, below
+  1e-13 A by 25 us, from the same deck with i(VOC) printed). Fix: main reads
+  its idle figures 19 to 24 us after the supply and steps VOCM after them,
+  with the sine from 50 us; the pin now draws 1e-6 nA or less.
 - **Recovery from outputs held at VDD through a 10 ms ramp misses at
   ss_cold** (recover_ramp, `make crossings`): 11.37 mV at vicm 0 and 10.10 mV
   at vicm 0.4, 29 us after release, against 10 mV. The integrating OTA's PMOS
