@@ -7,7 +7,8 @@ sampling capacitors with 1.6 Vppd around VOCM = 0.8 V, from 1.62 to 1.98 V over
 -40 to 125 C, on at most 1.2 mA at typical. Offset is untrimmed and there is no
 logic. Every transistor is sized by gm/Id resource allocation (section 6).
 
-The whole amplifier works at every corner and crossing in ngspice. The
+The whole amplifier meets every row of the specification at the three
+corners in ngspice, and every row but one recovery case at the crossings. The
 folded-cascode stage is drawn, and every bench simulates its extracted
 netlist; the other blocks are schematic. The real-number model and the
 datasheet are not built yet (section 10).
@@ -47,7 +48,59 @@ The five blocks are listed below with their design currents at tt.
 
 ## 3. Results
 
-RESULTS_TABLE
+The figures below are from `signoff run signoff/hailin.toml` as `.ci/run`
+ran it (`make test`) on 2026-12-22, at the three corners of the locked limits:
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff,
+1.98 V, 125 C, R and C low). Every row simulates hailin_fc **extracted** from
+its layout (capacitance only) and the other four blocks as **schematic**, except
+resistor_noise (a lone resistor). signoff's table words every row "on the
+schematic" for this mixed netlist; its notes name the four blocks without a
+layout, and each run's `cells.spice` holds the extracted stage. Each figure is
+the worst over the row's conditions (vicm 0 and 0.4 where the row names them).
+The verdict of that run is SIGNOFF OPEN: only the model row is open.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| function: gain error, 20 kHz, 1.6 Vppd | <= 1 % | 0.010 % | 0.008 % | 0.019 % | met |
+| output CM error while amplifying | <= 10 mV | 0.92 mV | 0.85 mV | 1.11 mV | met |
+| supply current, idle, from a transient | <= 1.2 mA (tt) | 1.017 mA | - | - | met |
+| THD, 1.6 Vppd, 20 kHz | <= -75 dBc | -104.8 dBc | -107.9 dBc | -91.5 dBc | met |
+| open-loop DC gain | >= 78 dB | 99.5 dB | 101.2 dB | 94.4 dB | met |
+| DM phase margin | >= 55 deg | 69.3 deg | 72.2 deg | 64.2 deg | met |
+| CM phase margin | >= 45 deg | 60.9 deg | 62.1 deg | 57.3 deg | met |
+| 0.1 % settling, 1 V differential step | <= 400 ns | 113.5 ns | 123.2 ns | 109.1 ns | met |
+| dynamic range, 100 Hz-1 MHz (.noise) | >= 68 dB | 71.4 dB | 71.9 dB | 71.1 dB | met |
+| offset sigma, 30 fixed-seed samples | <= 3 mV | 1.50 mV | 1.56 mV | 1.41 mV | met |
+| bias start-up, ramps 1 us / 100 us / 10 ms | >= 1 uA | 4.98 uA | 3.58 uA | 7.24 uA | met |
+| model settling against transistors | <= 10 % | - | - | - | no model yet (pending) |
+| stretch: THD at tt | <= -85 dBc | -105.0 dBc | | | met (gates nothing) |
+| stretch: dynamic range | >= 74 dB | 71.4 dB | 71.9 dB | 71.1 dB | missed (gates nothing) |
+
+The project's own rows, from the same run, are listed next.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| headroom: least Vds - Vdsat over every stage (op) | >= 50 mV | 91.9 mV | 82.1 mV | 96.1 mV |
+| bias replicas: worst group current over its design value | <= 3 % | 1.18 % | 1.51 % | 1.40 % |
+| output CM error, 30 mismatch samples, every sample | <= 10 mV | 4.38 mV | 4.38 mV | 4.58 mV |
+| gain error, 30 mismatch samples, every sample | <= 1 % | 0.41 % | - | - |
+| recovery from either rail, 1 us ramp | <= 10 mV | 0.92 mV | 0.85 mV | 1.11 mV |
+| power-up: VDD final to output CM within 10 mV | <= 12 us | 4.6 us | 11.2 us | 1.0 us |
+| start-up from a held-off core | >= 1 uA | 4.98 uA | 3.58 uA | 7.24 uA |
+| start-up injector once running | <= 0.01 uA | 5e-8 uA | 3e-11 uA | 2e-5 uA |
+| current into VOCM | <= 1 nA | 2e-9 nA | 2e-6 nA | 8e-10 nA |
+| one res_high_po unit's .noise over 4kTR | 0.95-1.05 | 1.000 | 1.000 | 1.000 |
+
+The drawn stage's own run (`signoff run signoff/hailin_fc.toml`, same CI run)
+ends SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic, an LVS
+match, C extraction, the stage's transconductance 1.14 / 1.01 / 1.32 mS at
+tt / ss_cold / ff_hot (>= 1 mS), and the layout fault caught by LVS. The cell
+is 22,732 um^2 with 2,361 fF of wiring capacitance. The circuit fault
+(`cc_other_side`) takes pm_dm to -66 to -69 deg at the three corners and is
+caught. The crossings (`make crossings`, doc/crossings.md) meet every row at
+twelve corners except the 10 ms recovery with the outputs held at VDD at
+ss_cold (11.4 mV against 10 mV), which stays in `signoff/pending`. `.ci/run`
+took 4 min 37 s on 8 cores.
 
 ## 4. How to run
 
@@ -112,6 +165,8 @@ Sizing and Bias Selection.
 over two rows, dummies at each end of each row) in its own n-well at TAIL. The
 sinks and fold sources are interdigitated and mirrored row to row, the
 cascodes sit beside them, and every port is labelled on metal in the top cell.
+
+The picture is made by `layout/hailin_fc.py --png doc/hailin_fc_layout.png`.
 
 ![hailin_fc layout](doc/hailin_fc_layout.png)
 

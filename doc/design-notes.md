@@ -291,8 +291,9 @@ at the mirrored place on the right.
   the dummies' gate bus (TAIL) is the top bus of each pair row, so it shields
   the input buses from the next row. VIP and VIN now carry 81.0 and 80.8 fF.
 
-The drawn widths are the schematic's finger widths on the 5 nm grid (8.975
-against 8.9731 um for the pair, 9.59 against 9.5922 for the tail); LVS merges
+The drawn widths are the schematic's finger widths on the 5 nm grid (in the
+first sizes, 8.975 against 8.9731 um for the pair, 9.59 against 9.5922 for the
+tail); LVS merges
 the fingers and compares the totals within 1 %, and the largest difference
 is 0.05 % (the sinks, 3.11 against 3.1115 um).
 
