@@ -3,11 +3,8 @@
 # post_thd.py
 # THD and swing of the thd bench's output
 # ============================================================================
-"""Reads thd.dat from $SIGNOFF_DIR, or the folder given as the first argument.
-
-A THD taken at another amplitude is not the specified figure, so a swing more
-than 1 % from 1.6 Vppd fails, as does any record that cannot be measured.
-"""
+# A THD taken at another amplitude is not the specified figure, so a swing
+# more than 1 % from 1.6 Vppd fails, as does any record that cannot be measured.
 import math
 import os
 import sys

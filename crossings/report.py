@@ -3,12 +3,8 @@
 # report.py
 # Writes the crossings record from signoff sim results
 # ============================================================================
-"""python3 crossings/report.py CORNERS_DIR OFFSET_DIR RECOVER_DIR OUT.md
-
-Each *_DIR is the --out folder of one signoff sim run. A row with no value at
-a crossing where it should have one counts as a failure, and any unreadable
-input stops the script with a non-zero exit.
-"""
+# A row with no value at a crossing where it should have one counts as a
+# failure, and any unreadable input stops the script with a non-zero exit.
 import csv
 import math
 import re
