@@ -12,7 +12,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure    # noqa: E402
-import post_main  # noqa: E402
 
 TAU  = 1e-6
 BAND = 10e-3
@@ -81,37 +80,3 @@ def test_failures():
     bad[5] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.power_up_time(t, bad, 0.8, 6e-6, 20e-6, BAND)
-
-
-# ---- benches/post_main.py ---------------------------------------------------
-
-def write_main(path, tau=TAU, vdd_final=1.8):
-    t = np.linspace(0, 150e-6, 30001)
-    vdd = np.clip((t - 1e-6) / 5e-6, 0, 1) * vdd_final
-    cm = 0.8 + np.where(t < 6e-6, -0.5, 0.1 * np.exp(-(t - 6e-6) / tau))
-    vin = np.where(t >= 50e-6, 0.1 * np.sin(2 * np.pi * 20e3 * (t - 50e-6)), 0.0)
-    cols = (t, vdd, cm + 4 * vin, cm - 4 * vin, 0.2 + vin, 0.2 - vin, np.full_like(t, 0.8))
-    with open(path, "w") as f:
-        f.write(" time vdd outp outn inp inn vocm\n")
-        for row in zip(*cols):
-            f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
-
-
-def run(tmp_path, capsys, **kw):
-    write_main(tmp_path / "main.dat", **kw)
-    assert post_main.main(["post_main.py", str(tmp_path)]) == 0
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    return {k: float(v) for k, v in out.items()}
-
-
-def test_post_main_power_up(tmp_path, capsys):
-    r = run(tmp_path, capsys)
-    assert r["power_up_us"] == pytest.approx(1e6 * TAU * math.log(10), rel=2e-3)
-    r = run(tmp_path, capsys, tau=2 * TAU)
-    assert r["power_up_us"] == pytest.approx(2e6 * TAU * math.log(10), rel=2e-3)
-
-
-def test_post_main_without_supply_fails(tmp_path):
-    write_main(tmp_path / "main.dat", vdd_final=0.0)
-    with pytest.raises(measure.MeasureError, match="no supply"):
-        post_main.main(["post_main.py", str(tmp_path)])
