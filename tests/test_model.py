@@ -1,0 +1,314 @@
+# ============================================================================
+# test_model.py
+# Known answers of the real-number model in Icarus
+# ============================================================================
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import run_model as rm  # noqa: E402
+
+SOURCE_OHM = 1000.0
+LOAD_F     = 2e-12
+
+
+# ---------------------------------------------------------------------------
+# Reference equations, written apart from the model
+# ---------------------------------------------------------------------------
+def system(p, source_ohm=SOURCE_OHM, load_f=LOAD_F):
+    """A (4x4) and B (4x3) of x = (vx, v1, vo, vc), u = (vi, i1 - gm1 vx, -g3 vo^3)."""
+    rin = p["rg_ohm"] + source_ohm
+    co = p["c2_f"] + load_f
+    rf, rsh, cx = p["rf_ohm"], p["rsh_ohm"], p["cx_f"]
+    gm1, r1, c1 = p["gm1_s"], p["r1_ohm"], p["c1_f"]
+    gm2, r2, cc, rz = p["gm2_s"], p["r2_ohm"], p["cc_f"], p["rz_ohm"]
+    a = np.array([
+        [-(1 / rin + 1 / rf + 1 / rsh) / cx, 0.0, -1 / (rf * cx), 0.0],
+        [-gm1 / c1, -(1 / r1 + 1 / rz) / c1, 1 / (rz * c1), 1 / (rz * c1)],
+        [-1 / (rf * co), (1 / rz - gm2) / co, -(1 / r2 + 1 / rz + 1 / rf) / co, -1 / (rz * co)],
+        [0.0, 1 / (rz * cc), -1 / (rz * cc), -1 / (rz * cc)]])
+    b = np.zeros((4, 3))
+    b[0, 0] = 1 / (rin * cx)
+    b[1, 1] = -1 / c1
+    b[2, 2] = 1 / co
+    return a, b
+
+
+def dc_gain(p):
+    a, b = system(p)
+    return float(-np.linalg.solve(a, b[:, 0])[2])
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    return folder, rm.compile_model(folder, SOURCE_OHM, LOAD_F)
+
+
+def vo_of(t, outp, outn):
+    return outp - outn
+
+
+# ---------------------------------------------------------------------------
+# First-order loop: 0.1 % settling is ln(1000) tau
+# ---------------------------------------------------------------------------
+def test_first_order_settling(build):
+    """first_order.params: closed-loop poles -1.2000e7, -4.17e11, -5.0e11 and
+    -1.0e15 rad/s; the exact step response differs from 1 - exp(-t/tau) by at
+    most 5.9e-5 of the step (checked below), tau = 83.33 ns, so the 0.1 %
+    settling time is ln(1000) tau = 575.6 ns."""
+    folder, vvp = build
+    p = rm.read_params(CASES / "first_order.params")
+    a, b = system(p)
+    lam, vec = np.linalg.eig(a)
+    x_inf = -np.linalg.solve(a, b[:, 0])
+    coef = np.linalg.solve(vec, -x_inf)
+    tau = -1.0 / lam[np.argmin(np.abs(lam.real))].real
+    tt = np.linspace(0.0, 20 * tau, 4001)
+    exact = (x_inf[2] + (vec[2] * coef * np.exp(np.outer(tt, lam))).sum(axis=1)).real
+    assert np.max(np.abs(exact / x_inf[2] - (1 - np.exp(-tt / tau)))) < 1e-4
+    assert tau == pytest.approx(83.33e-9, rel=1e-3)
+
+    t, outp, outn = rm.run_step(vvp, CASES / "first_order.params", folder, vstep=0.15,
+                                t_step_ns=1000.0, t_edge_ns=0.0, t_end_ns=2500.0)
+    vo = vo_of(t, outp, outn)
+    # final value: +0.15 V differential at the sources times the DC gain
+    assert vo[-1] == pytest.approx(0.15 * dc_gain(p), abs=1e-6)
+    assert vo[-1] == pytest.approx(0.5, rel=1e-3)
+    step = vo[-1] - vo[np.searchsorted(t, 999e-9)]
+    ts = measure.settle_time(t, vo, 1000e-9, 1e-3 * step)
+    assert ts == pytest.approx(math.log(1000) * tau, rel=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Slew: I/Cc in each direction
+# ---------------------------------------------------------------------------
+def slope(t, vo, lo=0.2, hi=0.7):
+    """Least-squares slope of vo over lo..hi of its transition."""
+    v0, v1 = vo[0], vo[-1]
+    frac = (vo - v0) / (v1 - v0)
+    first = np.argmax(frac > lo)
+    last = np.argmax(frac > hi)
+    assert last > first + 20, "transition too short to fit"
+    return float(np.polyfit(t[first:last], vo[first:last], 1)[0])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_slew_rates_up_and_down(build, tmp_path, swap):
+    """slew.params: 20 uA up, 40 uA down on Cc = 4 pF: 5 and 10 V/us."""
+    folder, vvp = build
+    p = rm.read_params(CASES / "slew.params")
+    if swap:
+        p["i1_rise_a"], p["i1_fall_a"] = p["i1_fall_a"], p["i1_rise_a"]
+    path = rm.write_params(tmp_path / "slew.params", p, ["slew limits swapped"] if swap else [])
+    rise = p["i1_rise_a"] / p["cc_f"]
+    fall = p["i1_fall_a"] / p["cc_f"]
+    assert rise != fall
+    got = {}
+    for name, vstep in (("rise", 0.24), ("fall", -0.24)):
+        t, outp, outn = rm.run_step(vvp, path, tmp_path, vstep=vstep, t_step_ns=200.0,
+                                    t_edge_ns=1.0, t_end_ns=800.0)
+        sel = t >= 200e-9
+        got[name] = slope(t[sel], vo_of(t, outp, outn)[sel])
+    assert got["rise"] == pytest.approx(rise, rel=0.02)
+    assert got["fall"] == pytest.approx(-fall, rel=0.02)
+
+
+# ---------------------------------------------------------------------------
+# Swing limits and no windup
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("vdd", [1.8, 1.62])
+def test_clip_at_swing_limits(build, tmp_path, vdd):
+    """nominal.params: pins within [0.25 V, VDD - 0.25 V]. With VOCM midway
+    between the limits, an input asking for +/-2 V differential holds both
+    pins at their limits. After the input reverses, O1 first slews from its
+    clamp: the output leaves the clip o1_limit (c1 + cc) / i1_rise = 45.7 ns
+    later, whether it was overdriven 300 or 900 ns, and then crosses to the
+    other clip at i1_rise / cc = 23.3 V/us."""
+    folder, vvp = build
+    p = rm.read_params(CASES / "nominal.params")
+    high = vdd - p["out_headroom_v"]
+    low = p["out_floor_v"]
+    leave = {}
+    for t_step in (300.0, 900.0):
+        t, outp, outn = rm.run_step(vvp, CASES / "nominal.params", tmp_path, vstep=0.6,
+                                    t_step_ns=t_step, t_edge_ns=1.0, t_end_ns=t_step + 700.0,
+                                    vdd=vdd, vocm=(high + low) / 2)
+        t0 = t_step * 1e-9
+        before = (t > t0 - 100e-9) & (t < t0)
+        after = t > t0 + 600e-9
+        assert np.all(outp[before] == low) and np.all(outn[before] == high)
+        assert np.all(outp[after] == high) and np.all(outn[after] == low)
+        assert outp.min() >= low and outn.min() >= low
+        assert outp.max() <= high and outn.max() <= high
+        sel = t >= t0
+        t, vo = t[sel] - t0, vo_of(t, outp, outn)[sel]
+        span = 2 * (high - low)
+        leave[t_step] = t[np.argmax(vo > -span / 2 + 1e-3)]
+        cross = t[np.argmax(vo > -span / 2 + 0.9 * span)]
+        slew = p["i1_rise_a"] / p["cc_f"]
+        assert (cross - leave[t_step]) == pytest.approx(0.9 * span / slew, rel=0.1)
+    o1_slew = p["o1_limit_v"] * (p["c1_f"] + p["cc_f"]) / p["i1_rise_a"]
+    assert leave[300.0] == pytest.approx(o1_slew, rel=0.1)
+    assert leave[900.0] == pytest.approx(leave[300.0], abs=0.15e-9)
+
+
+# ---------------------------------------------------------------------------
+# Cubic term: closed-loop HD3
+# ---------------------------------------------------------------------------
+def hd3_formula(p, v_peak):
+    """Static closed loop: stage gains a = gm1 r1 gm2, summing node G = 1/rin +
+    1/rf + 1/rsh, K = (a - 1/rf)/G, output conductance Gcl = 1/r2 + 1/rf + K/rf.
+    vi = (rin/K)(Gcl vo + g3 vo^3), inverted to first order in g3:
+    HD3 = g3 V^2 / (4 Gcl) for an output fundamental of peak V."""
+    rin = p["rg_ohm"] + SOURCE_OHM
+    rf = p["rf_ohm"]
+    g = 1 / rin + 1 / rf + 1 / p["rsh_ohm"]
+    k = (p["gm1_s"] * p["r1_ohm"] * p["gm2_s"] - 1 / rf) / g
+    gcl = 1 / p["r2_ohm"] + 1 / rf + k / rf
+    return p["g3_s_per_v2"] * v_peak ** 2 / (4 * gcl), gcl
+
+
+def third_over_first(t, vo, f0, periods):
+    """H3 / (H1/|H1|)^3 over whole periods of coherent samples (last one closes)."""
+    spec = np.fft.rfft(vo[:-1])
+    h1, h3 = spec[periods], spec[3 * periods]
+    return complex(h3 / (h1 / abs(h1)) ** 3 / abs(h1))
+
+
+def test_cubic_third_harmonic(build, tmp_path):
+    folder, vvp = build
+    p = rm.read_params(CASES / "hd3.params")
+    f0, periods = 1e6, 2
+    # quasi-static premise: closed-loop output impedance at 3 f0 equals DC within 0.1 %
+    a, b = system(p)
+    z = [np.linalg.solve(1j * w * np.eye(4) - a, b[:, 2])[2] for w in (0.0, 6 * np.pi * f0)]
+    assert abs(abs(z[1]) / abs(z[0]) - 1) < 1e-3
+    _, gcl = hd3_formula(p, 1.0)
+    assert abs(z[0]) == pytest.approx(1 / gcl, rel=1e-6)
+
+    signs = {}
+    for sign in (1, -1):
+        q = dict(p, g3_s_per_v2=sign * p["g3_s_per_v2"])
+        path = rm.write_params(tmp_path / f"hd3_{sign}.params", q)
+        t, outp, outn = rm.run_sine(vvp, path, tmp_path, vsrc_pk=0.2827, freq_hz=f0,
+                                    periods=periods, per_period=256, settle_ns=200.0)
+        vo = vo_of(t, outp, outn)
+        h1, amps = measure.harmonics(t, vo, f0, periods, nharm=5)
+        expect, _ = hd3_formula(q, h1)
+        assert h1 == pytest.approx(0.8, rel=0.01)
+        assert 20 * math.log10(amps[2] / h1) == pytest.approx(20 * math.log10(abs(expect)), abs=0.5)
+        assert 20 * math.log10(abs(expect)) == pytest.approx(-60.0, abs=0.1)
+        r = third_over_first(t, vo, f0, periods)
+        assert abs(r.imag) < 0.1 * abs(r.real)
+        signs[sign] = r.real
+    # compression for g3 > 0: the third harmonic opposes the fundamental's peak
+    assert signs[1] < 0 < signs[-1]
+
+
+# ---------------------------------------------------------------------------
+# Exact discretisation
+# ---------------------------------------------------------------------------
+def test_step_size_does_not_change_the_response(build, tmp_path):
+    """A linear loop (nominal.params with 1 A stage-1 limits and no cubic) and
+    an ideal step on the grid: the zero-order hold is then exact, and 0.1 and
+    0.05 ns steps agree to 1e-6 V. A held tanh or a sampled edge would not."""
+    folder, vvp = build
+    p = dict(rm.read_params(CASES / "nominal.params"), i1_rise_a=1.0, i1_fall_a=1.0,
+             g3_s_per_v2=0.0)
+    path = rm.write_params(tmp_path / "linear.params", p)
+    fine = rm.compile_model(tmp_path / "fine", SOURCE_OHM, LOAD_F, step_ns=0.05)
+    runs = []
+    for vvp_k, sub in ((vvp, "coarse"), (fine, "fine")):
+        t, outp, outn = rm.run_step(vvp_k, path, tmp_path / sub, vstep=0.15, t_step_ns=300.0,
+                                    t_edge_ns=0.0, t_end_ns=800.0)
+        runs.append((t, vo_of(t, outp, outn)))
+    (tc, vc), (tf, vf) = runs
+    assert tf.size == 2 * tc.size - 1
+    assert np.allclose(tf[::2], tc, rtol=0, atol=1e-18)
+    assert np.max(np.abs(vf[::2] - vc)) < 1e-6
+    assert np.ptp(vc) > 0.9
+
+
+# ---------------------------------------------------------------------------
+# Parameter file faults
+# ---------------------------------------------------------------------------
+FAULTS = [
+    ("no_such_file.params", "cannot open"),
+    ("missing_name.params", "missing name 'cm_bw_hz'"),
+    ("duplicated_name.params", "duplicated name 'cc_f'"),
+    ("unknown_name.params", "unknown name 'rload_ohm'"),
+    ("garbled_value.params", "value of 'gm1_s' does not parse"),
+    ("negative_value.params", "value of 'rz_ohm' must be > 0"),
+    ("two_values.params", "item 'r1_ohm' needs exactly one value"),
+]
+
+
+@pytest.mark.parametrize("name,message", FAULTS)
+def test_parameter_file_faults_stop_the_model(build, tmp_path, name, message):
+    folder, vvp = build
+    with pytest.raises(rm.ModelError) as exc:
+        rm.run_step(vvp, CASES / name, tmp_path, t_end_ns=1100.0)
+    text = str(exc.value)
+    assert "FATAL" in text and message in text and name in text
+
+
+@pytest.mark.parametrize("name,message", FAULTS)
+def test_parameter_file_faults_in_the_reader(name, message):
+    with pytest.raises(rm.ModelError) as exc:
+        rm.read_params(CASES / name)
+    assert message in str(exc.value) and name in str(exc.value)
+
+
+def test_write_and_read_params(tmp_path):
+    p = rm.read_params(CASES / "nominal.params")
+    assert p["g3_s_per_v2"] == 1.0e-5 and p["cc_f"] == 3.0e-12 and len(p) == 19
+    path = rm.write_params(tmp_path / "copy.params", p, ["copy of nominal"])
+    assert path.read_text().startswith("# copy of nominal\n")
+    assert rm.read_params(path) == p
+    with pytest.raises(rm.ModelError, match="missing name 'rz_ohm'"):
+        rm.write_params(tmp_path / "x.params", {k: v for k, v in p.items() if k != "rz_ohm"})
+    with pytest.raises(rm.ModelError, match="unknown name 'rx_ohm'"):
+        rm.write_params(tmp_path / "x.params", dict(p, rx_ohm=1.0))
+    with pytest.raises(rm.ModelError, match="'cc_f' must be > 0"):
+        rm.write_params(tmp_path / "x.params", dict(p, cc_f=0.0))
+    with pytest.raises(rm.ModelError, match="'cc_f' is not finite|'cc_f' does not parse"):
+        rm.write_params(tmp_path / "x.params", dict(p, cc_f=float("inf")))
+
+
+@pytest.mark.parametrize("name,message", [("bad_row.txt", "not numbers"),
+                                          ("bad_header.txt", "header"),
+                                          ("no_such_record.txt", "cannot read")])
+def test_record_faults(name, message):
+    with pytest.raises(rm.ModelError, match=message):
+        rm.read_samples(CASES / name)
+
+
+def test_missing_plusargs_fail(build, tmp_path):
+    folder, vvp = build
+    with pytest.raises(rm.ModelError, match="freq_hz"):
+        rm._simulate(vvp, CASES / "nominal.params", tmp_path, "sine",
+                     {"vsrc_pk": 0.1, "periods": 1, "per_period": 16})
+
+
+# ---------------------------------------------------------------------------
+# Lint
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("files", [["model/hailin.sv"], ["model/hailin_tb.sv", "model/hailin.sv"]])
+def test_verilator_lint_is_clean(files, tmp_path):
+    exe = shutil.which("verilator")
+    assert exe, "verilator is not on PATH"
+    proc = subprocess.run([exe, "--lint-only", "-Wall", "--Mdir", str(tmp_path)] + files,
+                          cwd=ROOT, capture_output=True, text=True)
+    text = proc.stdout + proc.stderr
+    assert proc.returncode == 0 and "%Warning" not in text and "%Error" not in text, text
