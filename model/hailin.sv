@@ -309,6 +309,12 @@ module hailin #(
     build_system();
     matrix_exponential();
     keep_phi_gamma();
+    // +show_discretisation prints Phi and Gamma, for tests
+    if ($test$plusargs("show_discretisation"))
+      for (int r = 0; r < 4; r++)
+        for (int c = 0; c < 7; c++)
+          $display("hailin: %s %0d %0d %.17e", (c < 4) ? "phi" : "gamma", r, (c < 4) ? c : c - 4,
+                   e_aug[r][c]);
     vx = 0.0;
     v1 = 0.0;
     vo = 0.0;

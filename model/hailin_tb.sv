@@ -53,26 +53,10 @@ module hailin_tb #(
   endfunction
 
   // ---- sources -----------------------------------------------------------------
-  real time_eps_ns;
-
-  function automatic real step_source(input real t_ns);
-    if (t_ns < t_step_ns - time_eps_ns) return -vstep_v;
-    if (t_ns >= t_step_ns + t_edge_ns - time_eps_ns) return vstep_v;
-    return -vstep_v + 2.0 * vstep_v * (t_ns - t_step_ns) / t_edge_ns;
-  endfunction
-
-  function automatic real sine_source(input real t_ns);
-    return vsrc_pk_v * $sin(2.0 * 3.14159265358979323846 * freq_hz * t_ns * 1.0e-9);
-  endfunction
-
-  task automatic drive(input real t_ns);
-    real vd;
-    vd   = (wave == "step") ? step_source(t_ns) : sine_source(t_ns);
-    INP  = vicm_v + 0.5 * vd;
-    INN  = vicm_v - 0.5 * vd;
-    VDD  = vdd_v;
-    VOCM = vocm_v;
-  endtask
+  // Written out in line below (Icarus calls are slow); the differential
+  // source vd is -vstep, a linear edge, then +vstep, or vsrc_pk sin(w t).
+  bit  is_sine;
+  real time_eps_ns, t_ns, vd, omega;
 
   // ---- record ------------------------------------------------------------------
   longint steps;
@@ -94,6 +78,7 @@ module hailin_tb #(
     vocm_v      = get_real("vocm", 0.8, 0);
     vicm_v      = get_real("vicm", 0.2, 0);
     time_eps_ns = 1.0e-6 * STEP_NS;
+    is_sine     = wave == "sine";
     if (wave == "step") begin
       vstep_v   = get_real("vstep", 0.15, 0);
       t_step_ns = get_real("t_step_ns", 1000.0, 0);
@@ -117,6 +102,7 @@ module hailin_tb #(
       // whole periods, both ends: the last sample closes the record
       samples     = longint'(periods) * longint'(per_period) + 1;
       dt_sample_s = 1.0 / (freq_hz * per_period);
+      omega       = 2.0 * 3.14159265358979323846 * freq_hz;
       t_record_s  = settle_ns * 1.0e-9;
       // last sample at t_record + (samples - 1) dt, one step beyond it
       steps = longint'((t_record_s + (samples - 1) * dt_sample_s) / (STEP_NS * 1.0e-9)) + 2;
@@ -126,33 +112,48 @@ module hailin_tb #(
     $fwrite(fd, "time_s outp outn\n");
 
     // time 0: first sources, then half a step to the first record
-    drive(0.0);
+    VDD       = vdd_v;
+    VOCM      = vocm_v;
+    vd        = is_sine ? 0.0 : -vstep_v;
+    INP       = vicm_v + 0.5 * vd;
+    INN       = vicm_v - 0.5 * vd;
     #(0.5 * STEP_NS);
-    k         = 0;
-    t_prev_s  = 0.0;
-    outp_prev = OUTP;
-    outn_prev = OUTN;
+    k          = 0;
+    t_prev_s   = 0.0;
+    t_sample_s = t_record_s;
+    outp_prev  = OUTP;
+    outn_prev  = OUTN;
     for (longint n = 0; n <= steps; n++) begin
       // now at step n plus half a step: OUTP and OUTN are those of step n
       t_now_s = n * STEP_NS * 1.0e-9;
-      if (wave == "step") begin
+      if (!is_sine) begin
         $fwrite(fd, "%.12e %.12e %.12e\n", t_now_s, OUTP, OUTN);
-      end else begin
+      end else if (t_sample_s <= t_now_s) begin
         // coherent samples between steps n-1 and n, linear in between
-        for (longint j = 0; j < samples && k < samples; j++) begin
-          t_sample_s = t_record_s + k * dt_sample_s;
-          if (t_sample_s > t_now_s) break;
+        for (longint j = 0; j < samples && k < samples && t_sample_s <= t_now_s; j++) begin
           w = (n == 0) ? 1.0 : (t_sample_s - t_prev_s) / (t_now_s - t_prev_s);
           $fwrite(fd, "%.12e %.12e %.12e\n", t_sample_s,
                   outp_prev + w * (OUTP - outp_prev), outn_prev + w * (OUTN - outn_prev));
           k++;
+          t_sample_s = t_record_s + k * dt_sample_s;
         end
         if (k >= samples) break;
       end
       t_prev_s  = t_now_s;
       outp_prev = OUTP;
       outn_prev = OUTN;
-      drive((n + 1) * STEP_NS);
+      // sources of step n + 1
+      t_ns = (n + 1) * STEP_NS;
+      if (is_sine)
+        vd = vsrc_pk_v * $sin(omega * t_ns * 1.0e-9);
+      else if (t_ns < t_step_ns - time_eps_ns)
+        vd = -vstep_v;
+      else if (t_ns >= t_step_ns + t_edge_ns - time_eps_ns)
+        vd = vstep_v;
+      else
+        vd = -vstep_v + 2.0 * vstep_v * (t_ns - t_step_ns) / t_edge_ns;
+      INP = vicm_v + 0.5 * vd;
+      INN = vicm_v - 0.5 * vd;
       #(STEP_NS);
     end
     if (wave == "sine" && k < samples)

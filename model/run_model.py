@@ -129,12 +129,21 @@ def compile_model(folder, source_ohm=1000.0, load_f=2e-12, step_ns=0.1):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / "hailin_tb.vvp"
+    stamp = folder / "hailin_tb.command"
     cmd = [_tool("iverilog"), "-g2012", "-o", vvp,
            f"-Phailin_tb.SOURCE_OHM={float(source_ohm)!r}",
            f"-Phailin_tb.LOAD_F={float(load_f)!r}",
            f"-Phailin_tb.STEP_NS={float(step_ns)!r}",
            BENCH, MODEL]
+    line = " ".join(str(c) for c in cmd)
+    # a build of the same command, newer than both sources, is kept
+    if vvp.is_file() and stamp.is_file() and stamp.read_text() == line \
+            and vvp.stat().st_mtime > max(MODEL.stat().st_mtime, BENCH.stat().st_mtime):
+        return vvp
+    if stamp.exists():
+        stamp.unlink()
     _run(cmd, "iverilog")
+    stamp.write_text(line)
     return vvp
 
 
@@ -176,6 +185,25 @@ def read_samples(path):
     if not np.all(np.isfinite(data)):
         raise ModelError(f"{path}: non-finite value")
     return data[:, 0], data[:, 1], data[:, 2]
+
+
+def discretisation(vvp, params, folder):
+    """(Phi 4x4, Gamma 4x3) as the model computed them at time 0."""
+    vvp = Path(vvp)
+    if not vvp.is_file():
+        raise ModelError(f"{vvp}: no compiled model (call compile_model first)")
+    out = Path(folder) / "model_discretisation.txt"
+    text = _run([_tool("vvp"), "-n", vvp, f"+params={params}", f"+out={out}", "+wave=step",
+                 "+t_step_ns=0", "+t_edge_ns=0", "+t_end_ns=1", "+show_discretisation"], "vvp")
+    phi = np.full((4, 4), np.nan)
+    gamma = np.full((4, 3), np.nan)
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) == 5 and f[0] == "hailin:" and f[1] in ("phi", "gamma"):
+            (phi if f[1] == "phi" else gamma)[int(f[2]), int(f[3])] = float(f[4])
+    if not (np.all(np.isfinite(phi)) and np.all(np.isfinite(gamma))):
+        raise ModelError(f"vvp printed no complete Phi and Gamma:\n{text.strip()}")
+    return phi, gamma
 
 
 def run_step(vvp, params, folder, vicm=None, vstep=None, t_step_ns=None, t_edge_ns=None,

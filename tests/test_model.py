@@ -240,6 +240,26 @@ def test_step_size_does_not_change_the_response(build, tmp_path):
     assert np.ptp(vc) > 0.9
 
 
+def test_discretisation_to_double_precision(build):
+    """nominal.params has four real, well separated poles (eigenvector matrix
+    condition 11): Phi = V exp(L h) V^-1 and Gamma = V ((exp(L h) - 1)/L) V^-1 B
+    are then accurate to about 1e-14, and the model must match them to 1e-12."""
+    folder, vvp = build
+    p = rm.read_params(CASES / "nominal.params")
+    a, b = system(p)
+    h = 0.1e-9
+    lam, vec = np.linalg.eig(a)
+    assert np.all(np.abs(lam.imag) == 0) and np.linalg.cond(vec) < 20
+    inv = np.linalg.inv(vec)
+    phi = (vec @ np.diag(np.exp(lam * h)) @ inv).real
+    gamma = (vec @ np.diag(np.expm1(lam * h) / lam) @ inv @ b).real
+    got_phi, got_gamma = rm.discretisation(vvp, CASES / "nominal.params", folder)
+    assert np.max(np.abs(got_phi - phi)) < 1e-12 * np.max(np.abs(phi))
+    for col in range(3):
+        scale = np.max(np.abs(gamma[:, col]))
+        assert np.max(np.abs(got_gamma[:, col] - gamma[:, col])) < 1e-12 * scale
+
+
 # ---------------------------------------------------------------------------
 # Parameter file faults
 # ---------------------------------------------------------------------------
