@@ -6,7 +6,7 @@ PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := main thd ol stb_dm stb_cm settle noise offset startup op recover resnoise
 
-.PHONY: all typ test pytest gmid split layout signoff crossings clean
+.PHONY: all typ test pytest gmid split layout signoff crossings sweeps clean
 
 # ---- typical corner, one run a bench --------------------------------------------
 all: typ
@@ -57,6 +57,14 @@ crossings: layout
 	  -j $(CROSSINGS_JOBS) --out build/crossings/recover
 	$(PY) crossings/report.py build/crossings/corners build/crossings/offset build/crossings/recover \
 	  doc/crossings.md
+
+# ---- THD sweeps on the model, outside CI -------------------------------------------
+# model_thd fits the model and compares it with the transistors at each corner;
+# the sweeps run only on that fit, and only if every compared point holds.
+SWEEP_RUNS := build/sweeps/fit
+sweeps: layout
+	-signoff sim signoff/hailin.toml model_thd --corner tt,ss_cold,ff_hot -j 3 --out $(SWEEP_RUNS)
+	$(PY) model/sweeps.py $(SWEEP_RUNS) doc --command "make sweeps"
 
 clean:
 	rm -rf build

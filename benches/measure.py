@@ -221,6 +221,18 @@ def harmonics(t, v, f0, n_periods, nharm=9):
     return mags[0], mags
 
 
+def phasors(t, v, f0, n_periods, nharm=3):
+    """Complex amplitudes of harmonics 1..nharm, as harmonics() reads them.
+
+    v = sum A_k cos(k w t + phi_k) gives A_k exp(j phi_k), with t measured
+    from the start of the record's last n_periods whole periods.
+    """
+    amps, _, _, _ = _fundamentals(t, v, f0, n_periods, nharm)
+    if not abs(amps[0]) > 0:
+        raise MeasureError("no fundamental (zero amplitude at f0)")
+    return amps
+
+
 def period_mismatch(t, v, f0, n_periods):
     """Largest change between the last period and the one before, over h1.
 

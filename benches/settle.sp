@@ -24,9 +24,12 @@ CLN OUTN 0 2p
 X1 VDD VSS INP INN OUTP OUTN VOCM hailin
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(OUTP) v(OUTN)
 tran 0.2n 2.5u 0 0.2n
 let vd = v(OUTP)-v(OUTN)
+wrdata settle.dat vd
 meas tran vinit avg vd from=0.9u to=0.99u
 meas tran vfinal avg vd from=2.45u to=2.5u
 let err = abs(vd - vfinal)

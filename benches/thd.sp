@@ -8,7 +8,7 @@
 * like units, and the replica reads Rg: each source swings
 * vpin (Rg + 1 k) / Rg, which puts +/-vpin on each pin. The sine starts at
 * tdel, once the bias has settled; benches/post_thd.py takes the last 2 of
-* 3 periods.
+* 3 periods (tstop = tdel + 3 periods).
 * The deck tightens reltol from 1e-4 to 1e-5, with tight vntol and abstol,
 * for a -100 dBc floor. tmax is a parameter so that convergence can be shown
 * by halving it.
@@ -21,6 +21,7 @@
 .param tdel = 10u
 .param f0   = 20k
 .param tmax = 20n
+.param tstop = 160u
 
 * ---------------------------------------------------------------------------
 * Supply and amplifier
@@ -54,7 +55,7 @@ CLN OUTN VSS  2p
 * Analysis
 * ---------------------------------------------------------------------------
 .options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
-.tran {tmax} 160u 0 {tmax}
+.tran {tmax} {tstop} 0 {tmax}
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+# ============================================================================
+# sweeps.py
+# THD against amplitude and frequency, on the model
+# ============================================================================
+# Reads the parameter files and the THD agreement that the model_thd bench
+# left at each corner, refuses to publish while any compared point misses
+# its tolerance, runs the model over both sweeps and writes the record and
+# its two plots.
+import argparse
+import math
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
+import fit  # noqa: E402
+import run_model  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Conditions
+# ---------------------------------------------------------------------------
+CORNERS         = ("tt", "ss_cold", "ff_hot")
+TOLERANCE_DB    = 3.0
+FULL_SCALE_VPPD = 1.6
+SWEEP_HZ        = 20e3
+AMPLITUDES_VPPD = (0.2, 0.4, 0.8, 1.2, 1.6, 2.0, 2.4, 2.8, 3.0, 3.2)
+FREQUENCIES_HZ  = (1e3, 2e3, 5e3, 1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6)
+PER_PERIOD      = 1024
+SETTLE_NS       = 5000.0
+GAIN            = 4.0
+SOURCE_OHM      = 1000.0
+
+
+class SweepError(RuntimeError):
+    """An input the sweeps cannot use, or an agreement that does not hold."""
+
+
+# ---------------------------------------------------------------------------
+# Inputs from the model_thd runs
+# ---------------------------------------------------------------------------
+def read_figures(runs):
+    """{corner: {figure: value}} from each corner's command.log of bench model_thd."""
+    out = {}
+    for corner in CORNERS:
+        path = Path(runs) / "spec" / "model_thd" / corner / "command.log"
+        try:
+            text = path.read_text()
+        except OSError as exc:
+            raise SweepError(f"{path}: cannot read: {exc.strerror or exc}") from None
+        figures = fit.parse_figures(text)
+        if not figures:
+            raise SweepError(f"{path}: no figures")
+        out[corner] = figures
+    return out
+
+
+def compared_points(figures):
+    """{corner: [(tag, f0, vppd, diff_db)]} of every point in fit.THD_POINTS."""
+    out = {}
+    for corner in CORNERS:
+        pts = []
+        for tag, f0, vppd, _ in fit.THD_POINTS:
+            name = f"thd_diff_{tag}_db"
+            if name not in figures.get(corner, {}):
+                raise SweepError(f"{corner}: model_thd printed no {name}")
+            pts.append((tag, f0, vppd, figures[corner][name]))
+        out[corner] = pts
+    return out
+
+
+def check_agreement(points, tolerance=TOLERANCE_DB):
+    """The ranges that agreeing points bound: (frequency range or None, amplitude range or None).
+
+    Frequency points (at full scale) and amplitude points (at SWEEP_HZ) are
+    judged apart: a sweep is published only when every point of its own kind,
+    at every corner, is within the tolerance. Fails when neither holds.
+    """
+    def bound(kind):
+        sel = [(c, tag, f, a, d) for c, pts in points.items() for tag, f, a, d in pts if kind(f, a)]
+        if any(abs(d) > tolerance for *_, d in sel):
+            return None, [(c, tag, d) for c, tag, _, _, d in sel if abs(d) > tolerance]
+        return sel, []
+
+    freq, miss_f = bound(lambda f, a: a == FULL_SCALE_VPPD)
+    amp, miss_a = bound(lambda f, a: f == SWEEP_HZ)
+    if freq is None and amp is None:
+        text = ", ".join(f"{c} {tag} {d:+.2f} dB" for c, tag, d in miss_f + miss_a)
+        raise SweepError(f"model and transistor THD differ by more than {tolerance} dB ({text}): "
+                         "no sweep is published")
+    f_range = (min(f for *_, f, a, d in freq), max(f for *_, f, a, d in freq)) if freq else None
+    a_range = (min(a for *_, f, a, d in amp), max(a for *_, f, a, d in amp)) if amp else None
+    return f_range, a_range
+
+
+# ---------------------------------------------------------------------------
+# One model point
+# ---------------------------------------------------------------------------
+def model_thd(job):
+    vvp, params, folder, vppd, f0 = job
+    p = run_model.read_params(params)
+    vsrc = vppd / 2.0 / GAIN * (p["rg_ohm"] + SOURCE_OHM) / p["rg_ohm"]
+    t, outp, outn = run_model.run_sine(vvp, params, folder, vsrc_pk=vsrc, freq_hz=f0, periods=1,
+                                       per_period=PER_PERIOD, settle_ns=SETTLE_NS)
+    h1, amps = measure.harmonics(np.asarray(t), np.asarray(outp) - np.asarray(outn), f0, 1, 9)
+    return measure.thd_from_amps(amps), 2 * h1
+
+
+# ---------------------------------------------------------------------------
+# Record and plots
+# ---------------------------------------------------------------------------
+def write_record(path, command, amp, freq, points):
+    head = points[CORNERS[0]]
+    lines = [
+        "<!-- Generated by model/sweeps.py (make sweeps); do not edit. -->",
+        "# THD sweeps of hailin on its model",
+        "",
+        "## 1. Conditions",
+        "",
+        "Every THD figure in sections 2 and 3 comes from the real-number model "
+        "(model/hailin.sv) in Icarus, with the parameters that the model_thd bench fitted at each "
+        "corner (hailin_fc extracted, the other blocks schematic); none is a transistor figure. "
+        f"The command was `{command}`. Each sweep covers only the range that the points compared "
+        "with the transistors bound.",
+        "",
+        "The compared points are listed first, as model THD less transistor THD, from the same "
+        "model_thd runs (tolerance "
+        f"{TOLERANCE_DB:g} dB).",
+        "",
+        "| corner | " + " | ".join(f"{f / 1e3:g} kHz, {a:g} Vppd" for _, f, a, _ in head) + " |",
+        "|---|" + "---|" * len(head),
+    ]
+    for c in CORNERS:
+        lines.append(f"| {c} | " + " | ".join(f"{d:+.2f} dB" for _, _, _, d in points[c]) + " |")
+    lines += ["", "## 2. THD against output amplitude", "",
+              f"The table gives THD in dBc at {SWEEP_HZ / 1e3:g} kHz against the differential "
+              "output amplitude. Near 3 Vppd the outputs reach the model's swing limits, where its "
+              "hard clip stands in for the circuit's softer one.",
+              "", "| Vppd | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    if not amp["x"]:
+        lines[-4:] = ["No sweep against amplitude is published: at least one compared amplitude "
+                      f"point differs from the transistors by more than {TOLERANCE_DB:g} dB "
+                      "(section 1)."]
+    for i, a in enumerate(amp["x"]):
+        lines.append(f"| {a:g} | " + " | ".join(f"{amp[c][i][0]:.1f}" for c in CORNERS) + " |")
+    lines += ["", "## 3. THD against frequency", "",
+              f"The table gives THD in dBc at {FULL_SCALE_VPPD:g} Vppd against frequency.",
+              "", "| frequency | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    if not freq["x"]:
+        lines[-4:] = ["No sweep against frequency is published: at least one compared frequency "
+                      f"point differs from the transistors by more than {TOLERANCE_DB:g} dB "
+                      "(section 1)."]
+    for i, f in enumerate(freq["x"]):
+        lines.append(f"| {f / 1e3:g} kHz | " + " | ".join(f"{freq[c][i][0]:.1f}" for c in CORNERS) + " |")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def plot(path, x, series, xlabel, title, logx):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    for corner, ys in series.items():
+        ax.plot(x, ys, marker="o", markersize=3, label=corner)
+    ax.axhline(-75, color="grey", linestyle="--", linewidth=0.8, label="limit -75 dBc")
+    if logx:
+        ax.set_xscale("log")
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel("THD (dBc)")
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, which="both", linewidth=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sweeps.py")
+    parser.add_argument("runs", help="the --out folder of signoff sim ... model_thd")
+    parser.add_argument("doc", help="folder for thd_sweeps.md and the plots")
+    parser.add_argument("--command", default="make sweeps")
+    parser.add_argument("--jobs", type=int, default=6)
+    args = parser.parse_args(argv)
+    runs, doc = Path(args.runs), Path(args.doc)
+
+    points = compared_points(read_figures(runs))
+    f_range, a_range = check_agreement(points)
+    amplitudes = [a for a in AMPLITUDES_VPPD if a_range and a_range[0] <= a <= a_range[1]]
+    frequencies = [f for f in FREQUENCIES_HZ if f_range and f_range[0] <= f <= f_range[1]]
+    params = {c: runs / "spec" / "model_thd" / c / "hailin.params" for c in CORNERS}
+    for path in params.values():
+        run_model.read_params(path)
+    work = Path("build") / "sweeps" / "model"
+    vvp = run_model.compile_model(work / "icarus", source_ohm=SOURCE_OHM)
+
+    jobs = []
+    for c in CORNERS:
+        jobs += [(vvp, params[c], work / f"{c}_amp{i}", a, SWEEP_HZ) for i, a in enumerate(amplitudes)]
+        jobs += [(vvp, params[c], work / f"{c}_freq{i}", FULL_SCALE_VPPD, f)
+                 for i, f in enumerate(frequencies)]
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        results = iter(list(pool.map(model_thd, jobs)))
+    amp, freq = {"x": amplitudes}, {"x": frequencies}
+    for c in CORNERS:
+        amp[c] = [next(results) for _ in amplitudes]
+        freq[c] = [next(results) for _ in frequencies]
+
+    write_record(doc / "thd_sweeps.md", args.command, amp, freq, points)
+    for name, xs, table, xlabel, title, logx in (
+            ("thd_amplitude.png", amplitudes, amp, "output amplitude (Vppd)",
+             f"THD at {SWEEP_HZ / 1e3:g} kHz, model", False),
+            ("thd_frequency.png", frequencies, freq, "frequency (Hz)",
+             f"THD at {FULL_SCALE_VPPD:g} Vppd, model", True)):
+        if xs:
+            plot(doc / name, xs, {c: [r[0] for r in table[c]] for c in CORNERS}, xlabel, title, logx)
+        else:
+            (doc / name).unlink(missing_ok=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SweepError, measure.MeasureError, run_model.ModelError) as exc:
+        print(f"sweeps: error: {exc}", file=sys.stderr)
+        sys.exit(1)

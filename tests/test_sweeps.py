@@ -1,0 +1,60 @@
+# ============================================================================
+# test_sweeps.py
+# Agreement gate and inputs of the model's THD sweeps
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+import sweeps  # noqa: E402
+
+
+def points_with(diff_by_tag):
+    return {c: [(tag, f0, vppd, diff_by_tag.get(tag, 0.5)) for tag, f0, vppd, _ in fit.THD_POINTS]
+            for c in sweeps.CORNERS}
+
+
+def test_agreement_bounds_both_sweeps():
+    f_range, a_range = sweeps.check_agreement(points_with({}))
+    assert f_range == (2e3, 1e6)
+    assert a_range == (0.2, 2.4)
+
+
+@pytest.mark.parametrize("diff", [3.2, -3.2])
+def test_a_missed_frequency_point_stops_that_sweep_only(diff):
+    f_range, a_range = sweeps.check_agreement(points_with({"100k": diff}))
+    assert f_range is None and a_range is not None
+    f_range, a_range = sweeps.check_agreement(points_with({"20k_2v4": diff}))
+    assert f_range is not None and a_range is None
+
+
+def test_misses_of_both_kinds_stop_every_sweep():
+    with pytest.raises(sweeps.SweepError, match="no sweep is published"):
+        sweeps.check_agreement(points_with({"20k": 4.0, "20k_2v4": -19.6}))
+
+
+def write_log(folder, corner, text):
+    path = folder / "spec" / "model_thd" / corner / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_read_figures_and_a_missing_point(tmp_path):
+    for c in sweeps.CORNERS:
+        write_log(tmp_path, c, "".join(f"thd_diff_{tag}_db = 1.5\n" for tag, *_ in fit.THD_POINTS))
+    pts = sweeps.compared_points(sweeps.read_figures(tmp_path))
+    assert all(d == 1.5 for c in pts for *_, d in pts[c])
+    write_log(tmp_path / "other", "tt", "thd_diff_2k_db = 1.0\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.read_figures(tmp_path / "other")
+
+
+def test_garbled_log_fails(tmp_path):
+    for c in sweeps.CORNERS:
+        write_log(tmp_path, c, "no figures here\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.read_figures(tmp_path)
