@@ -6,7 +6,7 @@ PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := main thd ol stb_dm stb_cm settle noise offset startup op recover resnoise
 
-.PHONY: all typ test pytest gmid split layout signoff crossings clean
+.PHONY: all typ test pytest gmid split layout signoff crossings datasheet clean
 
 # ---- typical corner, one run a bench --------------------------------------------
 all: typ
@@ -57,6 +57,12 @@ crossings: layout
 	  -j $(CROSSINGS_JOBS) --out build/crossings/recover
 	$(PY) crossings/report.py build/crossings/corners build/crossings/offset build/crossings/recover \
 	  doc/crossings.md
+
+# ---- datasheet, outside CI ------------------------------------------------------
+# It reads what `make test` and `make crossings` leave in build/ and runs no
+# simulation. The curves need matplotlib.
+datasheet:
+	$(PY) doc/datasheet.py
 
 clean:
 	rm -rf build

@@ -36,5 +36,10 @@ let tset = (tlast - t50)*1e9
 let step = vfinal - vinit
 echo "t_settle_ns = $&tset"
 echo "step_v = $&step"
+* step response for the datasheet
+set wr_singlescale
+set wr_vecnames
+linearize vd
+wrdata settle.dat vd
 .endc
 .end

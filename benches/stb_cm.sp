@@ -51,5 +51,9 @@ meas ac f180 when tph=-180 fall=1
 meas ac gm180 find tdb when tph=-180 fall=1
 let gm_db = -gm180
 echo "gain_margin_db = $&gm_db"
+* loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata stb_cm.dat tdb tph
 .endc
 .end

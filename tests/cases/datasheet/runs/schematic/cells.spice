@@ -1,0 +1,3 @@
+* generated
+.subckt hailin_fc VDD VSS
+.ends

@@ -1,0 +1,3 @@
+# amplifier
+
+No picture here.
