@@ -202,12 +202,6 @@ def fmt(x):
     return text
 
 
-def condition(entry, corner_name):
-    """The conditions of a values entry after its corner ('vicm=0.4', 'sigma of 30 samples')."""
-    rest = entry["where"][len(corner_name):].strip(" ,")
-    return rest
-
-
 def row_status(spec, report):
     """The report's words for a row: met, missed, pending or not measured."""
     items = {i.get("name"): i for i in report["checks"].get("spec", {}).get("items", [])}
