@@ -6,7 +6,7 @@ PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := main thd ol stb_dm stb_cm settle noise offset startup op recover resnoise
 
-.PHONY: all typ test pytest gmid split layout signoff crossings sweeps clean
+.PHONY: all typ test pytest gmid split layout signoff crossings sweeps datasheet clean
 
 # ---- typical corner, one run a bench --------------------------------------------
 all: typ
@@ -65,6 +65,12 @@ SWEEP_RUNS := build/sweeps/fit
 sweeps: layout
 	-signoff sim signoff/hailin.toml model_thd --corner tt,ss_cold,ff_hot -j 3 --out $(SWEEP_RUNS)
 	$(PY) model/sweeps.py $(SWEEP_RUNS) doc --command "make sweeps"
+
+# ---- datasheet, outside CI ------------------------------------------------------
+# It reads what `make test` and `make crossings` leave in build/ and runs no
+# simulation. The curves need matplotlib.
+datasheet:
+	$(PY) doc/datasheet.py
 
 clean:
 	rm -rf build
