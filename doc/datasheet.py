@@ -612,7 +612,7 @@ def thd_section(root, config):
     head = ["### 5.6 THD against amplitude and frequency", ""]
     doc = root / SWEEPS_DOC
     pngs = [root / p for p in SWEEPS_PNGS]
-    present = doc.is_file() and all(p.is_file() for p in pngs)
+    present = doc.is_file() and any(p.is_file() for p in pngs)
     if not present:
         if model_exists(root, config):
             missing = [str(p.relative_to(root)) for p in [doc] + pngs if not p.is_file()]
@@ -624,11 +624,18 @@ def thd_section(root, config):
     table = [ln for ln in first_table(read_text(doc))]
     if not table:
         raise DatasheetError(f"{doc}: no table")
-    return head + ["THD against amplitude and against frequency is computed on the real-number model",
-                   "(`make sweeps`); the table of the sweeps follows.", ""] + table + [
-                   "", f"![THD against amplitude]({pngs[0].name})", "",
-                   f"![THD against frequency]({pngs[1].name})", "",
-                   "From `make sweeps`; model.", ""]
+    out = head + ["THD against amplitude and against frequency is computed on the real-number model",
+                  "(`make sweeps`), and only over the range that points compared with the",
+                  "transistors bound. The compared points follow, as model THD less transistor THD.",
+                  ""] + table + [""]
+    for png, what in zip(pngs, ("amplitude", "frequency")):
+        if png.is_file():
+            out += [f"![THD against {what}]({png.name})", ""]
+        else:
+            out += [f"No sweep against {what} is published: a compared {what} point misses its",
+                    "tolerance (the THD sweeps record, section 1).", ""]
+    return out + ["From `make sweeps`; model. The tables are in the THD sweeps record, "
+                  "sections 2 and 3.", ""]
 
 
 def first_table(text):

@@ -103,7 +103,7 @@ The first table holds the findings on the plan.
      - The model's distortion is not tied to the transistors
      - medium
      - The cubic term in the modelled second stage inside the loop; THD compared with the transistors before sweeps
-     - Not built yet (the model)
+     - Rows ``thd_agreement`` (2, 20, 100 kHz and 1 MHz) and ``thd_agreement_amplitude`` (0.2 and 2.4 Vppd) on bench ``model_thd`` in CI; ``make sweeps`` publishes only what they bound
    * - R2-2
      - A divided-down CMFB would load VOCM
      - medium
@@ -187,13 +187,13 @@ The third table holds the findings on the plan for the later work.
    * - PR-1
      - A two-pole model settles 10 to 17 % late; the 0.1 % time jumps near a band edge
      - high
-     - A pole in the modelled network; poles fitted to stb_dm's crossover and phase margin
-     - Not built yet (the model)
+     - A pole in the modelled network; poles fitted to the block benches' AC and checked against stb_dm's phase margin; 0.1 ns step with an exact update
+     - Rows ``model_settle``, ``model_loop_match`` (at most 0.3 deg) and ``model_band_check`` (0.9 and 1.1 mV bands within 5 %) on bench ``model`` in CI
    * - PR-2
      - A bare cubic in stage 2 gets THD against frequency wrong
      - medium
-     - Stage 2 with its own Miller capacitor in the model
-     - Not built yet (the model)
+     - Stage 2 with its own Miller capacitor and Rz in the model
+     - Row ``thd_agreement`` at 2, 20 and 100 kHz (and 1 MHz) in CI
    * - PR-3
      - An integrator on the 3 pF lag capacitor is unstable at natural current scale
      - high
@@ -202,8 +202,8 @@ The third table holds the findings on the plan for the later work.
    * - PR-4
      - Neither circuit fault is sure to be caught
      - medium
-     - pm fault chosen by its shift at ss_cold, the corner with the most margin
-     - ``[[fault]] cc_other_side`` caught at every corner; the model fault is not built yet
+     - pm fault chosen by its shift at ss_cold, the corner with the most margin; project rows on absolute figures of the model (``model_pm`` against 55 deg, ``model_settle_time`` against 400 ns)
+     - ``[[fault]] cc_other_side`` and ``[[fault]] cc_sense_size`` (Cc at the sense capacitors' size, caught by ``model_pm``) at every corner
    * - PR-5
      - Mismatch rows on the main bench would double CI
      - low

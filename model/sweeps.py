@@ -79,7 +79,7 @@ def check_agreement(points, tolerance=TOLERANCE_DB):
 
     Frequency points (at full scale) and amplitude points (at SWEEP_HZ) are
     judged apart: a sweep is published only when every point of its own kind,
-    at every corner, is within the tolerance. Fails when neither holds.
+    at every corner, is within the tolerance.
     """
     def bound(kind):
         sel = [(c, tag, f, a, d) for c, pts in points.items() for tag, f, a, d in pts if kind(f, a)]
@@ -87,12 +87,8 @@ def check_agreement(points, tolerance=TOLERANCE_DB):
             return None, [(c, tag, d) for c, tag, _, _, d in sel if abs(d) > tolerance]
         return sel, []
 
-    freq, miss_f = bound(lambda f, a: a == FULL_SCALE_VPPD)
-    amp, miss_a = bound(lambda f, a: f == SWEEP_HZ)
-    if freq is None and amp is None:
-        text = ", ".join(f"{c} {tag} {d:+.2f} dB" for c, tag, d in miss_f + miss_a)
-        raise SweepError(f"model and transistor THD differ by more than {tolerance} dB ({text}): "
-                         "no sweep is published")
+    freq, _ = bound(lambda f, a: a == FULL_SCALE_VPPD)
+    amp, _ = bound(lambda f, a: f == SWEEP_HZ)
     f_range = (min(f for *_, f, a, d in freq), max(f for *_, f, a, d in freq)) if freq else None
     a_range = (min(a for *_, f, a, d in amp), max(a for *_, f, a, d in amp)) if amp else None
     return f_range, a_range
@@ -193,6 +189,12 @@ def main(argv=None):
     f_range, a_range = check_agreement(points)
     amplitudes = [a for a in AMPLITUDES_VPPD if a_range and a_range[0] <= a <= a_range[1]]
     frequencies = [f for f in FREQUENCIES_HZ if f_range and f_range[0] <= f <= f_range[1]]
+    if not (amplitudes or frequencies):
+        write_record(doc / "thd_sweeps.md", args.command, {"x": []}, {"x": []}, points)
+        for name in ("thd_amplitude.png", "thd_frequency.png"):
+            (doc / name).unlink(missing_ok=True)
+        raise SweepError(f"model and transistor THD differ by more than {TOLERANCE_DB:g} dB at a "
+                         "point of each kind: no sweep is published (recorded in thd_sweeps.md)")
     params = {c: runs / "spec" / "model_thd" / c / "hailin.params" for c in CORNERS}
     for path in params.values():
         run_model.read_params(path)

@@ -33,8 +33,7 @@ def test_a_missed_frequency_point_stops_that_sweep_only(diff):
 
 
 def test_misses_of_both_kinds_stop_every_sweep():
-    with pytest.raises(sweeps.SweepError, match="no sweep is published"):
-        sweeps.check_agreement(points_with({"20k": 4.0, "20k_2v4": -19.6}))
+    assert sweeps.check_agreement(points_with({"100k": 4.0, "20k_2v4": -19.6})) == (None, None)
 
 
 def write_log(folder, corner, text):

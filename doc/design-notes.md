@@ -377,3 +377,63 @@ extracted hailin_fc, and `make split`.
   copy), far past the 55 deg row at the corner with the most margin; Cc of
   1 pF instead of 3 pF would leave 47.6 deg at ss_cold, caught by 7 deg only.
   The first is the planted fault `cc_other_side`.
+
+## 11. Real-number model and its fit
+
+The model (`model/hailin.sv`) holds the loop as node equations in
+differential form: the summing node with the network's resistances and the
+pair's capacitance, stage 1 as gm1 into R1 and C1 with a tanh that saturates
+at the slew currents of each direction, stage 2 as gm2 into R2 and C2 with a
+cubic output conductance, and Cc with Rz between them. The linear part
+advances by its exact matrix exponential at 0.1 ns. The output common mode is
+a first-order loop to VOCM, and each pin is clipped at its swing limits.
+
+`model/fit.py` (benches `model` and `model_thd`) takes gm1, R1, gm2 and R2 from
+the low-frequency ends of two AC runs that break the loop at AC only
+(`model/fit_open.sp`, `model/fit_stage2.sp`), and fits Cx, C1, C2, Cc and Rz
+together to both runs' responses from 1 kHz to 50 MHz. The model's phase
+margin is then compared with stb_dm's. The slews come from a 2 V step
+(`model/fit_step.sp`), the swing limits from a DC sweep (`model/fit_swing.sp`),
+the cubic from stage 2 driven open loop at 1.6 Vppd (`model/fit_cubic.sp`),
+and the CM bandwidth from VOCM to the outputs (`model/fit_cm.sp`).
+
+Notes from its design:
+
+- **Each stage alone did not give the loop.** Cc and Rz read from the
+  stage-2 run alone (3.17 pF, 1.29 kohm at tt) put 66.4 pF of Miller load on
+  O1 where the open-loop run showed 64.1 pF, so C1 came out too large and the
+  model's phase margin was 71.0 deg against stb_dm's 69.3 deg. Fitting the
+  five values to both runs at once gives 69.33 deg against 69.26 deg
+  (`signoff sim signoff/hailin.toml model --corner tt`, extracted stage).
+- **The ol bench's copy network doubled the outputs' DC load.** Its copy of
+  the network on the outputs carries DC current as well, so stage 2 ran at
+  27 uA less and its gain read 18.6 instead of 19.9. The fit's open-loop run
+  couples the copy through 1 F, so the outputs carry one network's current, as
+  in the amplifier. The ol bench itself is unchanged: its DC gain reads about
+  0.6 dB low at tt, on the safe side of its 78 dB row.
+- **The corner's supply was lost in the first fit.** Each fit deck holds
+  `.param vdd = 1.8` for running by hand, and it came after the corner's
+  header, so every block ran at 1.8 V (the swing limits at ss_cold read an
+  output 0.13 V above its 1.62 V supply). The fit now repeats the header's
+  `.param` lines after each deck, and a test holds it.
+- **Settling agrees within 4 %.** Model against transistors: 114.9 / 113.2 ns
+  at tt, 115.3 / 119.0 ns at ss_cold, 112.4 / 108.2 ns at ff_hot
+  (`signoff sim signoff/hailin.toml model --corner tt,ss_cold,ff_hot`). The
+  transistors' times to the 0.9 and 1.1 mV bands differ by 2.1, 1.3 and 4.2 %,
+  so the 1 mV time is not read on a jump.
+- **THD against amplitude, attempt 1: one cubic term.** At 1.6 Vppd the model
+  is within 1.6 dB of the transistors at 2, 20 and 100 kHz (tt, -106.6 against
+  -105.0 dBc at 20 kHz), since the cubic acts in stage 2 inside both loops. The
+  cubic does not carry to other amplitudes: at 20 kHz and tt the model reads
+  -142.7 dBc at 0.2 Vppd against -146.5 dBc (+3.8 dB), and -99.6 dBc at
+  2.4 Vppd against -80.0 dBc (-19.6 dB), where the transistors' fifth harmonic
+  (-84.8 dBc) has grown past the third as the outputs near 0.2 and 1.4 V. The
+  row thd_agreement_amplitude stays open, and `make sweeps` publishes no sweep
+  against amplitude. The next step is a stage-2 nonlinearity fitted over the
+  swing (open-loop runs at several amplitudes, or the DC transfer curve)
+  rather than at one amplitude.
+- **The fault that moves the model.** Cc drawn at the CMFB sense capacitors'
+  size (W = L = 27.4 um, about 1.5 pF) takes the model's loop from 69.3 deg to
+  about 47 deg at tt (the linear model with the tt fit and Cc halved); the
+  fit reads the smaller Cc, so model_settle alone would not see it. It is the
+  planted fault `cc_sense_size`, caught by the project row model_pm.
