@@ -10,8 +10,11 @@ logic. Every transistor is sized by gm/Id resource allocation (section 6).
 The whole amplifier meets every row of the specification at the three
 corners in ngspice, and every row but one recovery case at the crossings. The
 folded-cascode stage is drawn, and every bench simulates its extracted
-netlist; the other blocks are schematic. The real-number model and the
-datasheet are not built yet (section 10).
+netlist; the other blocks are schematic. A real-number SystemVerilog model,
+fitted at each corner from block benches, settles within 4 % of the
+transistors; its THD agrees with theirs at tt and ss_cold up to 100 kHz but
+not at ff_hot, so no THD sweep is published yet (section 10). The datasheet is
+`doc/datasheet.md`.
 
 ## 1. Pins
 
@@ -72,7 +75,7 @@ The verdict of that run is SIGNOFF OPEN: only the model row is open.
 | dynamic range, 100 Hz-1 MHz (.noise) | >= 68 dB | 71.4 dB | 71.9 dB | 71.1 dB | met |
 | offset sigma, 30 fixed-seed samples | <= 3 mV | 1.50 mV | 1.56 mV | 1.41 mV | met |
 | bias start-up, ramps 1 us / 100 us / 10 ms | >= 1 uA | 4.98 uA | 3.58 uA | 7.24 uA | met |
-| model settling against transistors | <= 10 % | - | - | - | no model yet (pending) |
+| model settling against transistors | <= 10 % | 1.49 % | 3.10 % | 3.88 % | met |
 | stretch: THD at tt | <= -85 dBc | -105.0 dBc | | | met (gates nothing) |
 | stretch: dynamic range | >= 74 dB | 71.4 dB | 71.9 dB | 71.1 dB | missed (gates nothing) |
 
@@ -90,6 +93,24 @@ The project's own rows, from the same run, are listed next.
 | start-up injector once running | <= 0.01 uA | 5e-8 uA | 3e-11 uA | 2e-5 uA |
 | current into VOCM | <= 1 nA | 2e-9 nA | 2e-6 nA | 8e-10 nA |
 | one res_high_po unit's .noise over 4kTR | 0.95-1.05 | 1.000 | 1.000 | 1.000 |
+
+The model's rows come from the benches `model` and `model_thd`, which fit the
+model at the corner and run it in Icarus beside the transistors (hailin_fc
+extracted).
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model's own phase margin (model_pm) | >= 55 deg | 69.3 deg | 72.4 deg | 64.1 deg |
+| model's own 0.1 % settling (model_settle_time) | <= 400 ns | 114.9 ns | 115.3 ns | 112.4 ns |
+| model PM less stb_dm PM, absolute (model_loop_match) | <= 0.3 deg | 0.07 deg | 0.23 deg | 0.07 deg |
+| transistors' 0.9 and 1.1 mV settling apart (model_band_check) | <= 5 % | 2.1 % | 1.3 % | 4.2 % |
+| model less transistor THD, 2/20/100 kHz and 1 MHz at 1.6 Vppd (thd_agreement) | <= 3 dB | 3.58 dB | 7.11 dB | 8.92 dB |
+| model less transistor THD, 0.2 and 2.4 Vppd at 20 kHz (thd_agreement_amplitude) | <= 3 dB | 19.6 dB | 11.9 dB | 25.3 dB |
+
+The two THD rows are missed and stand in `signoff/pending` (section 10). The
+planted fault `cc_sense_size` (Cc drawn at 1.5 pF) takes the model's phase
+margin to 46.9 / 51.4 / 39.6 deg and is caught by model_pm at every corner,
+while model_settle still agrees within 1.5 %.
 
 The drawn stage's own run (`signoff run signoff/hailin_fc.toml`, same CI run)
 ends SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic, an LVS
@@ -109,10 +130,14 @@ took 4 min 37 s on 8 cores.
     make layout   # the drawn stage (build/layout/hailin_fc.gds)
     make split    # the split search: doc/sizing.md and sizing/choice.json
     make crossings  # the crossing corners and the 300-sample offset run: doc/crossings.md
+    make sweeps     # THD against amplitude and frequency on the model: doc/thd_sweeps.md
+    make datasheet  # doc/datasheet.md and its curves, from what make test and make crossings left
 
 Tools this project needs: ngspice 45, the sky130A kit at `$PDK_ROOT`, Magic,
-Netgen and KLayout, Python 3 with numpy, pytest and the klayout module
-(`.ci/run` installs the last three), GNU make, and `signoff`, the project's
+Netgen and KLayout, Icarus Verilog and Verilator (`.ci/run` installs them
+when missing), Python 3 with numpy, pytest and the klayout module (`.ci/run`
+installs the last three; `make datasheet` and `make sweeps` also need
+matplotlib), GNU make, and `signoff`, the project's
 sign-off command (`signoff help`). The last line of a `signoff run` is its
 verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
@@ -126,6 +151,12 @@ holds the drawn stage: DRC with the kit's KLayout deck and Magic, LVS with
 Magic and Netgen, C extraction, and the stage's transconductance row.
 `crossings/hailin.toml` adds the crossing corners and is run by
 `make crossings`, outside CI.
+
+`model/hailin.sv` is the real-number model for chip simulation, with the top
+cell's ports (VDD a real) and its parameters read from a file. The benches
+`model` and `model_thd` write that file for their corner
+(`build/signoff/hailin/.../hailin.params`) from the fit's block benches, and
+`tests/test_model.py` runs the model in Icarus against known answers.
 
 ## 6. Sizing: gm/Id resource allocation
 
@@ -186,13 +217,22 @@ The picture is made by `layout/hailin_fc.py --png doc/hailin_fc_layout.png`.
 `ip/` netlists, `layout/` the drawing script, `benches/` decks, `measure.py` and
 post scripts, `sizing/` table, look-up and split search, `signoff/`
 configurations, locked limits and `pending`, `crossings/` the crossing
-configuration and its report, `tests/` (`cases/`, `faults/`), `doc/` design
+configuration and its report, `model/` the real-number model, its testbench,
+runner, fit decks, fit and sweeps, `tests/` (`cases/`, `faults/`), `doc/` datasheet, design
 notes, review table (`design_review.rst`), sizing and crossings records and
 the layout picture, `Makefile`, `.ci/run`.
 
 ## 10. Open items
 
 `signoff/pending` lists every row not met and every part not built yet, each
-with its reason, and CI prints it. In short: the real-number model, its
-agreement row (model_settle) and the fault that moves it; the datasheet; the
-lower-current setting.
+with its reason, and CI prints it. In short:
+
+- **THD agreement.** With one cubic term fitted open loop at 20 kHz and
+  1.6 Vppd, the model's THD is within 1.6 dB of the transistors' at 2, 20 and
+  100 kHz at tt and ss_cold, but 7.5 to 8.5 dB low at ff_hot, 3.6 to 8.9 dB low
+  at 1 MHz, and 12 to 25 dB low at 2.4 Vppd, where the outputs' compression
+  raises the fifth harmonic past the third. This is the first of three
+  attempts (doc/design-notes.md, section 11); until both rows hold,
+  `make sweeps` publishes no sweep, and the datasheet says so.
+- **The 10 ms recovery crossing** at ss_cold (three attempts failed).
+- **The lower-current setting**, later work.

@@ -23,6 +23,13 @@ network. The block diagram follows.
 @DIAGRAM@
 ```
 
+A real-number SystemVerilog model with the same pins (VDD as a real) stands in
+for the transistors in chip simulation. It holds the feedback network with the
+summing node's pole, stage 1 with its slew limits, stage 2 with its Miller
+capacitor, nulling resistor and a cubic term, the output swing limits and the
+common-mode loop, stepped at 0.1 ns. Its parameters are fitted from block
+benches at each corner, and its rows in section 4 are marked "model".
+
 ## 2. Pins
 
 The top cell is `hailin` in `ip/hailin.spice`. Its pins are listed below.
