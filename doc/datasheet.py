@@ -612,7 +612,7 @@ def thd_section(root, config):
     head = ["### 5.6 THD against amplitude and frequency", ""]
     doc = root / SWEEPS_DOC
     pngs = [root / p for p in SWEEPS_PNGS]
-    present = doc.is_file() and any(p.is_file() for p in pngs)
+    present = doc.is_file()
     if not present:
         if model_exists(root, config):
             missing = [str(p.relative_to(root)) for p in [doc] + pngs if not p.is_file()]

@@ -60,7 +60,8 @@ resistor_noise (a lone resistor). signoff's table words every row "on the
 schematic" for this mixed netlist; its notes name the four blocks without a
 layout, and each run's `cells.spice` holds the extracted stage. Each figure is
 the worst over the row's conditions (vicm 0 and 0.4 where the row names them).
-The verdict of that run is SIGNOFF OPEN: only the model row is open.
+The verdict of that run is SIGNOFF OPEN: only the two rows on the model's THD
+agreement are open (section 10).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -75,7 +76,7 @@ The verdict of that run is SIGNOFF OPEN: only the model row is open.
 | dynamic range, 100 Hz-1 MHz (.noise) | >= 68 dB | 71.4 dB | 71.9 dB | 71.1 dB | met |
 | offset sigma, 30 fixed-seed samples | <= 3 mV | 1.50 mV | 1.56 mV | 1.41 mV | met |
 | bias start-up, ramps 1 us / 100 us / 10 ms | >= 1 uA | 4.98 uA | 3.58 uA | 7.24 uA | met |
-| model settling against transistors | <= 10 % | 1.49 % | 3.10 % | 3.88 % | met |
+| model settling against transistors | <= 10 % | 1.62 % | 3.10 % | 3.88 % | met |
 | stretch: THD at tt | <= -85 dBc | -105.0 dBc | | | met (gates nothing) |
 | stretch: dynamic range | >= 74 dB | 71.4 dB | 71.9 dB | 71.1 dB | missed (gates nothing) |
 
@@ -101,7 +102,7 @@ extracted).
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | model's own phase margin (model_pm) | >= 55 deg | 69.3 deg | 72.4 deg | 64.1 deg |
-| model's own 0.1 % settling (model_settle_time) | <= 400 ns | 114.9 ns | 115.3 ns | 112.4 ns |
+| model's own 0.1 % settling (model_settle_time) | <= 400 ns | 115.0 ns | 115.3 ns | 112.4 ns |
 | model PM less stb_dm PM, absolute (model_loop_match) | <= 0.3 deg | 0.07 deg | 0.23 deg | 0.07 deg |
 | transistors' 0.9 and 1.1 mV settling apart (model_band_check) | <= 5 % | 2.1 % | 1.3 % | 4.2 % |
 | model less transistor THD, 2/20/100 kHz and 1 MHz at 1.6 Vppd (thd_agreement) | <= 3 dB | 3.58 dB | 7.11 dB | 8.92 dB |
@@ -121,7 +122,7 @@ is 22,732 um^2 with 2,361 fF of wiring capacitance. The circuit fault
 caught. The crossings (`make crossings`, doc/crossings.md) meet every row at
 twelve corners except the 10 ms recovery with the outputs held at VDD at
 ss_cold (11.4 mV against 10 mV), which stays in `signoff/pending`. `.ci/run`
-took 4 min 37 s on 8 cores.
+took about 16 min on 8 cores, most of it the model's fit and its THD runs.
 
 ## 4. How to run
 

@@ -416,7 +416,7 @@ Notes from its design:
   header, so every block ran at 1.8 V (the swing limits at ss_cold read an
   output 0.13 V above its 1.62 V supply). The fit now repeats the header's
   `.param` lines after each deck, and a test holds it.
-- **Settling agrees within 4 %.** Model against transistors: 114.9 / 113.2 ns
+- **Settling agrees within 4 %.** Model against transistors: 115.0 / 113.2 ns
   at tt, 115.3 / 119.0 ns at ss_cold, 112.4 / 108.2 ns at ff_hot
   (`signoff sim signoff/hailin.toml model --corner tt,ss_cold,ff_hot`). The
   transistors' times to the 0.9 and 1.1 mV bands differ by 2.1, 1.3 and 4.2 %,
