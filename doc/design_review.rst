@@ -103,7 +103,7 @@ The first table holds the findings on the plan.
      - The model's distortion is not tied to the transistors
      - medium
      - The cubic term in the modelled second stage inside the loop; THD compared with the transistors before sweeps
-     - Rows ``thd_agreement`` (2, 20, 100 kHz and 1 MHz) and ``thd_agreement_amplitude`` (0.2 and 2.4 Vppd) on bench ``model_thd`` in CI; ``make sweeps`` publishes only what they bound
+     - Rows ``thd_agreement`` (2, 20, 100 kHz), ``thd_agreement_1mhz`` and ``thd_agreement_amplitude`` (0.2 and 2.4 Vppd) on bench ``model_thd`` in CI; ``make sweeps`` publishes only what they bound
    * - R2-2
      - A divided-down CMFB would load VOCM
      - medium
@@ -193,7 +193,7 @@ The third table holds the findings on the plan for the later work.
      - A bare cubic in stage 2 gets THD against frequency wrong
      - medium
      - Stage 2 with its own Miller capacitor and Rz in the model
-     - Row ``thd_agreement`` at 2, 20 and 100 kHz (and 1 MHz) in CI
+     - Row ``thd_agreement`` at 2, 20 and 100 kHz in CI
    * - PR-3
      - An integrator on the 3 pF lag capacitor is unstable at natural current scale
      - high

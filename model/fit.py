@@ -30,8 +30,9 @@ SOURCE_OHM     = 1000.0     # bench source, each side
 LOAD_F         = 2e-12      # bench load, each output
 FIT_BAND_HZ    = (1e3, 5e7) # AC points that the capacitances are fitted to
 LOW_HZ         = 10.0       # below every pole: gm and gain read here
-CUBIC_HZ       = 20e3
-CUBIC_VPPD     = 1.6
+DISTORTION_HZ  = 20e3
+DISTORTION_VPPD = (0.4, 1.6, 2.4)   # open-loop runs that the odd terms are fitted to
+NONLINEAR_ORDERS = (3, 5, 7)
 STEP_VSTEP     = 0.3        # fit_step: differential source step, V
 STEP_UP_S      = 1e-6
 STEP_DOWN_S    = 2e-6
@@ -40,20 +41,19 @@ SETTLE_STEP_S  = 1e-6
 SETTLE_EDGE_S  = 1e-9
 SETTLE_BAND_V  = 1e-3       # 0.1 % of the 1 V step
 BAND_CHECK_V   = (0.9e-3, 1.1e-3)
-SLEW_ROUNDS    = 4          # model runs that refine the slew currents
-# THD compared with the transistors: (tag, f0, output Vppd, tmax), 2500 steps a
-# period (1000 at 1 MHz). The points bound the model's sweeps; thd_diff_db is
-# the worst at full scale, thd_amp_diff_db the worst of the other amplitudes.
+# THD compared with the transistors: (tag, f0, output Vppd, tmax, figure), 2500
+# steps a period (1000 at 1 MHz). Each figure is the worst |difference| of its
+# group, and each group bounds one stretch of the model's sweeps: frequency at
+# full scale up to 100 kHz, 1 MHz beyond it, amplitude at 20 kHz.
 THD_POINTS = (
-    ("2k",      2e3, 1.6, 200e-9),
-    ("20k",    20e3, 1.6,  20e-9),
-    ("100k",  100e3, 1.6,   4e-9),
-    ("1meg",    1e6, 1.6,   1e-9),
-    ("20k_0v2", 20e3, 0.2,  20e-9),
-    ("20k_2v4", 20e3, 2.4,  20e-9),
+    ("2k",       2e3, 1.6, 200e-9, "thd_diff_db"),
+    ("20k",     20e3, 1.6,  20e-9, "thd_diff_db"),
+    ("100k",   100e3, 1.6,   4e-9, "thd_diff_db"),
+    ("1meg",     1e6, 1.6,   1e-9, "thd_hf_diff_db"),
+    ("20k_0v2", 20e3, 0.2,  20e-9, "thd_amp_diff_db"),
+    ("20k_2v4", 20e3, 2.4,  20e-9, "thd_amp_diff_db"),
 )
 THD_TDEL       = 10e-6      # thd bench: sine start, after the bias settles
-THD_FULL_SCALE_VPPD = 1.6   # frequency points; the others are amplitude points
 THD_PERIODS    = 2
 MODEL_SETTLE_S = 5e-6       # model sine: start-up before the record
 
@@ -213,6 +213,37 @@ def slew_rates(t, vo, t_up, t_down):
     return rise, fall
 
 
+def stage1_limits(v, i, gm1, rounds=60):
+    """(i1_rise_a, i1_fall_a): I of I tanh(gm1 v / I) fitted to each half of
+    stage 1's static curve, in least squares over every swept point.
+
+    The curve is oriented by its slope at zero, so that positive v is the
+    input that drives the output up.
+    """
+    v = np.asarray(v, dtype=float)
+    i = np.asarray(i, dtype=float)
+    slope = np.gradient(i, v)[int(np.argmin(np.abs(v)))]
+    if not (abs(slope) > 0 and np.any(v > 0) and np.any(v < 0)):
+        raise FitError("stage 1's curve has no slope at zero or does not span both signs")
+    i = (i - np.interp(0.0, v, i)) * np.sign(slope)
+    limits = []
+    for side in (v > 0, v < 0):
+        vs, js = np.abs(v[side]), np.abs(i[side])
+        if np.any(i[side] * np.sign(v[side]) <= 0):
+            raise FitError("stage 1's curve changes sign away from zero")
+        err = lambda big: float(np.sum((big * np.tanh(gm1 * vs / big) - js) ** 2))
+        lo, hi = math.log(js.max()), math.log(10 * js.max())
+        g = (math.sqrt(5) - 1) / 2
+        for _ in range(rounds):
+            a, b = hi - g * (hi - lo), lo + g * (hi - lo)
+            if err(math.exp(a)) < err(math.exp(b)):
+                hi = b
+            else:
+                lo = a
+        limits.append(math.exp((lo + hi) / 2))
+    return tuple(limits)
+
+
 def swing_limits(vdd, up, down):
     """(out_headroom_v, out_floor_v, o1_limit_v) from the two DC sweeps.
 
@@ -232,17 +263,38 @@ def swing_limits(vdd, up, down):
     return headroom, floor, float(np.min(o1))
 
 
-def cubic_conductance(t, vo, f0, g_out):
-    """g3 of i = -g3 vo^3 at the output, from the in-phase third harmonic of vo.
+def output_nonlinearity(records, p, f0, orders=NONLINEAR_ORDERS, periods=2):
+    """Coefficients g_n of the current -sum g_n vo^n that leaves the output node.
 
-    A static output conductance g_out (1 + g3/g_out vo^2) driven to
-    vo = V1 cos(wt) leaves -(g3 / g_out) V1^3 / 4 cos(3wt): compression
-    (g3 > 0) puts the third harmonic in antiphase with the fundamental's cube.
+    Each record is (t, vx, v1, vo) of an open-loop run at f0. At each harmonic
+    k above the first, the output node's balance with the fitted linear
+    elements leaves the nonlinear current
+        I_k = -[gm2 V1 + (Gf + G2 + j k w c2) Vo + Gf Vx - Ycc (V1 - Vo)],
+    and it is matched, in least squares over every record and harmonic, to
+    the harmonics of the measured vo^n. Each record's equations are divided
+    by the cube of its output amplitude, so a small swing, where the third
+    order alone acts, weighs as much as a large one. Returns {n: g_n}.
     """
-    amps = measure.phasors(t, vo, f0, 2, 3)
-    h1, h3 = amps[0], amps[2]
-    in_phase = (h3 * np.conj(h1) ** 3 / abs(h1) ** 3).real
-    return -4.0 * g_out * in_phase / abs(h1) ** 3, abs(h1)
+    lin = Linear(p, SOURCE_OHM, LOAD_F)
+    rows, rhs = [], []
+    for t, vx, v1, vo in records:
+        nh = max(orders)
+        ph = {name: measure.phasors(t, v, f0, periods, nh) for name, v in (("vx", vx), ("v1", v1), ("vo", vo))}
+        powers = {n: measure.phasors(t, np.asarray(vo) ** n, f0, periods, nh) for n in orders}
+        weight = 1.0 / abs(ph["vo"][0]) ** 3
+        for k in range(3, nh + 1, 2):
+            s = 2j * np.pi * k * f0
+            y_cc = 1.0 / (p["rz_ohm"] + 1.0 / (s * p["cc_f"]))
+            v1k, vok, vxk = ph["v1"][k - 1], ph["vo"][k - 1], ph["vx"][k - 1]
+            i_k = -(p["gm2_s"] * v1k + (lin.g_f + lin.g2 + s * lin.c2_total) * vok + lin.g_f * vxk
+                    - y_cc * (v1k - vok))
+            basis = [powers[n][k - 1] for n in orders]
+            rows += [[weight * b.real for b in basis], [weight * b.imag for b in basis]]
+            rhs += [weight * i_k.real, weight * i_k.imag]
+    g, *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
+    if not np.all(np.isfinite(g)):
+        raise FitError("the output nonlinearity fit gave a non-finite coefficient")
+    return dict(zip(orders, (float(x) for x in g)))
 
 
 def cm_bandwidth(f, h):
@@ -314,25 +366,36 @@ def fit(work, header, netlist, vdd):
     p["cm_bw_hz"] = cm_bandwidth(fc, hcm)
 
     # swing limits
-    run("fit_swing", files=("swing_up.dat", "swing_down.dat"))
+    levels = run("fit_swing", needs=("o1_cm_v", "vx_cm_v", "vcmfb_v"),
+                 files=("swing_up.dat", "swing_down.dat"))
     p["out_headroom_v"], p["out_floor_v"], p["o1_limit_v"] = swing_limits(
         vdd, measure.read_wrdata(work / "fit_swing" / "swing_up.dat"),
         measure.read_wrdata(work / "fit_swing" / "swing_down.dat"))
 
-    # cubic term: stage 2 open loop at full swing
-    a2_cubic = abs(np.interp(CUBIC_HZ, f, np.abs(data["a2"])))
-    v2pk = CUBIC_VPPD / 4.0 / a2_cubic
-    run("fit_cubic", params={"v2pk": v2pk, "f0": CUBIC_HZ}, files=("cubic.dat",))
-    cub = measure.read_wrdata(work / "fit_cubic" / "cubic.dat")
-    p["g3_s_per_v2"], checks["cubic_vo_pk"] = cubic_conductance(
-        measure.scale(cub), measure.column(cub, "vo"), CUBIC_HZ, g_out)
+    # odd terms of stage 2's output: open loop at 20 kHz, CM loop closed
+    gain = float(np.interp(DISTORTION_HZ, f, np.abs(data["ao"])))
+    records = []
+    for vppd in DISTORTION_VPPD:
+        folder = work / f"fit_distortion_{vppd:g}".replace(".", "v")
+        run_deck("model/fit_distortion.sp", folder, header, netlist, files=("distortion.dat",),
+                 params={"vxpk": vppd / 4.0 / gain, "f0": DISTORTION_HZ})
+        rec = measure.read_wrdata(folder / "distortion.dat")
+        records.append((measure.scale(rec),) + tuple(measure.column(rec, n) for n in ("vx", "v1", "vo")))
+    g = output_nonlinearity(records, p, DISTORTION_HZ)
+    p["g3_s_per_v2"], p["g5_s_per_v4"], p["g7_s_per_v6"] = g[3], g[5], g[7]
 
-    # slew: first guess from the steepest slopes, refined on the model below
+    # stage 1's current limits: its static curve at the idle levels
+    run("fit_stage1", files=("stage1.dat",),
+        params={"o1cm": levels["o1_cm_v"], "vxcm": levels["vx_cm_v"], "vcmfb": levels["vcmfb_v"]})
+    s1 = measure.read_wrdata(work / "fit_stage1" / "stage1.dat")
+    p["i1_rise_a"], p["i1_fall_a"] = stage1_limits(measure.scale(s1), measure.column(s1, "iout"),
+                                                   p["gm1_s"])
+
+    # slew of the transistors, for the model's to be compared with
     run("fit_step", files=("step.dat",))
     st = measure.read_wrdata(work / "fit_step" / "step.dat")
     rise, fall = slew_rates(measure.scale(st), measure.column(st, "vo"), STEP_UP_S, STEP_DOWN_S)
-    checks["slew_rise_vus"], checks["slew_fall_vus"] = rise / 1e6, fall / 1e6
-    p["i1_rise_a"], p["i1_fall_a"] = rise * p["cc_f"], fall * p["cc_f"]
+    checks["transistor_slew_rise_vus"], checks["transistor_slew_fall_vus"] = rise / 1e6, fall / 1e6
 
     # loop against stb_dm
     fig = run_deck("benches/stb_dm.sp", work / "stb_dm", header, netlist, needs=("pm_deg", "ugf_mhz"))
@@ -354,19 +417,6 @@ def model_slopes(path, work, vvp):
         slope = np.gradient(np.asarray(outp) - np.asarray(outn), np.asarray(t))
         slopes.append(float(np.max(sign * slope[np.asarray(t) > STEP_UP_S])))
     return tuple(slopes)
-
-
-def refine_slew(p, rise, fall, work, vvp, corner):
-    """Scale i1_rise_a and i1_fall_a until the model's steepest slopes are the benches'."""
-    for _ in range(SLEW_ROUNDS):
-        path = write_parameters(p, work, corner)
-        model_rise, model_fall = model_slopes(path, work, vvp)
-        if abs(model_rise / rise - 1) < 0.002 and abs(model_fall / fall - 1) < 0.002:
-            break
-        p["i1_rise_a"] *= rise / model_rise
-        p["i1_fall_a"] *= fall / model_fall
-    path = write_parameters(p, work, corner)
-    return path, model_slopes(path, work, vvp)
 
 
 def write_parameters(p, work, corner):
@@ -410,8 +460,8 @@ def thd_of(t, vd, f0, periods):
 
 
 def compare_thd(p, p_path, work, header, netlist, vvp):
-    out, worst = {"thd_diff_db": 0.0, "thd_amp_diff_db": 0.0}, None
-    for tag, f0, vppd, tmax in THD_POINTS:
+    out = {group: 0.0 for *_, group in THD_POINTS}
+    for tag, f0, vppd, tmax, group in THD_POINTS:
         vpin = vppd / 4.0 / 4.0
         folder = Path(work) / f"thd_{tag}"
         run_deck("benches/thd.sp", folder, header, netlist, files=("thd.dat",),
@@ -425,8 +475,7 @@ def compare_thd(p, p_path, work, header, netlist, vvp):
                                            settle_ns=MODEL_SETTLE_S * 1e9)
         thd_mod, vppd_mod = thd_of(t, np.asarray(outp) - np.asarray(outn), f0, 1)
         diff = thd_mod - thd_tr
-        worst = "thd_diff_db" if vppd == THD_FULL_SCALE_VPPD else "thd_amp_diff_db"
-        out[worst] = max(out[worst], abs(diff))
+        out[group] = max(out[group], abs(diff))
         out.update({f"thd_{tag}_dbc": thd_mod, f"transistor_thd_{tag}_dbc": thd_tr,
                     f"thd_diff_{tag}_db": diff, f"vppd_{tag}": vppd_mod,
                     f"transistor_vppd_{tag}": vppd_tr})
@@ -454,9 +503,9 @@ def main(argv=None):
 
     p, checks = fit(work, header, netlist, vdd)
     vvp = run_model.compile_model(work / "icarus", source_ohm=SOURCE_OHM, load_f=LOAD_F)
-    p_path, (rise, fall) = refine_slew(p, checks["slew_rise_vus"] * 1e6, checks["slew_fall_vus"] * 1e6,
-                                       work, vvp, corner)
-    checks["model_slew_rise_vus"], checks["model_slew_fall_vus"] = rise / 1e6, fall / 1e6
+    p_path = write_parameters(p, work, corner)
+    rise, fall = model_slopes(p_path, work, vvp)
+    checks["slew_rise_vus"], checks["slew_fall_vus"] = rise / 1e6, fall / 1e6
     if args.what == "settle":
         checks.update(compare_settling(p_path, work, header, netlist, vvp))
     else:

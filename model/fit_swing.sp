@@ -37,7 +37,15 @@ Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT hailin_cmfb
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(OUTP) v(OUTN) v(O1P) v(O1N)
+save v(OUTP) v(OUTN) v(O1P) v(O1N) v(VIP) v(VIN) v(VCMFB)
+* idle levels for the stage-1 bench
+op
+let o1_cm = (v(O1P) + v(O1N)) / 2
+let vx_cm = (v(VIP) + v(VIN)) / 2
+let vcmfb = v(VCMFB)
+echo "o1_cm_v = $&o1_cm"
+echo "vx_cm_v = $&vx_cm"
+echo "vcmfb_v = $&vcmfb"
 dc VSD 0 1.0 0.05
 let v1 = v(O1P) - v(O1N)
 wrdata swing_up.dat v(OUTP) v(OUTN) v1

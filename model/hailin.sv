@@ -4,7 +4,7 @@
 // ============================================================================
 // All node equations are differential (P minus N), per side capacitance and
 // conductance. The linear part advances by its exact zero-order-hold
-// discretisation; the tanh and cubic residues are held over each step.
+// discretisation; the tanh and odd-order residues are held over each step.
 `timescale 1ns / 1fs
 
 module hailin #(
@@ -24,16 +24,16 @@ module hailin #(
   // ==========================================================================
   // Parameters from the fit
   // ==========================================================================
-  localparam int COUNT = 19;
+  localparam int COUNT = 21;
 
   real rg_ohm, rf_ohm, rsh_ohm, cx_f;
   real gm1_s, r1_ohm, c1_f, i1_rise_a, i1_fall_a;
-  real gm2_s, r2_ohm, c2_f, g3_s_per_v2, cc_f, rz_ohm;
+  real gm2_s, r2_ohm, c2_f, g3_s_per_v2, g5_s_per_v4, g7_s_per_v6, cc_f, rz_ohm;
   real out_headroom_v, out_floor_v, o1_limit_v, cm_bw_hz;
 
   string file_name;
   string names [COUNT];
-  bit    signed_ok [COUNT];   // g3 may take either sign
+  bit    signed_ok [COUNT];   // g3, g5 and g7 may take either sign
   real   values [COUNT];
   bit    seen [COUNT];
 
@@ -80,10 +80,10 @@ module hailin #(
     real   v;
     names = '{"rg_ohm", "rf_ohm", "rsh_ohm", "cx_f",
               "gm1_s", "r1_ohm", "c1_f", "i1_rise_a", "i1_fall_a",
-              "gm2_s", "r2_ohm", "c2_f", "g3_s_per_v2", "cc_f", "rz_ohm",
-              "out_headroom_v", "out_floor_v", "o1_limit_v", "cm_bw_hz"};
+              "gm2_s", "r2_ohm", "c2_f", "g3_s_per_v2", "g5_s_per_v4", "g7_s_per_v6",
+              "cc_f", "rz_ohm", "out_headroom_v", "out_floor_v", "o1_limit_v", "cm_bw_hz"};
     for (int k = 0; k < COUNT; k++) begin
-      signed_ok[k] = names[k] == "g3_s_per_v2";
+      signed_ok[k] = names[k] == "g3_s_per_v2" || names[k] == "g5_s_per_v4" || names[k] == "g7_s_per_v6";
       seen[k]      = 0;
       values[k]    = 0.0;
     end
@@ -141,18 +141,20 @@ module hailin #(
     r2_ohm         = values[10];
     c2_f           = values[11];
     g3_s_per_v2    = values[12];
-    cc_f           = values[13];
-    rz_ohm         = values[14];
-    out_headroom_v = values[15];
-    out_floor_v    = values[16];
-    o1_limit_v     = values[17];
-    cm_bw_hz       = values[18];
+    g5_s_per_v4    = values[13];
+    g7_s_per_v6    = values[14];
+    cc_f           = values[15];
+    rz_ohm         = values[16];
+    out_headroom_v = values[17];
+    out_floor_v    = values[18];
+    o1_limit_v     = values[19];
+    cm_bw_hz       = values[20];
   endtask
 
   // ==========================================================================
   // Linear system x' = A x + B u
   // ==========================================================================
-  // x = (vx, v1, vo, vc), u = (vi, i1(vx) - gm1 vx, -g3 vo^3).
+  // x = (vx, v1, vo, vc), u = (vi, i1(vx) - gm1 vx, -(g3 vo^3 + g5 vo^5 + g7 vo^7)).
   real h_s;        // step in seconds
   real rin_ohm;    // input resistor plus source
   real co_f;       // output node: c2 plus load
@@ -178,7 +180,7 @@ module hailin #(
     a[1][3] =  1.0 / (rz_ohm * c1_f);
     b[1][1] = -1.0 / c1_f;
     // ---- stage 2 with its Miller branch ---------------------------------------
-    // (c2 + load) dvo/dt = -gm2 v1 - vo/r2 - g3 vo^3 + ic + (-vx - vo)/rf
+    // (c2 + load) dvo/dt = -gm2 v1 - vo/r2 - (g3 vo^3 + g5 vo^5 + g7 vo^7) + ic + (-vx - vo)/rf
     a[2][0] = -1.0 / (rf_ohm * co_f);
     a[2][1] = (1.0 / rz_ohm - gm2_s) / co_f;
     a[2][2] = -(1.0 / r2_ohm + 1.0 / rz_ohm + 1.0 / rf_ohm) / co_f;
@@ -283,7 +285,8 @@ module hailin #(
   real vx, v1, vo, vc;          // differential states
   real vcm;                     // output common mode
   real cm_pull;                 // 1 - exp(-2 pi cm_bw h)
-  real u_vi, u_i1, u_g3;        // inputs held over the step
+  real u_vi, u_i1, u_nl;        // inputs held over the step
+  real vo2;
   real vocm_held, vdd_held;
   real vx_next, v1_next, vo_next, vc_next;
   real i1_max;
@@ -332,16 +335,17 @@ module hailin #(
       // ---- stage 1: i1(vx) = I tanh(gm1 vx / I), I by direction --------------
       i1_max    = (vx >= 0.0) ? i1_rise_a : i1_fall_a;
       u_i1      = i1_max * $tanh(gm1_s * vx / i1_max) - gm1_s * vx;
-      // ---- stage 2: cubic output conductance ---------------------------------
-      u_g3      = -g3_s_per_v2 * vo * vo * vo;
+      // ---- stage 2: odd output nonlinearity ---------------------------------
+      vo2       = vo * vo;
+      u_nl      = -vo * vo2 * (g3_s_per_v2 + vo2 * (g5_s_per_v4 + vo2 * g7_s_per_v6));
       vocm_held = VOCM;
       vdd_held  = VDD;
       #(STEP_NS);
       // ---- all blocks' linear part: x <- Phi x + Gamma u ---------------------
-      vx_next = p00 * vx + p01 * v1 + p02 * vo + p03 * vc + g00 * u_vi + g01 * u_i1 + g02 * u_g3;
-      v1_next = p10 * vx + p11 * v1 + p12 * vo + p13 * vc + g10 * u_vi + g11 * u_i1 + g12 * u_g3;
-      vo_next = p20 * vx + p21 * v1 + p22 * vo + p23 * vc + g20 * u_vi + g21 * u_i1 + g22 * u_g3;
-      vc_next = p30 * vx + p31 * v1 + p32 * vo + p33 * vc + g30 * u_vi + g31 * u_i1 + g32 * u_g3;
+      vx_next = p00 * vx + p01 * v1 + p02 * vo + p03 * vc + g00 * u_vi + g01 * u_i1 + g02 * u_nl;
+      v1_next = p10 * vx + p11 * v1 + p12 * vo + p13 * vc + g10 * u_vi + g11 * u_i1 + g12 * u_nl;
+      vo_next = p20 * vx + p21 * v1 + p22 * vo + p23 * vc + g20 * u_vi + g21 * u_i1 + g22 * u_nl;
+      vc_next = p30 * vx + p31 * v1 + p32 * vo + p33 * vc + g30 * u_vi + g31 * u_i1 + g32 * u_nl;
       vx      = vx_next;
       v1      = v1_next;
       vo      = vo_next;

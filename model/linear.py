@@ -4,7 +4,7 @@
 # Small-signal equations of the hailin model
 # ============================================================================
 # These are the node equations of model/hailin.sv with its limits taken out
-# (i1 = gm1 vx, no cubic, no clipping), solved at each frequency. The fit
+# (i1 = gm1 vx, no odd-order terms, no clipping), solved at each frequency. The fit
 # uses them to read the block benches and to compare loop gains; the model
 # itself is the SystemVerilog file. Differential quantities throughout: node
 # voltages are P minus N, currents are iP minus iN, and every capacitance and

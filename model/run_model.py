@@ -35,6 +35,8 @@ PARAMETERS = {
     "r2_ohm":         True,
     "c2_f":           True,
     "g3_s_per_v2":    False,
+    "g5_s_per_v4":    False,
+    "g7_s_per_v6":    False,
     "cc_f":           True,
     "rz_ohm":         True,
     "out_headroom_v": True,

@@ -61,36 +61,41 @@ def read_figures(runs):
 
 
 def compared_points(figures):
-    """{corner: [(tag, f0, vppd, diff_db)]} of every point in fit.THD_POINTS."""
+    """{corner: [(tag, f0, vppd, diff_db, group)]} of every point in fit.THD_POINTS."""
     out = {}
     for corner in CORNERS:
         pts = []
-        for tag, f0, vppd, _ in fit.THD_POINTS:
+        for tag, f0, vppd, _, group in fit.THD_POINTS:
             name = f"thd_diff_{tag}_db"
             if name not in figures.get(corner, {}):
                 raise SweepError(f"{corner}: model_thd printed no {name}")
-            pts.append((tag, f0, vppd, figures[corner][name]))
+            pts.append((tag, f0, vppd, figures[corner][name], group))
         out[corner] = pts
     return out
 
 
 def check_agreement(points, tolerance=TOLERANCE_DB):
-    """The ranges that agreeing points bound: (frequency range or None, amplitude range or None).
+    """(frequency range or None, amplitude range or None) that agreeing groups bound.
 
-    Frequency points (at full scale) and amplitude points (at SWEEP_HZ) are
-    judged apart: a sweep is published only when every point of its own kind,
-    at every corner, is within the tolerance.
+    A group holds when every one of its points, at every corner, is within
+    the tolerance. The frequency sweep needs the full-scale group and runs to
+    1 MHz only if the high-frequency group holds too; the amplitude sweep
+    needs its own group and spans it together with the full-scale point.
     """
-    def bound(kind):
-        sel = [(c, tag, f, a, d) for c, pts in points.items() for tag, f, a, d in pts if kind(f, a)]
-        if any(abs(d) > tolerance for *_, d in sel):
-            return None, [(c, tag, d) for c, tag, _, _, d in sel if abs(d) > tolerance]
-        return sel, []
-
-    freq, _ = bound(lambda f, a: a == FULL_SCALE_VPPD)
-    amp, _ = bound(lambda f, a: f == SWEEP_HZ)
-    f_range = (min(f for *_, f, a, d in freq), max(f for *_, f, a, d in freq)) if freq else None
-    a_range = (min(a for *_, f, a, d in amp), max(a for *_, f, a, d in amp)) if amp else None
+    holds = {}
+    for pts in points.values():
+        for tag, f0, vppd, diff, group in pts:
+            holds[group] = holds.get(group, True) and abs(diff) <= tolerance
+    pts = next(iter(points.values()))
+    f_range = a_range = None
+    if holds.get("thd_diff_db"):
+        freqs = [f for _, f, _, _, g in pts if g == "thd_diff_db"]
+        if holds.get("thd_hf_diff_db"):
+            freqs += [f for _, f, _, _, g in pts if g == "thd_hf_diff_db"]
+        f_range = (min(freqs), max(freqs))
+    if holds.get("thd_amp_diff_db"):
+        amps = [a for _, f, a, _, g in pts if g == "thd_amp_diff_db"] + [FULL_SCALE_VPPD]
+        a_range = (min(amps), max(amps))
     return f_range, a_range
 
 
@@ -128,15 +133,16 @@ def write_record(path, command, amp, freq, points):
         "model_thd runs (tolerance "
         f"{TOLERANCE_DB:g} dB).",
         "",
-        "| corner | " + " | ".join(f"{f / 1e3:g} kHz, {a:g} Vppd" for _, f, a, _ in head) + " |",
+        "| corner | " + " | ".join(f"{f / 1e3:g} kHz, {a:g} Vppd" for _, f, a, _, _ in head) + " |",
         "|---|" + "---|" * len(head),
     ]
     for c in CORNERS:
-        lines.append(f"| {c} | " + " | ".join(f"{d:+.2f} dB" for _, _, _, d in points[c]) + " |")
+        lines.append(f"| {c} | " + " | ".join(f"{d:+.2f} dB" for _, _, _, d, _ in points[c]) + " |")
     lines += ["", "## 2. THD against output amplitude", "",
               f"The table gives THD in dBc at {SWEEP_HZ / 1e3:g} kHz against the differential "
-              "output amplitude. Near 3 Vppd the outputs reach the model's swing limits, where its "
-              "hard clip stands in for the circuit's softer one.",
+              "output amplitude, up to the largest amplitude compared with the transistors. Above "
+              "it the outputs near the model's swing limits, whose hard clip stands in for the "
+              "circuit's softer one.",
               "", "| Vppd | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     if not amp["x"]:
         lines[-4:] = ["No sweep against amplitude is published: at least one compared amplitude "
@@ -163,7 +169,7 @@ def plot(path, x, series, xlabel, title, logx):
     fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     for corner, ys in series.items():
         ax.plot(x, ys, marker="o", markersize=3, label=corner)
-    ax.axhline(-75, color="grey", linestyle="--", linewidth=0.8, label="limit -75 dBc")
+    ax.axhline(-75, color="grey", linestyle="--", linewidth=0.8, label="-75 dBc, the THD row at 20 kHz")
     if logx:
         ax.set_xscale("log")
     ax.set_xlabel(xlabel)

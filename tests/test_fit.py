@@ -126,6 +126,24 @@ def test_slew_rates_fail_without_a_falling_edge():
         fit.slew_rates(t, v, 1e-6, 2e-6)
 
 
+@pytest.mark.parametrize("rise,fall,sign", [(97e-6, 80e-6, 1.0), (80e-6, 97e-6, 1.0), (97e-6, 80e-6, -1.0)])
+def test_stage1_limits_of_each_side_and_orientation(rise, fall, sign):
+    gm1 = 1.02e-3
+    v = np.linspace(-0.3, 0.3, 121)
+    i = np.where(v >= 0, rise * np.tanh(gm1 * v / rise), fall * np.tanh(gm1 * v / fall)) * sign
+    got_rise, got_fall = fit.stage1_limits(v, i, gm1)
+    assert got_rise == pytest.approx(rise, rel=1e-4)
+    assert got_fall == pytest.approx(fall, rel=1e-4)
+
+
+def test_stage1_limits_fail_on_a_flat_or_one_sided_curve():
+    v = np.linspace(-0.3, 0.3, 121)
+    with pytest.raises(fit.FitError):
+        fit.stage1_limits(v, np.zeros_like(v), 1e-3)
+    with pytest.raises(fit.FitError):
+        fit.stage1_limits(v[v >= 0], v[v >= 0] * 1e-3, 1e-3)
+
+
 def sweep(high, low, o1):
     x = np.linspace(0, 1, 21)
     return {"v-sweep": x, "v(outp)": 0.8 + (high - 0.8) * x, "v(outn)": 0.8 - (0.8 - low) * x,
@@ -152,15 +170,48 @@ def test_swing_limits_fail_when_out_of_range():
         fit.swing_limits(1.8, up, mirrored(up))
 
 
-@pytest.mark.parametrize("g3", [3e-6, -3e-6, 6e-6])
-def test_cubic_conductance_has_its_size_and_sign(g3):
-    g_out, v1, f0 = 64e-6, 0.8, 20e3
-    t = np.linspace(0, 2 / f0, 4001)
+def synthetic_open_loop(p, g, vo_peak, f0=20e3, n=4000):
+    """(t, vx, v1, vo) over 2 periods that satisfy the output node's balance
+    with the nonlinear current sum g_n vo^n leaving it: vo is a cosine with
+    small odd harmonics, vx = -0.12 vo, and v1 is solved harmonic by harmonic."""
+    lin = Linear(p)
+    t = np.arange(n) * (2 / f0) / n
     w = 2 * math.pi * f0
-    vo = v1 * np.cos(w * t + 0.4) - (g3 / g_out) * v1 ** 3 / 4 * np.cos(3 * (w * t + 0.4))
-    got, amp = fit.cubic_conductance(t, vo, f0, g_out)
-    assert got == pytest.approx(g3, rel=1e-3)
-    assert amp == pytest.approx(v1, rel=1e-6)
+    vo = vo_peak * (np.cos(w * t) + 3e-3 * np.cos(3 * w * t + 0.7) + 1e-3 * np.cos(5 * w * t - 0.4))
+    vx = -0.12 * vo
+    inl = sum(gn * vo ** n for n, gn in g.items())
+    spec = {name: np.fft.rfft(x) for name, x in (("vo", vo), ("vx", vx), ("inl", inl))}
+    v1_spec = np.zeros_like(spec["vo"])
+    for k in range(1, spec["vo"].size):
+        s = 1j * w * k / 2
+        y_cc = 1 / (p["rz_ohm"] + 1 / (s * p["cc_f"]))
+        v1_spec[k] = -((lin.g_f + lin.g2 + s * lin.c2_total + y_cc) * spec["vo"][k] + lin.g_f * spec["vx"][k]
+                       + spec["inl"][k]) / (p["gm2_s"] - y_cc)
+    v1 = np.fft.irfft(v1_spec, n)
+    t_closed = np.append(t, 2 / f0)
+    close = lambda x: np.append(x, x[0])
+    return t_closed, close(vx), close(v1), close(vo)
+
+
+@pytest.mark.parametrize("g", [{3: 3e-6, 5: -1e-6, 7: 2e-6}, {3: -3e-6, 5: 2e-6, 7: -1e-6}])
+def test_output_nonlinearity_recovers_each_term_with_its_sign(g):
+    records = [synthetic_open_loop(NOMINAL, g, a) for a in (0.8, 1.2)]
+    got = fit.output_nonlinearity(records, NOMINAL, 20e3)
+    for n in (3, 5, 7):
+        assert got[n] == pytest.approx(g[n], rel=1e-3, abs=1e-9), n
+
+
+def test_output_nonlinearity_of_a_linear_stage_is_zero():
+    records = [synthetic_open_loop(NOMINAL, {3: 0.0}, 1.2)]
+    got = fit.output_nonlinearity(records, NOMINAL, 20e3)
+    assert all(abs(v) < 1e-12 for v in got.values())
+
+
+def test_output_nonlinearity_fails_on_a_short_record():
+    t, vx, v1, vo = synthetic_open_loop(NOMINAL, {3: 1e-6}, 1.2)
+    half = t < t[-1] / 2
+    with pytest.raises(measure.MeasureError):
+        fit.output_nonlinearity([(t[half], vx[half], v1[half], vo[half])], NOMINAL, 20e3)
 
 
 def test_cm_bandwidth_of_a_first_order_response():

@@ -216,6 +216,32 @@ def test_cubic_third_harmonic(build, tmp_path):
     assert signs[1] < 0 < signs[-1]
 
 
+def test_quintic_and_seventh_harmonics(build, tmp_path):
+    """g3 = 0 and one higher term at a time: i = g5 v^5 puts g5 V^5 / 16 of
+    current on the fifth harmonic and five times that on the third; i = g7 v^7
+    puts g7 V^7 / 64 on the seventh and 7 and 21 times that on the fifth and
+    third (first order in the term). Each harmonic's current meets the loop's
+    output impedance at its own frequency, |Z(k f0)|, from the model's A and B."""
+    folder, vvp = build
+    p = rm.read_params(CASES / "hd3.params")
+    f0, periods = 1e6, 2
+    _, gcl = hd3_formula(p, 1.0)
+    a, b = system(p)
+    z = {k: abs(np.linalg.solve(2j * np.pi * k * f0 * np.eye(4) - a, b[:, 2])[2]) for k in (3, 5, 7)}
+    cases = (("g5_s_per_v4", 4, {3: 5, 5: 1}, 16), ("g7_s_per_v6", 6, {3: 21, 5: 7, 7: 1}, 64))
+    for name, power, shares, base in cases:
+        g = 1e-5 * gcl * base / 0.8 ** power     # -100 dB on the highest harmonic
+        q = dict(p, g3_s_per_v2=0.0, **{name: g})
+        path = rm.write_params(tmp_path / f"{name}.params", q)
+        t, outp, outn = rm.run_sine(vvp, path, tmp_path, vsrc_pk=0.2827, freq_hz=f0,
+                                    periods=periods, per_period=256, settle_ns=200.0)
+        vo = vo_of(t, outp, outn)
+        h1, amps = measure.harmonics(t, vo, f0, periods, nharm=7)
+        for k, share in shares.items():
+            expect = share * g * h1 ** power / base * z[k]
+            assert 20 * math.log10(amps[k - 1] / h1) == pytest.approx(20 * math.log10(expect), abs=0.5), (name, k)
+
+
 # ---------------------------------------------------------------------------
 # Exact discretisation
 # ---------------------------------------------------------------------------
@@ -292,7 +318,7 @@ def test_parameter_file_faults_in_the_reader(name, message):
 
 def test_write_and_read_params(tmp_path):
     p = rm.read_params(CASES / "nominal.params")
-    assert p["g3_s_per_v2"] == 1.0e-5 and p["cc_f"] == 3.0e-12 and len(p) == 19
+    assert p["g3_s_per_v2"] == 1.0e-5 and p["cc_f"] == 3.0e-12 and len(p) == 21
     path = rm.write_params(tmp_path / "copy.params", p, ["copy of nominal"])
     assert path.read_text().startswith("# copy of nominal\n")
     assert rm.read_params(path) == p

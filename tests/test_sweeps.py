@@ -14,8 +14,8 @@ import sweeps  # noqa: E402
 
 
 def points_with(diff_by_tag):
-    return {c: [(tag, f0, vppd, diff_by_tag.get(tag, 0.5)) for tag, f0, vppd, _ in fit.THD_POINTS]
-            for c in sweeps.CORNERS}
+    return {c: [(tag, f0, vppd, diff_by_tag.get(tag, 0.5), group)
+                for tag, f0, vppd, _, group in fit.THD_POINTS] for c in sweeps.CORNERS}
 
 
 def test_agreement_bounds_both_sweeps():
@@ -32,6 +32,11 @@ def test_a_missed_frequency_point_stops_that_sweep_only(diff):
     assert f_range is not None and a_range is None
 
 
+def test_a_missed_1mhz_point_ends_the_frequency_sweep_at_100khz():
+    f_range, a_range = sweeps.check_agreement(points_with({"1meg": 6.8}))
+    assert f_range == (2e3, 100e3) and a_range == (0.2, 2.4)
+
+
 def test_misses_of_both_kinds_stop_every_sweep():
     assert sweeps.check_agreement(points_with({"100k": 4.0, "20k_2v4": -19.6})) == (None, None)
 
@@ -46,7 +51,7 @@ def test_read_figures_and_a_missing_point(tmp_path):
     for c in sweeps.CORNERS:
         write_log(tmp_path, c, "".join(f"thd_diff_{tag}_db = 1.5\n" for tag, *_ in fit.THD_POINTS))
     pts = sweeps.compared_points(sweeps.read_figures(tmp_path))
-    assert all(d == 1.5 for c in pts for *_, d in pts[c])
+    assert all(d == 1.5 for c in pts for _, _, _, d, _ in pts[c])
     write_log(tmp_path / "other", "tt", "thd_diff_2k_db = 1.0\n")
     with pytest.raises(sweeps.SweepError):
         sweeps.read_figures(tmp_path / "other")

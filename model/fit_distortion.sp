@@ -1,15 +1,17 @@
 * ============================================================================
-* fit_cubic.sp
-* Stage 2's open-loop distortion at full swing
+* fit_distortion.sp
+* Open-loop distortion of both stages at 20 kHz
 * ============================================================================
-* Stage 2 is driven as in fit_stage2 (stage 1 through 1 GH, the input through
-* 1 F) by a 20 kHz sine of v2pk each side, which the fit sets for 1.6 Vppd
-* at the outputs. The record's third harmonic gives the cubic term.
+* The pair's gates are driven from the summing nodes through a 1 Gohm, 1 F
+* low-pass, so the loop holds the bias at DC, plus a cosine of vxpk each side
+* that starts at t = 0: the differential loop is open at 20 kHz while the
+* common-mode loop, stage 2's Miller loop and the network's load on the
+* outputs stay as in the amplifier. Under an input that starts as a cosine
+* the dominant pole leaves a start-up of only f_p1 / f0 of the swing.
 .param vicm = 0.2
 .param vdd  = 1.8
-.param v2pk = 20m
+.param vxpk = 0.1m
 .param f0   = 20k
-.param tdel = 5u
 
 * ---------------------------------------------------------------------------
 * Supply, sources and load
@@ -26,33 +28,35 @@ CLP  OUTP 0 2p
 CLN  OUTN 0 2p
 
 * ---------------------------------------------------------------------------
-* Amplifier, stage 2's input on its own node
+* Amplifier, the pair's gates on their own nodes
 * ---------------------------------------------------------------------------
 Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT hailin_bias
 Xfb   INP INN VIP VIN OUTP OUTN VSS hailin_fb
-Xfc   VDD VSS VIP VIN O1P O1N VBP VBPC VBPT VBN VBNC VCMFB hailin_fc
-Xcs   VDD VSS G2P G2N OUTP OUTN VBP hailin_cs
+Xfc   VDD VSS GIP GIN O1P O1N VBP VBPC VBPT VBN VBNC VCMFB hailin_fc
+Xcs   VDD VSS O1P O1N OUTP OUTN VBP hailin_cs
 Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT hailin_cmfb
 
 * ---------------------------------------------------------------------------
-* Stage break and drive
+* Loop break and drive
 * ---------------------------------------------------------------------------
-L2P  O1P  G2P 1G
-L2N  O1N  G2N 1G
-C2P  G2P  ACP 1
-C2N  G2N  ACN 1
-VACP ACP  0 sin(0  {v2pk} {f0} {tdel})
-VACN ACN  0 sin(0 {-v2pk} {f0} {tdel})
+RLP  VIP  LPP 1G
+RLN  VIN  LPN 1G
+CLPP LPP  0   1
+CLPN LPN  0   1
+BGP  GIP  0 V = v(LPP) + {vxpk} * cos(2 * pi * {f0} * time) * (time > 0)
+BGN  GIN  0 V = v(LPN) - {vxpk} * cos(2 * pi * {f0} * time) * (time > 0)
 
 .options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(OUTP) v(OUTN) v(G2P) v(G2N)
-tran 20n 105u 0 20n
+save v(GIP) v(GIN) v(VIP) v(VIN) v(O1P) v(O1N) v(OUTP) v(OUTN)
+tran 20n 160u 0 20n
+let vg = v(GIP) - v(GIN)
+let vx = v(VIP) - v(VIN)
+let v1 = v(O1P) - v(O1N)
 let vo = v(OUTP) - v(OUTN)
-let v2 = v(G2P) - v(G2N)
-wrdata cubic.dat vo v2
+wrdata distortion.dat vg vx v1 vo
 .endc
 .end

@@ -12,9 +12,9 @@ corners in ngspice, and every row but one recovery case at the crossings. The
 folded-cascode stage is drawn, and every bench simulates its extracted
 netlist; the other blocks are schematic. A real-number SystemVerilog model,
 fitted at each corner from block benches, settles within 4 % of the
-transistors; its THD agrees with theirs at tt and ss_cold up to 100 kHz but
-not at ff_hot, so no THD sweep is published yet (section 10). The datasheet is
-`doc/datasheet.md`.
+transistors and gives their THD within 2.7 dB from 2 kHz to 1 MHz and from
+0.2 to 2.4 Vppd; the THD sweeps run on it (`doc/thd_sweeps.md`). The datasheet
+is `doc/datasheet.md`.
 
 ## 1. Pins
 
@@ -60,8 +60,8 @@ resistor_noise (a lone resistor). signoff's table words every row "on the
 schematic" for this mixed netlist; its notes name the four blocks without a
 layout, and each run's `cells.spice` holds the extracted stage. Each figure is
 the worst over the row's conditions (vicm 0 and 0.4 where the row names them).
-The verdict of that run is SIGNOFF OPEN: only the two rows on the model's THD
-agreement are open (section 10).
+The verdict of that run is SIGNOFF OPEN: nothing of this configuration is open
+but the items in section 10.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ agreement are open (section 10).
 | dynamic range, 100 Hz-1 MHz (.noise) | >= 68 dB | 71.4 dB | 71.9 dB | 71.1 dB | met |
 | offset sigma, 30 fixed-seed samples | <= 3 mV | 1.50 mV | 1.56 mV | 1.41 mV | met |
 | bias start-up, ramps 1 us / 100 us / 10 ms | >= 1 uA | 4.98 uA | 3.58 uA | 7.24 uA | met |
-| model settling against transistors | <= 10 % | 1.62 % | 3.10 % | 3.88 % | met |
+| model settling against transistors | <= 10 % | 1.89 % | 0.26 % | 3.98 % | met |
 | stretch: THD at tt | <= -85 dBc | -105.0 dBc | | | met (gates nothing) |
 | stretch: dynamic range | >= 74 dB | 71.4 dB | 71.9 dB | 71.1 dB | missed (gates nothing) |
 
@@ -102,14 +102,14 @@ extracted).
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | model's own phase margin (model_pm) | >= 55 deg | 69.3 deg | 72.4 deg | 64.1 deg |
-| model's own 0.1 % settling (model_settle_time) | <= 400 ns | 115.0 ns | 115.3 ns | 112.4 ns |
+| model's own 0.1 % settling (model_settle_time) | <= 400 ns | 115.3 ns | 119.3 ns | 112.5 ns |
 | model PM less stb_dm PM, absolute (model_loop_match) | <= 0.3 deg | 0.07 deg | 0.23 deg | 0.07 deg |
 | transistors' 0.9 and 1.1 mV settling apart (model_band_check) | <= 5 % | 2.1 % | 1.3 % | 4.2 % |
-| model less transistor THD, 2/20/100 kHz and 1 MHz at 1.6 Vppd (thd_agreement) | <= 3 dB | 3.58 dB | 7.11 dB | 8.92 dB |
-| model less transistor THD, 0.2 and 2.4 Vppd at 20 kHz (thd_agreement_amplitude) | <= 3 dB | 19.6 dB | 11.9 dB | 25.3 dB |
+| model less transistor THD, 2/20/100 kHz at 1.6 Vppd (thd_agreement) | <= 3 dB | 2.44 dB | 1.33 dB | 0.14 dB |
+| model less transistor THD, 1 MHz at 1.6 Vppd (thd_agreement_1mhz) | <= 3 dB | 1.11 dB | 1.58 dB | 0.00 dB |
+| model less transistor THD, 0.2 and 2.4 Vppd at 20 kHz (thd_agreement_amplitude) | <= 3 dB | 2.68 dB | 1.22 dB | 1.85 dB |
 
-The two THD rows are missed and stand in `signoff/pending` (section 10). The
-planted fault `cc_sense_size` (Cc drawn at 1.5 pF) takes the model's phase
+The planted fault `cc_sense_size` (Cc drawn at 1.5 pF) takes the model's phase
 margin to 46.9 / 51.4 / 39.6 deg and is caught by model_pm at every corner,
 while model_settle still agrees within 1.5 %.
 
@@ -228,12 +228,5 @@ the layout picture, `Makefile`, `.ci/run`.
 `signoff/pending` lists every row not met and every part not built yet, each
 with its reason, and CI prints it. In short:
 
-- **THD agreement.** With one cubic term fitted open loop at 20 kHz and
-  1.6 Vppd, the model's THD is within 1.6 dB of the transistors' at 2, 20 and
-  100 kHz at tt and ss_cold, but 7.5 to 8.5 dB low at ff_hot, 3.6 to 8.9 dB low
-  at 1 MHz, and 12 to 25 dB low at 2.4 Vppd, where the outputs' compression
-  raises the fifth harmonic past the third. This is the first of three
-  attempts (doc/design-notes.md, section 11); until both rows hold,
-  `make sweeps` publishes no sweep, and the datasheet says so.
 - **The 10 ms recovery crossing** at ss_cold (three attempts failed).
 - **The lower-current setting**, later work.

@@ -26,7 +26,8 @@ network. The block diagram follows.
 A real-number SystemVerilog model with the same pins (VDD as a real) stands in
 for the transistors in chip simulation. It holds the feedback network with the
 summing node's pole, stage 1 with its slew limits, stage 2 with its Miller
-capacitor, nulling resistor and a cubic term, the output swing limits and the
+capacitor, nulling resistor and odd terms of third, fifth and seventh order,
+the output swing limits and the
 common-mode loop, stepped at 0.1 ns. Its parameters are fitted from block
 benches at each corner, and its rows in section 4 are marked "model".
 

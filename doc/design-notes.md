@@ -383,8 +383,9 @@ extracted hailin_fc, and `make split`.
 The model (`model/hailin.sv`) holds the loop as node equations in
 differential form: the summing node with the network's resistances and the
 pair's capacitance, stage 1 as gm1 into R1 and C1 with a tanh that saturates
-at the slew currents of each direction, stage 2 as gm2 into R2 and C2 with a
-cubic output conductance, and Cc with Rz between them. The linear part
+at its current limit in each direction, stage 2 as gm2 into R2 and C2 with an
+odd output nonlinearity (third, fifth and seventh order), and Cc with Rz
+between them. The linear part
 advances by its exact matrix exponential at 0.1 ns. The output common mode is
 a first-order loop to VOCM, and each pin is clipped at its swing limits.
 
@@ -392,10 +393,13 @@ a first-order loop to VOCM, and each pin is clipped at its swing limits.
 the low-frequency ends of two AC runs that break the loop at AC only
 (`model/fit_open.sp`, `model/fit_stage2.sp`), and fits Cx, C1, C2, Cc and Rz
 together to both runs' responses from 1 kHz to 50 MHz. The model's phase
-margin is then compared with stb_dm's. The slews come from a 2 V step
-(`model/fit_step.sp`), the swing limits from a DC sweep (`model/fit_swing.sp`),
-the cubic from stage 2 driven open loop at 1.6 Vppd (`model/fit_cubic.sp`),
-and the CM bandwidth from VOCM to the outputs (`model/fit_cm.sp`).
+margin is then compared with stb_dm's. Stage 1's current limits come from its
+static transfer curve at the idle levels (`model/fit_stage1.sp`), the swing
+limits and those levels from a DC sweep (`model/fit_swing.sp`), the odd terms
+from the amplifier driven open loop with its CM loop closed at 0.4, 1.6 and
+2.4 Vppd (`model/fit_distortion.sp`), and the CM bandwidth from VOCM to the
+outputs (`model/fit_cm.sp`). A 2 V step (`model/fit_step.sp`) gives the
+transistors' slew rates, which are printed beside the model's.
 
 Notes from its design:
 
@@ -416,22 +420,44 @@ Notes from its design:
   header, so every block ran at 1.8 V (the swing limits at ss_cold read an
   output 0.13 V above its 1.62 V supply). The fit now repeats the header's
   `.param` lines after each deck, and a test holds it.
-- **Settling agrees within 4 %.** Model against transistors: 115.0 / 113.2 ns
-  at tt, 115.3 / 119.0 ns at ss_cold, 112.4 / 108.2 ns at ff_hot
+- **Settling agrees within 4 %.** Model against transistors (after the third
+  fit below): 115.3 / 113.2 ns at tt, 119.3 / 119.0 ns at ss_cold,
+  112.5 / 108.2 ns at ff_hot
   (`signoff sim signoff/hailin.toml model --corner tt,ss_cold,ff_hot`). The
   transistors' times to the 0.9 and 1.1 mV bands differ by 2.1, 1.3 and 4.2 %,
   so the 1 mV time is not read on a jump.
-- **THD against amplitude, attempt 1: one cubic term.** At 1.6 Vppd the model
-  is within 1.6 dB of the transistors at 2, 20 and 100 kHz (tt, -106.6 against
-  -105.0 dBc at 20 kHz), since the cubic acts in stage 2 inside both loops. The
-  cubic does not carry to other amplitudes: at 20 kHz and tt the model reads
-  -142.7 dBc at 0.2 Vppd against -146.5 dBc (+3.8 dB), and -99.6 dBc at
-  2.4 Vppd against -80.0 dBc (-19.6 dB), where the transistors' fifth harmonic
-  (-84.8 dBc) has grown past the third as the outputs near 0.2 and 1.4 V. The
-  row thd_agreement_amplitude stays open, and `make sweeps` publishes no sweep
-  against amplitude. The next step is a stage-2 nonlinearity fitted over the
-  swing (open-loop runs at several amplitudes, or the DC transfer curve)
-  rather than at one amplitude.
+- **THD agreement took three fits of the nonlinearity.** The rows compare
+  model and transistor THD at 1.6 Vppd at 2, 20 and 100 kHz (thd_agreement),
+  at 1 MHz (thd_agreement_1mhz) and at 20 kHz at 0.2 and 2.4 Vppd
+  (thd_agreement_amplitude), each within 3 dB, on the same model_thd run.
+  1. One cubic output conductance, read from stage 2 driven open loop at its
+     input (stage 1 cut off through 1 GH) at 1.6 Vppd. Within 1.6 dB at 2, 20
+     and 100 kHz at tt and 1.3 dB at ss_cold, but 7.5 to 8.5 dB low at
+     ff_hot, 3.6 to 8.9 dB low at 1 MHz, +3.8 dB at 0.2 Vppd and -19.6 dB at
+     2.4 Vppd (tt). With stage 2's input forced, the outputs' common mode at
+     twice the frequency is not held by the CM loop, and it mixes with the
+     differential swing to cancel part of the third harmonic: stage 2's input
+     carried -35 dB of third harmonic in that model at ff_hot against -28.8 dB
+     in the closed amplifier. One cubic also cannot follow the compression near
+     0.2 and 1.4 V a pin, where the fifth harmonic passes the third.
+  2. Odd terms of third, fifth and seventh order, read from the amplifier
+     driven open loop at the pair's gates with its CM loop closed
+     (`model/fit_distortion.sp`), from the output node's current balance at
+     the third, fifth and seventh harmonics, at 1.6 and 2.4 Vppd. ff_hot came
+     within 0.7 dB and 2.4 Vppd within 0.9 dB, but the two large swings left
+     g3 six times too large: +12.8 to +20.1 dB at 0.2 Vppd.
+  3. The same with a 0.4 Vppd run added and each run weighted by its swing
+     cubed, and stage 1's current limits from its static curve
+     (`model/fit_stage1.sp`) in place of the large step: the 1 MHz point had
+     stayed 6.8 dB low at ss_cold, where stage 1's distortion leads and the
+     tanh fitted to the step's slope (117 uA) was softer than the stage's own
+     curve (97 uA). Every point now holds: 2, 20 and 100 kHz within 2.4 dB,
+     1 MHz within 1.6 dB, 0.2 and 2.4 Vppd within 2.7 dB
+     (`signoff sim signoff/hailin.toml model model_thd --corner
+     tt,ss_cold,ff_hot`). The model's large-step slope is now 26.3 V/us
+     against the transistors' 30.5 V/us at ss_cold (39.8 / 40.8 at tt,
+     59.1 / 58.1 at ff_hot), and its settling agrees better (0.3 % at
+     ss_cold).
 - **The fault that moves the model.** Cc drawn at the CMFB sense capacitors'
   size (W = L = 27.4 um, about 1.5 pF) takes the model's loop from 69.3 deg to
   about 47 deg at tt (the linear model with the tt fit and Cc halved); the

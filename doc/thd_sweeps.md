@@ -3,20 +3,42 @@
 
 ## 1. Conditions
 
-Every THD figure in sections 2 and 3 comes from the real-number model (model/hailin.sv) in Icarus, with the parameters that the model_thd bench fitted at each corner (hailin_fc extracted, the other blocks schematic); none is a transistor figure. The command was `make sweeps`. Each sweep covers only the range that the points compared with the transistors bound.
+Every THD figure in sections 2 and 3 comes from the real-number model (model/hailin.sv) in Icarus, with the parameters that the model_thd bench fitted at each corner (hailin_fc extracted, the other blocks schematic); none is a transistor figure. The command was `signoff sim signoff/hailin.toml model model_thd --corner tt,ss_cold,ff_hot -j 6 --out build/sweeps/fit, then python3 model/sweeps.py build/sweeps/fit doc`. Each sweep covers only the range that the points compared with the transistors bound.
 
 The compared points are listed first, as model THD less transistor THD, from the same model_thd runs (tolerance 3 dB).
 
 | corner | 2 kHz, 1.6 Vppd | 20 kHz, 1.6 Vppd | 100 kHz, 1.6 Vppd | 1000 kHz, 1.6 Vppd | 20 kHz, 0.2 Vppd | 20 kHz, 2.4 Vppd |
 |---|---|---|---|---|---|---|
-| tt | -1.53 dB | -1.60 dB | -1.61 dB | -3.58 dB | +3.77 dB | -19.56 dB |
-| ss_cold | -1.30 dB | -0.95 dB | -0.91 dB | -7.11 dB | +2.26 dB | -11.93 dB |
-| ff_hot | -7.52 dB | -8.39 dB | -8.47 dB | -8.92 dB | +2.10 dB | -25.26 dB |
+| tt | -2.44 dB | -2.00 dB | -1.99 dB | -1.11 dB | +2.68 dB | -1.65 dB |
+| ss_cold | -1.33 dB | -0.93 dB | -0.96 dB | -1.58 dB | +1.00 dB | -1.22 dB |
+| ff_hot | +0.10 dB | -0.11 dB | -0.14 dB | +0.00 dB | +1.85 dB | -0.72 dB |
 
 ## 2. THD against output amplitude
 
-No sweep against amplitude is published: at least one compared amplitude point differs from the transistors by more than 3 dB (section 1).
+The table gives THD in dBc at 20 kHz against the differential output amplitude, up to the largest amplitude compared with the transistors. Above it the outputs near the model's swing limits, whose hard clip stands in for the circuit's softer one.
+
+| Vppd | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.2 | -143.8 | -146.3 | -136.6 |
+| 0.4 | -132.7 | -134.5 | -125.6 |
+| 0.8 | -124.4 | -123.2 | -116.5 |
+| 1.2 | -120.4 | -116.2 | -107.1 |
+| 1.6 | -107.0 | -108.9 | -92.0 |
+| 2 | -92.8 | -100.0 | -79.0 |
+| 2.4 | -81.6 | -91.1 | -68.7 |
 
 ## 3. THD against frequency
 
-No sweep against frequency is published: at least one compared frequency point differs from the transistors by more than 3 dB (section 1).
+The table gives THD in dBc at 1.6 Vppd against frequency.
+
+| frequency | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 2 kHz | -123.1 | -126.4 | -103.6 |
+| 5 kHz | -118.2 | -120.4 | -101.2 |
+| 10 kHz | -112.8 | -114.8 | -97.3 |
+| 20 kHz | -107.0 | -108.9 | -92.0 |
+| 50 kHz | -99.1 | -101.0 | -84.2 |
+| 100 kHz | -93.1 | -95.2 | -78.2 |
+| 200 kHz | -87.3 | -90.0 | -72.2 |
+| 500 kHz | -80.6 | -91.2 | -64.4 |
+| 1000 kHz | -79.4 | -69.2 | -58.6 |
