@@ -28,7 +28,8 @@ network. The block diagram follows.
 A real-number SystemVerilog model with the same pins (VDD as a real) stands in
 for the transistors in chip simulation. It holds the feedback network with the
 summing node's pole, stage 1 with its slew limits, stage 2 with its Miller
-capacitor, nulling resistor and a cubic term, the output swing limits and the
+capacitor, nulling resistor and odd terms of third, fifth and seventh order,
+the output swing limits and the
 common-mode loop, stepped at 0.1 ns. Its parameters are fitted from block
 benches at each corner, and its rows in section 4 are marked "model".
 
@@ -93,7 +94,7 @@ specification come first, then the project's own rows.
 | Full-scale sine rms over output noise from 100 Hz to 1 MHz (.noise, sources included) (`dynamic_range`) | >= 68 dB | 71.41 dB | 71.09 dB (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, noise |
 | Untrimmed input offset, sigma of fixed-seed mismatch samples (`offset`) | <= 3 mV | 1.504 mV | 1.564 mV (ss_cold, sigma of 30 samples) | extracted | met | `signoff run signoff/hailin.toml`, offset |
 | Bias generator reference current after a supply ramp from zero (a stuck generator carries nA) (`startup`) | >= 1 uA | 4.976 uA | 3.578 uA (ss_cold tramp=1u) | extracted | met | `signoff run signoff/hailin.toml`, startup |
-| Real-number model's 0.1% settling time against the transistors' at the same corner, \|error\| (`model_settle`) | <= 10 % | 1.624 % | 3.884 % (ff_hot) | model | met | `signoff run signoff/hailin.toml`, model |
+| Real-number model's 0.1% settling time against the transistors' at the same corner, \|error\| (`model_settle`) | <= 10 % | 1.888 % | 3.985 % (ff_hot) | model | met | `signoff run signoff/hailin.toml`, model |
 | Closed-loop THD, 1.6 Vppd, 20 kHz, typical (stretch) (`thd_stretch`) | <= -85 dBc | -105 dBc | -105 dBc (tt) | extracted | stretch, met | `signoff run signoff/hailin.toml`, thd |
 | Dynamic range, 100 Hz to 1 MHz (stretch) (`dynamic_range_stretch`) | >= 74 dB | 71.41 dB | 71.09 dB (ff_hot) | extracted | stretch, missed | `signoff run signoff/hailin.toml`, noise |
 | Least Vds - Vdsat over every stage's transistors, idle, from a transient (DR-10) (`headroom`) | >= 50 mV | 91.89 mV | 82.11 mV (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, op |
@@ -107,11 +108,12 @@ specification come first, then the project's own rows.
 | Closed-loop DC gain at the pins, \|gain/4 - 1\|, every one of 30 fixed-seed mismatch samples (LR-4) (`gain_mismatch`) | <= 1 % | 0.4081 % | 0.4081 % (tt sample 17) | extracted | met | `signoff run signoff/hailin.toml`, gain |
 | VDD final to the output CM held within 10 mV of VOCM; 12 us leaves the internal nodes 7 us to finish before main reads its idle figures, 19 us after the supply (`power_up`) | <= 12 us | 4.582 us | 11.18 us (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
 | Phase margin of the model's own loop from its fitted parameters, against the specification's pm_dm: an absolute figure of the model (PR-4) (`model_pm`) | >= 55 deg | 69.33 deg | 64.09 deg (ff_hot) | model | met | `signoff run signoff/hailin.toml`, model |
-| The model's own 0.1% settling time of the settle bench's 1 V step, against the specification's 400 ns (PR-4) (`model_settle_time`) | <= 400 ns | 115 ns | 115.3 ns (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
+| The model's own 0.1% settling time of the settle bench's 1 V step, against the specification's 400 ns (PR-4) (`model_settle_time`) | <= 400 ns | 115.3 ns | 119.3 ns (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
 | \|model PM - stb_dm PM\| at the same corner: the fitted poles reproduce the transistors' loop (PR-1) (`model_loop_match`) | <= 0.3 deg | 0.06897 deg | 0.2332 deg (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
 | Transistors' settling times to 0.9 and 1.1 mV differ by at most 5% of the 1 mV one, so model_settle is not read on a jump (PR-1) (`model_band_check`) | <= 5 % | 2.099 % | 4.186 % (ff_hot) | model | met | `signoff run signoff/hailin.toml`, model |
-| Worst \|model THD - transistor THD\| at 1.6 Vppd over 2, 20, 100 kHz and 1 MHz: bounds the sweep against frequency (R2-1, PR-2) (`thd_agreement`) | <= 3 dB | 3.58 dB | 8.92 dB (ff_hot) | model | pending | `signoff run signoff/hailin.toml`, model_thd |
-| Worst \|model THD - transistor THD\| at 20 kHz, 0.2 and 2.4 Vppd: bounds the sweep against amplitude, same tolerance (`thd_agreement_amplitude`) | <= 3 dB | 19.56 dB | 25.26 dB (ff_hot) | model | pending | `signoff run signoff/hailin.toml`, model_thd |
+| Worst \|model THD - transistor THD\| at 1.6 Vppd over 2, 20 and 100 kHz: bounds the sweep against frequency (R2-1, PR-2) (`thd_agreement`) | <= 3 dB | 2.437 dB | 2.437 dB (tt) | model | met | `signoff run signoff/hailin.toml`, model_thd |
+| \|model THD - transistor THD\| at 1.6 Vppd and 1 MHz: carries the sweep against frequency past 100 kHz, same tolerance (`thd_agreement_1mhz`) | <= 3 dB | 1.105 dB | 1.578 dB (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model_thd |
+| Worst \|model THD - transistor THD\| at 20 kHz, 0.2 and 2.4 Vppd: with the 1.6 Vppd point, bounds the sweep against amplitude, same tolerance (`thd_agreement_amplitude`) | <= 3 dB | 2.682 dB | 2.682 dB (tt) | model | met | `signoff run signoff/hailin.toml`, model_thd |
 
 ## 5. Typical curves
 
@@ -178,15 +180,13 @@ transistors bound. The compared points follow, as model THD less transistor THD.
 
 | corner | 2 kHz, 1.6 Vppd | 20 kHz, 1.6 Vppd | 100 kHz, 1.6 Vppd | 1000 kHz, 1.6 Vppd | 20 kHz, 0.2 Vppd | 20 kHz, 2.4 Vppd |
 |---|---|---|---|---|---|---|
-| tt | -1.53 dB | -1.60 dB | -1.61 dB | -3.58 dB | +3.77 dB | -19.56 dB |
-| ss_cold | -1.30 dB | -0.95 dB | -0.91 dB | -7.11 dB | +2.26 dB | -11.93 dB |
-| ff_hot | -7.52 dB | -8.39 dB | -8.47 dB | -8.92 dB | +2.10 dB | -25.26 dB |
+| tt | -2.44 dB | -2.00 dB | -1.99 dB | -1.11 dB | +2.68 dB | -1.65 dB |
+| ss_cold | -1.33 dB | -0.93 dB | -0.96 dB | -1.58 dB | +1.00 dB | -1.22 dB |
+| ff_hot | +0.10 dB | -0.11 dB | -0.14 dB | +0.00 dB | +1.85 dB | -0.72 dB |
 
-No sweep against amplitude is published: a compared amplitude point misses its
-tolerance (the THD sweeps record, section 1).
+![THD against amplitude](thd_amplitude.png)
 
-No sweep against frequency is published: a compared frequency point misses its
-tolerance (the THD sweeps record, section 1).
+![THD against frequency](thd_frequency.png)
 
 From `make sweeps`; model. The tables are in the THD sweeps record, sections 2 and 3.
 
@@ -214,7 +214,7 @@ The verdict of each sign-off configuration, from its last run, is listed below.
 
 | Configuration | Command | Verdict |
 |---|---|---|
-| hailin | `signoff run signoff/hailin.toml` | SIGNOFF OPEN |
+| hailin | `signoff run signoff/hailin.toml` | SIGNOFF PASS |
 | hailin_fc | `signoff run signoff/hailin_fc.toml` | SIGNOFF PASS |
 
 SIGNOFF OPEN means that every check that failed stands in the pending list
@@ -227,7 +227,7 @@ SIGNOFF OPEN means that every check that failed stands in the pending list
 | hailin | liberty | n/a |
 | hailin | arcs | n/a |
 | hailin | reference | n/a |
-| hailin | spec | open |
+| hailin | spec | pass |
 | hailin | rebuilt | pass |
 | hailin | goals | n/a |
 | hailin | faults | pass |
@@ -245,7 +245,5 @@ The pending list holds every row not met and every part not built yet.
 
 | Item | Reason |
 |---|---|
-| `hailin:spec:thd_agreement` | model THD is 7.5-8.9 dB below the transistors' at ff_hot at every compared frequency (-8.92 dB at 1 MHz, -8.39 dB at 20 kHz), 3.58 dB below at 1 MHz at tt and 7.11 dB at 1 MHz at ss_cold (tolerance 3 dB; 2, 20 and 100 kHz within 1.6 dB at tt and 1.3 dB at ss_cold), hailin_fc extracted, signoff sim signoff/hailin.toml model_thd --corner tt,ss_cold,ff_hot. Attempt 1 of 3 (one cubic output conductance fitted open loop at 20 kHz, doc/design-notes.md section 11); the offset is flat with frequency, so the level of the fitted cubic, not where it acts, is off at ff_hot. Until it holds, make sweeps publishes no sweep against frequency. |
-| `hailin:spec:thd_agreement_amplitude` | at 20 kHz the model misses the transistors by +3.77 dB at 0.2 Vppd and -19.56 dB at 2.4 Vppd at tt, -11.93 dB at ss_cold and -25.26 dB at ff_hot at 2.4 Vppd (tolerance 3 dB), same run. Attempt 1 of 3: one cubic term fitted at 1.6 Vppd cannot follow the outputs' compression near 0.2 and 1.4 V, where the fifth harmonic passes the third. Until it holds, make sweeps publishes no sweep against amplitude. |
 | `low-current-setting` | not built: the second, lower-current setting of the same amplifier (later work in the specification). |
 | `hailin-crossings:spec:recover_ramp_10ms` | missed at ss_cold with the outputs held at VDD through a 10 ms supply ramp: 11.37 mV at vicm 0 and 10.10 mV at vicm 0.4, 29 us after release (limit 10 mV; 0.83-1.11 mV in every other case), hailin_fc extracted, make crossings (crossings/hailin.toml, outside CI). The integrating OTA's PMOS mirror needs about 1.25 V at ss_cold, so SNS held near VDD is outside its input range and the trim winds the wrong way until the outputs are released. Three recorded attempts failed (doc/design-notes.md, section 10): twice the integrator tail (outputs latched high, 775 mV), wider mirror loads (162 mV), a current-mode large-error path into G2 (power-up failed at every corner). Out of reach for this circuit; the next step is an integrator whose input stage takes SNS up to VDD. |
