@@ -3,7 +3,9 @@
 * The five leaves are instantiated directly. The feedback network's output ends
 * (FBP, FBN) are fed from OUTP/OUTN through 1 GH (DC path: loop closed, bias
 * and CM as in the amplifier) and driven in AC through 1 F. A second hailin_fb
-* copy (inputs through 1 kohm at vicm) loads the real outputs as the network does.
+* copy (inputs through 1 kohm at vicm) loads the real outputs as the network does,
+* through 1 F: a DC-coupled copy would draw a second network's current from
+* stage 2 and read its gain about 7 % low.
 * dc_gain_db = 20 log10 |v(OUTP,OUTN) / v(VIP,VIN)| at 1 Hz (gain10_db at 10 Hz).
 .param vicm = 0.2
 .param vdd = 1.8
@@ -25,7 +27,9 @@ Xfc VDD VSS VIP VIN O1P O1N VBP VBPC VBPT VBN VBNC VCMFB hailin_fc
 Xcs VDD VSS O1P O1N OUTP OUTN VBP hailin_cs
 Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT hailin_cmfb
 * load copy of the network on the real outputs
-Xfbl INP2 INN2 VLP VLN OUTP OUTN VSS hailin_fb
+Xfbl INP2 INN2 VLP VLN LOP LON VSS hailin_fb
+CLOP OUTP LOP 1
+CLON OUTN LON 1
 * DC closes the loop through the inductors; AC drives the network ends
 LFP OUTP FBP 1G
 LFN OUTN FBN 1G

@@ -19,7 +19,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "crossings"))
 import measure  # noqa: E402
+from report import ReportError, judge as margin  # noqa: E402
 
 CONFIG      = "signoff/hailin.toml"
 FC_CONFIG   = "signoff/hailin_fc.toml"
@@ -164,18 +166,6 @@ def source_of(folder):
 # ---------------------------------------------------------------------------
 # Characteristics
 # ---------------------------------------------------------------------------
-
-def margin(value, spec):
-    """Distance to the row's limit in its unit; the least one for a band."""
-    margins = []
-    if "min" in spec:
-        margins.append(value - spec["min"])
-    if "max" in spec:
-        margins.append(spec["max"] - value)
-    if not margins:
-        raise DatasheetError(f"row {spec['name']} has no limit")
-    return min(margins)
-
 
 def worst(entries, spec):
     """The entry nearest to (or furthest past) the row's limit."""
@@ -746,7 +736,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         out, pngs = build(ROOT, args.build, args.offset, args.out)
-    except (DatasheetError, measure.MeasureError) as exc:
+    except (DatasheetError, ReportError, measure.MeasureError) as exc:
         print(f"datasheet: {exc}", file=sys.stderr)
         return 1
     for p in [out] + pngs:

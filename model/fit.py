@@ -26,21 +26,21 @@ from linear import Linear  # noqa: E402
 # ---------------------------------------------------------------------------
 # Conditions
 # ---------------------------------------------------------------------------
-SOURCE_OHM     = 1000.0     # bench source, each side
-LOAD_F         = 2e-12      # bench load, each output
-FIT_BAND_HZ    = (1e3, 5e7) # AC points that the capacitances are fitted to
-LOW_HZ         = 10.0       # below every pole: gm and gain read here
-DISTORTION_HZ  = 20e3
-DISTORTION_VPPD = (0.4, 1.6, 2.4)   # open-loop runs that the odd terms are fitted to
+SOURCE_OHM       = 1000.0            # bench source, each side
+LOAD_F           = 2e-12             # bench load, each output
+FIT_BAND_HZ      = (1e3, 5e7)        # AC points that the capacitances are fitted to
+LOW_HZ           = 10.0              # below every pole: gm and gain read here
+DISTORTION_HZ    = 20e3
+DISTORTION_VPPD  = (0.4, 1.6, 2.4)   # open-loop runs that the odd terms are fitted to
 NONLINEAR_ORDERS = (3, 5, 7)
-STEP_VSTEP     = 0.3        # fit_step: differential source step, V
-STEP_UP_S      = 1e-6
-STEP_DOWN_S    = 2e-6
-SETTLE_VSTEP   = 0.15       # settle bench: differential source step, V
-SETTLE_STEP_S  = 1e-6
-SETTLE_EDGE_S  = 1e-9
-SETTLE_BAND_V  = 1e-3       # 0.1 % of the 1 V step
-BAND_CHECK_V   = (0.9e-3, 1.1e-3)
+STEP_VSTEP       = 0.3               # fit_step: differential source step, V
+STEP_UP_S        = 1e-6
+STEP_DOWN_S      = 2e-6
+SETTLE_VSTEP     = 0.15              # settle bench: differential source step, V
+SETTLE_STEP_S    = 1e-6
+SETTLE_EDGE_S    = 1e-9
+SETTLE_BAND_V    = 1e-3              # 0.1 % of the 1 V step
+BAND_CHECK_V     = (0.9e-3, 1.1e-3)
 # THD compared with the transistors: (tag, f0, output Vppd, tmax, figure), 2500
 # steps a period (1000 at 1 MHz). Each figure is the worst |difference| of its
 # group, and each group bounds one stretch of the model's sweeps: frequency at
@@ -53,9 +53,9 @@ THD_POINTS = (
     ("20k_0v2", 20e3, 0.2,  20e-9, "thd_amp_diff_db"),
     ("20k_2v4", 20e3, 2.4,  20e-9, "thd_amp_diff_db"),
 )
-THD_TDEL       = 10e-6      # thd bench: sine start, after the bias settles
-THD_PERIODS    = 2
-MODEL_SETTLE_S = 5e-6       # model sine: start-up before the record
+THD_TDEL         = 10e-6             # thd bench: sine start, after the bias settles
+THD_PERIODS      = 2
+MODEL_SETTLE_S   = 5e-6              # model sine: start-up before the record
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

@@ -71,14 +71,6 @@ class Linear:
         v = self._solve(y, rhs, [X, O1, Z, OUT])
         return -v[:, X]
 
-    def closed_loop(self, f):
-        """vo / vi with the loop closed."""
-        y = self.matrix(f)
-        rhs = np.zeros((y.shape[0], 4), dtype=complex)
-        rhs[:, X] = self.g_in
-        v = self._solve(y, rhs, [X, O1, Z, OUT])
-        return v[:, OUT]
-
     # ---- fit_stage2: v1 driven, network on the output -----------------------------
     def stage2(self, f):
         """vo / v1 with v1 driven, the summing node free."""
@@ -108,13 +100,6 @@ class Linear:
         rhs = -y[:, :, X]
         v = self._solve(y, rhs, [O1, Z, OUT])
         return v[:, O1], v[:, OUT]
-
-    def open_short(self, f):
-        """Current into an AC short at O1 per volt of vx."""
-        y = self._open_matrix(f)
-        rhs = -y[:, :, X]
-        v = self._solve(y, rhs, [Z, OUT])
-        return -(y[:, O1, X] + y[:, O1, Z] * v[:, Z] + y[:, O1, OUT] * v[:, OUT])
 
     def network(self, f):
         """vx / vfb: the summing node driven through Rf from the other side's end."""

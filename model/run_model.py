@@ -67,13 +67,18 @@ def _check_value(path, where, name, value):
     return v
 
 
+def _lines(path, failure):
+    """A text file's lines; failure reads 'parameter file {path}: cannot open' or the like."""
+    try:
+        return Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise ModelError(f"{failure.format(path=path)} ({exc.strerror or exc})") from None
+
+
 def read_params(path):
     """Dict name -> value of a parameter file, with the model's checks."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as exc:
-        raise ModelError(f"parameter file {path}: cannot open ({exc.strerror or exc})") from None
+    lines = _lines(path, "parameter file {path}: cannot open")
     values = {}
     for k, line in enumerate(lines, start=1):
         fields = line.split()
@@ -172,10 +177,7 @@ def _simulate(vvp, params, folder, wave, args):
 def read_samples(path):
     """(t, outp, outn) from a testbench output file."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as exc:
-        raise ModelError(f"{path}: cannot read ({exc.strerror or exc})") from None
+    lines = _lines(path, "{path}: cannot read")
     if not lines or lines[0].split() != ["time_s", "outp", "outn"]:
         raise ModelError(f"{path}: header 'time_s outp outn' missing")
     try:

@@ -8,7 +8,6 @@
 # its tolerance, runs the model over both sweeps and writes the record and
 # its two plots.
 import argparse
-import math
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -138,28 +137,30 @@ def write_record(path, command, amp, freq, points):
     ]
     for c in CORNERS:
         lines.append(f"| {c} | " + " | ".join(f"{d:+.2f} dB" for _, _, _, d, _ in points[c]) + " |")
-    lines += ["", "## 2. THD against output amplitude", "",
-              f"The table gives THD in dBc at {SWEEP_HZ / 1e3:g} kHz against the differential "
-              "output amplitude, up to the largest amplitude compared with the transistors. Above "
-              "it the outputs near the model's swing limits, whose hard clip stands in for the "
-              "circuit's softer one.",
-              "", "| Vppd | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    if not amp["x"]:
-        lines[-4:] = ["No sweep against amplitude is published: at least one compared amplitude "
-                      f"point differs from the transistors by more than {TOLERANCE_DB:g} dB "
-                      "(section 1)."]
-    for i, a in enumerate(amp["x"]):
-        lines.append(f"| {a:g} | " + " | ".join(f"{amp[c][i][0]:.1f}" for c in CORNERS) + " |")
-    lines += ["", "## 3. THD against frequency", "",
-              f"The table gives THD in dBc at {FULL_SCALE_VPPD:g} Vppd against frequency.",
-              "", "| frequency | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    if not freq["x"]:
-        lines[-4:] = ["No sweep against frequency is published: at least one compared frequency "
-                      f"point differs from the transistors by more than {TOLERANCE_DB:g} dB "
-                      "(section 1)."]
-    for i, f in enumerate(freq["x"]):
-        lines.append(f"| {f / 1e3:g} kHz | " + " | ".join(f"{freq[c][i][0]:.1f}" for c in CORNERS) + " |")
+    lines += sweep_section(
+        "2. THD against output amplitude", "amplitude",
+        f"The table gives THD in dBc at {SWEEP_HZ / 1e3:g} kHz against the differential output "
+        "amplitude, up to the largest amplitude compared with the transistors. Above it the "
+        "outputs near the model's swing limits, whose hard clip stands in for the circuit's "
+        "softer one.", "Vppd", [f"{a:g}" for a in amp["x"]], amp)
+    lines += sweep_section(
+        "3. THD against frequency", "frequency",
+        f"The table gives THD in dBc at {FULL_SCALE_VPPD:g} Vppd against frequency.",
+        "frequency", [f"{f / 1e3:g} kHz" for f in freq["x"]], freq)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def sweep_section(title, kind, intro, head, labels, table):
+    """One sweep's section: its table, or why none is published."""
+    lines = ["", f"## {title}", ""]
+    if not labels:
+        return lines + [f"No sweep against {kind} is published: at least one compared {kind} "
+                        f"point differs from the transistors by more than {TOLERANCE_DB:g} dB "
+                        "(section 1)."]
+    lines += [intro, "", f"| {head} | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for i, label in enumerate(labels):
+        lines.append(f"| {label} | " + " | ".join(f"{table[c][i][0]:.1f}" for c in CORNERS) + " |")
+    return lines
 
 
 def plot(path, x, series, xlabel, title, logx):

@@ -38,14 +38,6 @@ def test_loop_gain_at_dc_is_the_stages_times_the_feedback_factor():
     assert abs(t.imag) < 1e-5 * t.real
 
 
-def test_closed_loop_gain_is_rf_over_rg_plus_source():
-    lin = Linear(NOMINAL)
-    a = lin.closed_loop([1.0])[0]
-    t = lin.loop_gain([1.0])[0].real
-    ideal = NOMINAL["rf_ohm"] / (NOMINAL["rg_ohm"] + 1000.0)
-    assert a.real == pytest.approx(ideal * t / (1 + t), rel=1e-4)
-
-
 def test_stage2_forced_gain_and_short_current():
     p = NOMINAL
     lin = Linear(p)
@@ -245,13 +237,19 @@ def test_deck_body_drops_title_and_end_and_roots_includes(tmp_path):
     assert body[1:] == ["R1 a 0 1k"]
 
 
-def test_run_deck_fails_on_a_missing_figure_and_an_ngspice_error(tmp_path, monkeypatch):
-    empty = tmp_path / "empty.spice"
-    empty.write_text("* nothing\n")
+@pytest.fixture
+def empty(tmp_path, monkeypatch):
+    """An empty header and netlist, with decks read from tmp_path."""
+    path = tmp_path / "empty.spice"
+    path.write_text("* nothing\n")
+    monkeypatch.setattr(fit, "ROOT", tmp_path)
+    return path
+
+
+def test_run_deck_fails_on_a_missing_figure_and_an_ngspice_error(tmp_path, empty):
     deck = tmp_path / "ok.sp"
     deck.write_text("* ok\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet i = -i(V1)\n"
                     "echo \"i_a = $&i\"\n.endc\n.end\n")
-    monkeypatch.setattr(fit, "ROOT", tmp_path)
     got = fit.run_deck("ok.sp", tmp_path / "run1", empty, empty, needs=("i_a",))
     assert got["i_a"] == pytest.approx(1e-3, rel=1e-9)
     with pytest.raises(fit.FitError, match="printed no"):
@@ -262,14 +260,11 @@ def test_run_deck_fails_on_a_missing_figure_and_an_ngspice_error(tmp_path, monke
         fit.run_deck("bad.sp", tmp_path / "run3", empty, empty)
 
 
-def test_run_deck_puts_the_corners_params_after_the_decks_defaults(tmp_path, monkeypatch):
+def test_run_deck_puts_the_corners_params_after_the_decks_defaults(tmp_path, empty):
     header = tmp_path / "header.spice"
     header.write_text("* corner\n.param vdd=1.62\n")
-    empty = tmp_path / "empty.spice"
-    empty.write_text("* nothing\n")
     deck = tmp_path / "vdd.sp"
     deck.write_text("* vdd\n.param vdd = 1.8\nV1 a 0 {vdd}\nR1 a 0 1k\n.control\nop\n"
                     "let v = v(a)\necho \"v_a = $&v\"\n.endc\n.end\n")
-    monkeypatch.setattr(fit, "ROOT", tmp_path)
     got = fit.run_deck("vdd.sp", tmp_path / "run", header, empty, needs=("v_a",))
     assert got["v_a"] == pytest.approx(1.62, rel=1e-9)

@@ -68,7 +68,7 @@ The verdict of that run is SIGNOFF PASS.
 | output CM error while amplifying | <= 10 mV | 0.92 mV | 0.85 mV | 1.11 mV | met |
 | supply current, idle, from a transient | <= 1.2 mA (tt) | 1.017 mA | - | - | met |
 | THD, 1.6 Vppd, 20 kHz | <= -75 dBc | -104.8 dBc | -107.9 dBc | -91.5 dBc | met |
-| open-loop DC gain | >= 78 dB | 99.5 dB | 101.2 dB | 94.4 dB | met |
+| open-loop DC gain | >= 78 dB | 100.3 dB | 102.4 dB | 95.1 dB | met |
 | DM phase margin | >= 55 deg | 69.3 deg | 72.2 deg | 64.2 deg | met |
 | CM phase margin | >= 45 deg | 60.9 deg | 62.1 deg | 57.3 deg | met |
 | 0.1 % settling, 1 V differential step | <= 400 ns | 113.5 ns | 123.2 ns | 109.1 ns | met |

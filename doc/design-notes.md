@@ -411,10 +411,13 @@ Notes from its design:
   (`signoff sim signoff/hailin.toml model --corner tt`, extracted stage).
 - **The ol bench's copy network doubled the outputs' DC load.** Its copy of
   the network on the outputs carries DC current as well, so stage 2 ran at
-  27 uA less and its gain read 18.6 instead of 19.9. The fit's open-loop run
-  couples the copy through 1 F, so the outputs carry one network's current, as
-  in the amplifier. The ol bench itself is unchanged: its DC gain reads about
-  0.6 dB low at tt, on the safe side of its 78 dB row.
+  27 uA less and its gain read 18.6 instead of 19.9 (fit_open at tt,
+  extracted stage). The ol bench and the fit's open-loop run now couple the
+  copy through 1 F, so the outputs carry one network's current, as in the
+  amplifier: dc_gain reads 100.3 / 102.4 / 95.1 dB at tt / ss_cold / ff_hot
+  against 99.5 / 101.2 / 94.4 dB before (`signoff sim signoff/hailin.toml ol
+  --corner tt,ss_cold,ff_hot`, extracted stage). The crossings record was made
+  before this change and keeps the old bench's figures.
 - **The corner's supply was lost in the first fit.** Each fit deck holds
   `.param vdd = 1.8` for running by hand, and it came after the corner's
   header, so every block ran at 1.8 V (the swing limits at ss_cold read an
@@ -459,7 +462,8 @@ Notes from its design:
      59.1 / 58.1 at ff_hot), and its settling agrees better (0.3 % at
      ss_cold).
 - **The fault that moves the model.** Cc drawn at the CMFB sense capacitors'
-  size (W = L = 27.4 um, about 1.5 pF) takes the model's loop from 69.3 deg to
-  about 47 deg at tt (the linear model with the tt fit and Cc halved); the
-  fit reads the smaller Cc, so model_settle alone would not see it. It is the
+  size (W = L = 27.4 um, about 1.5 pF) takes the model's phase margin to
+  46.9 / 51.4 / 39.6 deg at tt / ss_cold / ff_hot (the faults check of
+  `signoff run signoff/hailin.toml`, extracted stage); the fit reads the
+  smaller Cc, so model_settle alone would not see it (within 1.5 %). It is the
   planted fault `cc_sense_size`, caught by the project row model_pm.
