@@ -121,7 +121,7 @@ is 22,732 um^2 with 2,361 fF of wiring capacitance. The circuit fault
 caught. The crossings (`make crossings`, doc/crossings.md) meet every row at
 twelve corners except the 10 ms recovery with the outputs held at VDD at
 ss_cold (11.4 mV against 10 mV), which stays in `signoff/pending`. `.ci/run`
-took 17 min 35 s on 8 cores, most of it the model's fit and its THD runs.
+took 17 min 54 s on 8 cores, most of it the model's fit and its THD runs.
 
 ## 4. How to run
 

@@ -87,7 +87,7 @@ specification come first, then the project's own rows.
 | Output common mode against the VOCM pin (0.8 V) while amplifying, \|error\| (`output_cm`) | <= 10 mV | 0.9152 mV | 1.114 mV (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
 | Idle supply current, taken from a transient, typical (`supply_current`) | <= 1.2 mA | 1.017 mA | 1.017 mA (tt) | extracted | met | `signoff run signoff/hailin.toml`, main |
 | Closed-loop THD, 1.6 Vppd output, 20 kHz, extracted first stage (`thd`) | <= -75 dBc | -104.8 dBc | -91.52 dBc (ff_hot vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, thd |
-| Open-loop differential DC gain, with the feedback network's loading (`dc_gain`) | >= 78 dB | 99.5 dB | 94.35 dB (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, ol |
+| Open-loop differential DC gain, with the feedback network's loading (`dc_gain`) | >= 78 dB | 100.3 dB | 95.12 dB (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, ol |
 | Phase margin of the differential loop, extracted first stage (`pm_dm`) | >= 55 deg | 69.26 deg | 64.16 deg (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, stb_dm |
 | Phase margin of the common-mode loop, extracted first stage (`pm_cm`) | >= 45 deg | 60.93 deg | 57.33 deg (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, stb_cm |
 | 1 V differential output step to 0.1%, extracted first stage (`settle`) | <= 400 ns | 113.5 ns | 123.2 ns (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, settle |
