@@ -6,6 +6,7 @@
 * tied to VBN so the CMFB sinks copy the fixed ones. gm_ms is signed: a pair
 * wired to the wrong side reads negative.
 .param vicm = 0.2
+.param lp = 0
 .param vdd = 1.8
 
 * ---- supply and bias ----
@@ -13,8 +14,11 @@
 .include ip/hailin_bias.spice
 VDD VDD 0 PWL(0 0 1u {vdd})
 VSS VSS 0 0
-Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT hailin_bias
+Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_bias
 Xfc   VDD VSS VIP VIN O1P O1N VBP VBPC VBPT VBN VBNC VBN hailin_fc
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 
 * ---- input: -5 mV, then +5 mV from 20 us ----
 VID DIFF 0 PWL(0 -5m 20u -5m 21u 5m)

@@ -12,6 +12,7 @@
 * Parameters
 * ---------------------------------------------------------------------------
 .param vicm  = 0.2
+.param lp    = 0
 .param tramp = 2u
 .param vstep = 0.12
 
@@ -21,7 +22,10 @@
 Vdd VDD 0 PWL(0 0 0.1u 0 {0.1u+tramp} {vdd})
 Vss VSS 0 0
 .include ip/hailin.spice
-Xdut VDD VSS INP INN OUTP OUTN VOCM hailin
+Xdut VDD VSS INP INN OUTP OUTN VOCM LP PD hailin
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 
 * plateaus
 * Each side steps from -vstep to +vstep around vicm over 1 us at 28 us.

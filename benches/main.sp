@@ -3,6 +3,7 @@
 * Whole amplifier from a supply ramp, then 20 kHz gain
 * ============================================================================
 .param vicm  = 0.2
+.param lp    = 0
 .param tramp = 5u
 
 * ---- supply: ramp over tramp, 1 us after t = 0 -------------------------------
@@ -10,7 +11,10 @@ Vdd VDD 0 PWL(0 0 1u 0 {1u+tramp} {vdd})
 Vss VSS 0 0
 
 .include ip/hailin.spice
-Xdut VDD VSS INP INN OUTP OUTN VOCM hailin
+Xdut VDD VSS INP INN OUTP OUTN VOCM LP PD hailin
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 
 * ---- Rg replica ---------------------------------------------------------------
 * A second network with every pin but INP grounded reads Rg at this corner, so

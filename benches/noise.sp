@@ -12,10 +12,14 @@
 * a false operating point cannot give a noise figure). KLU breaks .noise:
 * the sparse solver is set explicitly.
 .param vicm = 0.2
+.param lp = 0
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 .include ip/hailin.spice
-Xdut VDD VSS INP INN OUTP OUTN VOCM hailin
+Xdut VDD VSS INP INN OUTP OUTN VOCM LP PD hailin
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 * one input source carries the AC (the noise analysis' input reference)
 VSP SP 0 DC {vicm} AC 1
 VSN SN 0 DC {vicm}

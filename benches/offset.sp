@@ -9,11 +9,15 @@
 * figures are withheld unless the output CM is within 50 mV of VOCM and the
 * pins' figure moved less than 10 uV between the last two 2 us windows.
 .param vicm = 0.2
+.param lp   = 0
 .param tramp = 2u
 Vdd VDD 0 PWL(0 0 0.1u 0 {0.1u+tramp} {vdd})
 Vss VSS 0 0
 .include ip/hailin.spice
-Xdut VDD VSS INP INN OUTP OUTN VOCM hailin
+Xdut VDD VSS INP INN OUTP OUTN VOCM LP PD hailin
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 VSP SP 0 {vicm}
 VSN SN 0 {vicm}
 RSP SP INP 1k

@@ -8,6 +8,7 @@
 * stage 2 and read its gain about 7 % low.
 * dc_gain_db = 20 log10 |v(OUTP,OUTN) / v(VIP,VIN)| at 1 Hz (gain10_db at 10 Hz).
 .param vicm = 0.2
+.param lp = 0
 .param vdd = 1.8
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -21,11 +22,14 @@ VOC OC 0 0.8
 ROC OC VOCM 1k
 CLP OUTP 0 2p
 CLN OUTN 0 2p
-Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT hailin_bias
+Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_bias
 Xfb INP INN VIP VIN FBP FBN VSS hailin_fb
 Xfc VDD VSS VIP VIN O1P O1N VBP VBPC VBPT VBN VBNC VCMFB hailin_fc
-Xcs VDD VSS O1P O1N OUTP OUTN VBP hailin_cs
-Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT hailin_cmfb
+Xcs VDD VSS O1P O1N OUTP OUTN VBP PD hailin_cs
+Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_cmfb
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 * load copy of the network on the real outputs
 Xfbl INP2 INN2 VLP VLN LOP LON VSS hailin_fb
 CLOP OUTP LOP 1

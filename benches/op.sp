@@ -5,10 +5,14 @@
 * The operating point is the end of a transient: a failed .op would leave
 * the self-biased loops wherever they fell.
 .param vicm = 0.2
+.param lp = 0
 Vdd VDD 0 PWL(0 0 1u 0 6u {vdd})
 Vss VSS 0 0
 .include ip/hailin.spice
-Xd VDD VSS INP INN OUTP OUTN VOCM hailin
+Xd VDD VSS INP INN OUTP OUTN VOCM LP PD hailin
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 VSP SP 0 {vicm}
 VSN SN 0 {vicm}
 RSP SP INP 1k

@@ -5,12 +5,16 @@
 * A 10 mA current source into each output holds it past a rail through the
 * supply ramp and lets go 10 us after it; at 0 A it is an open circuit.
 .param vicm = 0.2
+.param lp = 0
 .param rail = 1
 .param tramp = 1u
 Vdd VDD 0 PWL(0 0 {tramp} {vdd})
 Vss VSS 0 0
 .include ip/hailin.spice
-Xd VDD VSS INP INN OUTP OUTN VOCM hailin
+Xd VDD VSS INP INN OUTP OUTN VOCM LP PD hailin
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 VSP SP 0 {vicm}
 VSN SN 0 {vicm}
 RSP SP INP 1k

@@ -12,6 +12,7 @@
 * Parameters
 * ---------------------------------------------------------------------------
 .param vicm     = 0.2
+.param lp       = 0
 .param rail     = 1
 .param tramp    = 10m
 .param trelease = {tramp + 10u}
@@ -23,7 +24,10 @@
 Vdd VDD 0 PWL(0 0 {tramp} {vdd})
 Vss VSS 0 0
 .include ip/hailin.spice
-Xd VDD VSS INP INN OUTP OUTN VOCM hailin
+Xd VDD VSS INP INN OUTP OUTN VOCM LP PD hailin
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 VSP SP   0    {vicm}
 VSN SN   0    {vicm}
 RSP SP   INP  1k

@@ -6,6 +6,7 @@
 * the last 50 ns of the window; t_settle_ns = last time |v - vfinal| falls
 * through 1 mV (0.1% of 1 V), measured from the input step's 50% point.
 .param vicm = 0.2
+.param lp = 0
 .param vdd = 1.8
 .param tedge = 1n
 .param tstep = 1u
@@ -21,7 +22,10 @@ VOC OC 0 0.8
 ROC OC VOCM 1k
 CLP OUTP 0 2p
 CLN OUTN 0 2p
-X1 VDD VSS INP INN OUTP OUTN VOCM hailin
+X1 VDD VSS INP INN OUTP OUTN VOCM LP PD hailin
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 .control
 set num_threads=1
 set wr_singlescale

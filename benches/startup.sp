@@ -6,17 +6,21 @@
 * the other blocks load its lines as in the amplifier. No uic: a 10 ms ramp
 * takes well under a second.
 .param vdd = 1.8
+.param lp = 0
 .param vicm = 0.2
 .param tramp = 100u
 .param tstop = {1.2*tramp + 100u}
 
 Vddb vddb 0 PWL(0 0 {tramp} {vdd})
 Vdda vdda 0 PWL(0 0 {tramp} {vdd})
-Xbias vddb 0 vbp vbpc vbpt vbn vbnc vbnt hailin_bias
+Xbias vddb 0 vbp vbpc vbpt vbn vbnc vbnt lp pd hailin_bias
 Xfb inp inn vip vin outp outn 0 hailin_fb
 Xfc vdda 0 vip vin o1p o1n vbp vbpc vbpt vbn vbnc vcmfb hailin_fc
-Xcs vdda 0 o1p o1n outp outn vbp hailin_cs
-Xcmfb vdda 0 outp outn vocm vcmfb vbnt hailin_cmfb
+Xcs vdda 0 o1p o1n outp outn vbp pd hailin_cs
+Xcmfb vdda 0 outp outn vocm vcmfb vbp vbpc vbpt vbn vbnc vbnt lp pd hailin_cmfb
+* mode pins: lower setting from {lp}, power-down off
+BLP lp 0 V = {lp} * v(vddb)
+VPD pd 0 0
 
 * inputs at {vicm} through 1 kohm, VOCM 0.8 V through 1 kohm, 2 pF loads
 Vinp sinp 0 {vicm}

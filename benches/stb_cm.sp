@@ -6,6 +6,7 @@
 * Tv = -v(VCMA)/v(VCMB); Ti = -i_drv/i_load; T = (Tv Ti - 1)/(Tv + Ti + 2).
 * pm_deg = 180 + phase(T) at |T| = 1, phase unwrapped (cph).
 .param vicm = 0.2
+.param lp = 0
 .param vdd = 1.8
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -17,11 +18,14 @@ VOC OC 0 0.8
 ROC OC VOCM 1k
 CLP OUTP 0 2p
 CLN OUTN 0 2p
-Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT hailin_bias
+Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_bias
 Xfb INP INN VIP VIN OUTP OUTN VSS hailin_fb
 Xfc VDD VSS VIP VIN O1P O1N VBP VBPC VBPT VBN VBNC VCMB hailin_fc
-Xcs VDD VSS O1P O1N OUTP OUTN VBP hailin_cs
-Xcmfb VDD VSS OUTP OUTN VOCM VCMA VBNT hailin_cmfb
+Xcs VDD VSS O1P O1N OUTP OUTN VBP PD hailin_cs
+Xcmfb VDD VSS OUTP OUTN VOCM VCMA VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_cmfb
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 VIJ VCMB VCMA dc 0 ac 1
 IIJ 0 VCMB dc 0 ac 0
 .control

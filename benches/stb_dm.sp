@@ -7,6 +7,7 @@
 * The CM loop stays closed (antisymmetric injection). pm_deg = 180 + phase(T)
 * at |T| = 1, phase unwrapped (cph) from 0 deg at low frequency.
 .param vicm = 0.2
+.param lp = 0
 .param vdd = 1.8
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -18,11 +19,14 @@ VOC OC 0 0.8
 ROC OC VOCM 1k
 CLP OUTP 0 2p
 CLN OUTN 0 2p
-Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT hailin_bias
+Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_bias
 Xfb INP INN VIP VIN FBP FBN VSS hailin_fb
 Xfc VDD VSS VIP VIN O1P O1N VBP VBPC VBPT VBN VBNC VCMFB hailin_fc
-Xcs VDD VSS O1P O1N OUTP OUTN VBP hailin_cs
-Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT hailin_cmfb
+Xcs VDD VSS O1P O1N OUTP OUTN VBP PD hailin_cs
+Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_cmfb
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 * injection: v(FBP) = v(OUTP) + vinj
 VIJP FBP OUTP dc 0 ac 0.5
 VIJN FBN OUTN dc 0 ac 0.5 180

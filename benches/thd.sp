@@ -17,6 +17,7 @@
 * Parameters
 * ---------------------------------------------------------------------------
 .param vicm = 0.2
+.param lp   = 0
 .param vpin = 0.1
 .param tdel = 10u
 .param f0   = 20k
@@ -29,7 +30,10 @@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 .include ip/hailin.spice
-Xdut VDD VSS INP INN OUTP OUTN VOCM hailin
+Xdut VDD VSS INP INN OUTP OUTN VOCM LP PD hailin
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 
 * ---------------------------------------------------------------------------
 * Rg replica

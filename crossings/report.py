@@ -37,8 +37,9 @@ def load_config(path, seen=None):
     except (OSError, tomllib.TOMLDecodeError) as exc:
         raise ReportError(f"{path}: cannot read: {exc}") from None
     config = {"corner": [], "spec": [], "bench": []}
-    if "include" in data:
-        included = load_config(ROOT / data["include"], seen)
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        included = load_config(ROOT / name, seen)
         for key in config:
             config[key] += included[key]
     for key in config:

@@ -63,7 +63,7 @@ def read_text(path, hint=""):
         raise DatasheetError(f"{path}: cannot read: {exc.strerror or exc}{hint}") from None
 
 
-def load_config(path, root=ROOT, seen=None):
+def load_config(path, root=ROOT, seen=None, top=True):
     """Corners, rows, benches and cells of a configuration and what it includes."""
     seen = seen if seen is not None else set()
     path = Path(root) / path
@@ -75,13 +75,14 @@ def load_config(path, root=ROOT, seen=None):
     except tomllib.TOMLDecodeError as exc:
         raise DatasheetError(f"{path}: not TOML: {exc}") from None
     config = {"corner": [], "spec": [], "bench": [], "cell": [], "name": data.get("name", path.stem)}
-    if "include" in data:
-        included = load_config(data["include"], root, seen)
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        included = load_config(name, root, seen, top=False)
         for key in ("corner", "spec", "bench", "cell"):
             config[key] += included[key]
     for key in ("corner", "spec", "bench", "cell"):
         config[key] += data.get(key, [])
-    if not config["corner"]:
+    if top and not config["corner"]:
         raise DatasheetError(f"{path}: no corners")
     return config
 

@@ -9,7 +9,7 @@
 * (W and L), one finger per 5 uA, under a cascode on VBNC or VBPC that holds
 * it 4 I0 R from its rail, where the sinks and fold sources work (the tails
 * sit between 0.1 and 0.7 V with the input common mode). No width is trimmed.
-.subckt hailin_bias VDD VSS VBP VBPC VBPT VBN VBNC VBNT
+.subckt hailin_bias VDD VSS VBP VBPC VBPT VBN VBNC VBNT LP PD
 
 * ---- core: beta multiplier ---------------------------------------------------
 * [bias_core] share 0.005, gm/Id 22, L 1.0: M1 diode, 4 fingers of 8 um, weak inversion

@@ -9,7 +9,7 @@
 * integrator's own offset at DC. Its zero sits about a thirtieth of the CM
 * crossover down. A wound-up trim gives at most its full current and comes
 * back at 0.8 uA / 8 pF (0.1 V/us).
-.subckt hailin_cmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT
+.subckt hailin_cmfb VDD VSS OUTP OUTN VOCM VCMFB VBP VBPC VBPT VBN VBNC VBNT LP PD
 
 * ---- sense --------------------------------------------------------------------
 * 4 units of 30 kohm a side (120 kohm): light load on the outputs

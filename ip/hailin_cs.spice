@@ -4,7 +4,7 @@
 * ============================================================================
 * O1P drives OUTP (inverting). About 27 uA of each side's 200 uA goes into
 * the feedback network.
-.subckt hailin_cs VDD VSS O1P O1N OUTP OUTN VBP
+.subckt hailin_cs VDD VSS O1P O1N OUTP OUTN VBP PD
 
 * ---- common source and loads ---------------------------------------------------
 * [cs2] share 0.2, gm/Id 8, L 2: 200 uA; Vgs ~0.85 V holds O1's sink and cascode (DR-4)

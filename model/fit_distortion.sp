@@ -9,6 +9,7 @@
 * outputs stay as in the amplifier. Under an input that starts as a cosine
 * the dominant pole leaves a start-up of only f_p1 / f0 of the swing.
 .param vicm = 0.2
+.param lp   = 0
 .param vdd  = 1.8
 .param vxpk = 0.1m
 .param f0   = 20k
@@ -30,11 +31,14 @@ CLN  OUTN 0 2p
 * ---------------------------------------------------------------------------
 * Amplifier, the pair's gates on their own nodes
 * ---------------------------------------------------------------------------
-Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT hailin_bias
+Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_bias
 Xfb   INP INN VIP VIN OUTP OUTN VSS hailin_fb
 Xfc   VDD VSS GIP GIN O1P O1N VBP VBPC VBPT VBN VBNC VCMFB hailin_fc
-Xcs   VDD VSS O1P O1N OUTP OUTN VBP hailin_cs
-Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT hailin_cmfb
+Xcs   VDD VSS O1P O1N OUTP OUTN VBP PD hailin_cs
+Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_cmfb
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 
 * ---------------------------------------------------------------------------
 * Loop break and drive

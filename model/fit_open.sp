@@ -9,6 +9,7 @@
 * end; the second shorts O1 to ground at AC (CO1P, CO1N raised to 1 F) and
 * writes the short's current, which is gm1 vx at low frequency.
 .param vicm = 0.2
+.param lp   = 0
 .param vdd  = 1.8
 
 * ---------------------------------------------------------------------------
@@ -30,11 +31,14 @@ CLN  OUTN 0 2p
 * ---------------------------------------------------------------------------
 * Amplifier
 * ---------------------------------------------------------------------------
-Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT hailin_bias
+Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_bias
 Xfb   INP INN VIP VIN FBP FBN VSS hailin_fb
 Xfc   VDD VSS VIP VIN O1P O1N VBP VBPC VBPT VBN VBNC VCMFB hailin_fc
-Xcs   VDD VSS O1P O1N OUTP OUTN VBP hailin_cs
-Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT hailin_cmfb
+Xcs   VDD VSS O1P O1N OUTP OUTN VBP PD hailin_cs
+Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_cmfb
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 Xfbl  INP2 INN2 VLP VLN LOP LON VSS hailin_fb
 CLOP  OUTP LOP 1
 CLON  OUTN LON 1

@@ -7,6 +7,7 @@
 * common mode, all three read by the fit from the closed loop (fit_swing).
 * The differential input runs over +/-0.3 V, past the stage's current limit.
 .param vdd   = 1.8
+.param lp    = 0
 .param o1cm  = 0.85
 .param vxcm  = 0.26
 .param vcmfb = 0.7
@@ -16,8 +17,11 @@
 * ---------------------------------------------------------------------------
 VDD  VDD 0 {vdd}
 VSS  VSS 0 0
-Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT hailin_bias
+Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_bias
 Xfc   VDD VSS VIP VIN O1P O1N VBP VBPC VBPT VBN VBNC VCMFB hailin_fc
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 VFB  VCMFB 0 {vcmfb}
 
 * ---------------------------------------------------------------------------

@@ -9,6 +9,7 @@
 * and writes the shorts' current, gm2 v2 at low frequency and the Miller
 * branch above it.
 .param vicm = 0.2
+.param lp   = 0
 .param vdd  = 1.8
 
 * ---------------------------------------------------------------------------
@@ -28,11 +29,14 @@ CLN  OUTN 0 2p
 * ---------------------------------------------------------------------------
 * Amplifier, stage 2's input on its own node
 * ---------------------------------------------------------------------------
-Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT hailin_bias
+Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_bias
 Xfb   INP INN VIP VIN OUTP OUTN VSS hailin_fb
 Xfc   VDD VSS VIP VIN O1P O1N VBP VBPC VBPT VBN VBNC VCMFB hailin_fc
-Xcs   VDD VSS G2P G2N OUTP OUTN VBP hailin_cs
-Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT hailin_cmfb
+Xcs   VDD VSS G2P G2N OUTP OUTN VBP PD hailin_cs
+Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_cmfb
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 
 * ---------------------------------------------------------------------------
 * Stage break and output short

@@ -6,6 +6,7 @@
 * summing nodes open to about 200 mV, past the pair's linear range, so the
 * steepest slope of each edge is the slew limit of that direction.
 .param vicm  = 0.2
+.param lp    = 0
 .param vdd   = 1.8
 .param vst   = 0.15
 .param tup   = 1u
@@ -29,11 +30,14 @@ CLN  OUTN 0 2p
 * ---------------------------------------------------------------------------
 * Amplifier
 * ---------------------------------------------------------------------------
-Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT hailin_bias
+Xbias VDD VSS VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_bias
 Xfb   INP INN VIP VIN OUTP OUTN VSS hailin_fb
 Xfc   VDD VSS VIP VIN O1P O1N VBP VBPC VBPT VBN VBNC VCMFB hailin_fc
-Xcs   VDD VSS O1P O1N OUTP OUTN VBP hailin_cs
-Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBNT hailin_cmfb
+Xcs   VDD VSS O1P O1N OUTP OUTN VBP PD hailin_cs
+Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_cmfb
+* mode pins: lower setting from {lp}, power-down off
+BLP LP 0 V = {lp} * v(VDD)
+VPD PD 0 0
 
 .control
 set num_threads=1
