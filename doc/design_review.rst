@@ -47,12 +47,12 @@ The first table holds the findings on the plan.
    * - DR-3
      - Offset budget left out the noise-gain referral and the network
      - high
-     - Pair 323 um², sinks and fold sources over 100 um²; Rg and Rsh as series-parallel groups of units
+     - Pair `hailin_fc/XM1P` (W*L 493 um^2), sinks `hailin_fc/XMFP` (W*L 334 um^2) and fold sources `hailin_fc/XMSP` (W*L 424 um^2), each above its area floor; Rg and Rsh as series-parallel groups of units
      - Row ``offset`` (30 samples) in CI; 300-sample run at vicm 0, 0.2, 0.4 in the crossings record
    * - DR-4
      - O1 has no room for sink and cascode at ff_hot
      - high
-     - O1 stack line in the split search; stage-2 NMOS at gm/Id 8, sinks gm/Id 10 at L 3
+     - O1 stack line in the split search; stage-2 NMOS `hailin_cs/XM2P` (L 2 um) at gm/Id 8, sinks `hailin_fc/XMFP` (L 4 um) at gm/Id 10
      - Rows ``headroom`` and ``dc_gain`` in CI; fast, hot, 1.62 V crossings
    * - DR-5
      - THD budget used the loop gain at 20 kHz instead of at the harmonics
@@ -62,7 +62,7 @@ The first table holds the findings on the plan.
    * - DR-6
      - Noise budget counted white noise only
      - medium
-     - Sinks at L 3 by their area floor; the noise bench prints flicker and white parts
+     - Sinks `hailin_fc/XMFP` (L 4 um, W*L 334 um^2) by their area floor; the noise bench prints flicker and white parts
      - Row ``dynamic_range`` in CI
    * - DR-7
      - Tails shared the fold sources' bias
@@ -87,7 +87,7 @@ The first table holds the findings on the plan.
    * - DR-11
      - Power-up with railed outputs could latch
      - high
-     - Fixed sink 100 uA below the 120 uA fold source; attenuating direct CMFB path
+     - Fixed sink `hailin_fc/XMFP` (100 uA) below the fold source `hailin_fc/XMSP` (120 uA); attenuating direct CMFB path
      - Row ``recover`` (10 mA overload to either rail) in CI; 10 ms ramps in the crossings record
    * - DR-12
      - The planned Rz fault moves pm_dm by 2.5 deg only
@@ -97,7 +97,7 @@ The first table holds the findings on the plan.
    * - DR-13
      - The large pair makes a pole at the summing nodes
      - medium
-     - Pair at L 0.75 um; the pole counted against the crossover
+     - Pair `hailin_fc/XM1P` (L 1 um); the summing-node pole counted against the crossover
      - Row ``pm_dm`` at ff_hot on the extracted stage in CI
    * - R2-1
      - The model's distortion is not tied to the transistors
@@ -197,7 +197,7 @@ The third table holds the findings on the plan for the later work.
    * - PR-3
      - An integrator on the 3 pF lag capacitor is unstable at natural current scale
      - high
-     - Integrator of 0.8 uA tail into 8 pF, its zero far below the CM crossover; trim current bounded by its mirror
+     - Integrator tail `hailin_cmfb/XIT` (0.8 uA) into 8 pF, its zero far below the CM crossover; trim current bounded by its mirror
      - Rows ``pm_cm``, ``output_cm_mismatch``, ``recover``, ``power_up`` in CI
    * - PR-4
      - Neither circuit fault is sure to be caught

@@ -43,8 +43,8 @@ The five blocks are listed below with their design currents at tt.
 
 | block | file | what it is | tt current |
 |---|---|---|---|
-| hailin_bias | `ip/hailin_bias.spice` | beta multiplier with its core in weak inversion (I0 = 5 uA, I0 R about n Vt ln 8), start-up injector, six lines from unit-finger replicas of their consumers under cascodes | 45 uA |
-| hailin_fc | `ip/hailin_fc.spice`, `layout/hailin_fc.py` | folded cascode, PMOS pair (gm/Id 16.5, body at its source), tail 140 uA, fold sources 120 uA, sinks 100 uA fixed and 100 uA CMFB a side | 380 uA |
+| hailin_bias | `ip/hailin_bias.spice` | beta multiplier with its core in weak inversion (I0 from the core resistor `hailin_bias/XR1` (5 uA), I0 R about n Vt ln 8), start-up injector, six lines from unit-finger replicas of their consumers under cascodes | 45 uA |
+| hailin_fc | `ip/hailin_fc.spice`, `layout/hailin_fc.py` | folded cascode, PMOS pair (gm/Id 16.5, body at its source), tail `hailin_fc/XMT` (140 uA), fold sources `hailin_fc/XMSP` (120 uA), fixed sinks `hailin_fc/XMFP` (100 uA) and CMFB sinks `hailin_fc/XMKP` (90 uA) a side | 380 uA |
 | hailin_cs | `ip/hailin_cs.spice` | NMOS common source, PMOS loads (gm/Id 10), 3 pF MIM Miller capacitor with a 1.2 kohm nulling resistor a side | 400 uA |
 | hailin_cmfb | `ip/hailin_cmfb.spice` | 120 kohm resistive sense, NMOS error pair in weak inversion against VOCM, direct path to the VCMFB diode, integrating trim, load diode | 190 uA |
 | hailin_fb | `ip/hailin_fb.spice` | res_high_po network: Rg 2 series x 2 units (5 kohm), Rf 4 units in series (20 kohm), Rsh 3 series x 3 units (5 kohm) | (in stage 2's) |
@@ -182,7 +182,7 @@ Sizing and Bias Selection.
   unit fingers change their finger count with the share, rounded up to whole
   layout rows. The record is `doc/sizing.md`.
 - The choice is stage 1 0.35, stage 2 0.40, CMFB 0.15, bias 0.05 and reserve
-  0.05, with the current sources at L 2 um. Its sizes are in `ip/*.spice`,
+  0.05, with the current sources at the split's L (`hailin_fc/XMSP` (L 2 um)). Its sizes are in `ip/*.spice`,
   each device with a tag line (`* [group] share, gm/Id, L: reason`), and
   `tests/test_netlists.py` holds the netlists to `sizing/choice.json`.
   Devices outside the search's groups (bias cascodes, the CMFB's bulk,
