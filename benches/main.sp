@@ -12,8 +12,9 @@ Vss VSS 0 0
 
 .include ip/hailin.spice
 Xdut VDD VSS INP INN OUTP OUTN VOCM LP PD hailin
-* mode pins: lower setting from {lp}, power-down off
-BLP LP 0 V = {lp} * v(VDD)
+* mode pins: lower setting from {lp}, power-down off, each through an ammeter
+BLP LPS 0 V = {lp} * v(VDD)
+VLP LPS LP 0
 VPD PD 0 0
 
 * ---- Rg replica ---------------------------------------------------------------
@@ -41,7 +42,7 @@ CLN OUTN VSS 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save VDD OUTP OUTN INP INN VOCM i(Vdd) i(VOC)
+save VDD OUTP OUTN INP INN VOCM i(Vdd) i(VOC) i(VLP) i(VPD)
 tran 20n 150u 0 50n
 
 * idle: 19 us after the supply, once the slowest power-up (ss_cold) is over
@@ -55,6 +56,14 @@ echo "idd_ma = $&idd_ma"
 meas tran ivocm_a avg i(VOC) from=25u to=29.9u
 let ivocm_na = abs(ivocm_a) * 1e9
 echo "ivocm_na = $&ivocm_na"
+
+* mode pin currents: gates only
+meas tran ilp_a avg i(VLP) from=25u to=29.9u
+let ilp_na = abs(ilp_a) * 1e9
+echo "ilp_na = $&ilp_na"
+meas tran ipd_a avg i(VPD) from=25u to=29.9u
+let ipd_na = abs(ipd_a) * 1e9
+echo "ipd_na = $&ipd_na"
 
 * output CM step response
 let vcm = (v(OUTP) + v(OUTN)) / 2
