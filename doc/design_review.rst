@@ -209,3 +209,155 @@ The third table holds the findings on the plan for the later work.
      - low
      - Mismatch rows on short benches (cm_mismatch, gain)
      - ``.ci/run`` time in the closing record
+
+5. Review of the drawn stage and the model
+==========================================
+
+The fourth table holds the findings on the landing with hailin_fc drawn and
+the model fitted (LR-10 to LR-14, MR-1 to MR-7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR-10
+     - Outputs held at a rail by 10 mA: the trim winds up and after release the output CM swings to the other rail, 3.6 to 21 us to return
+     - high
+     - G2 clamped between two trim-replica comparators on I0 (`hailin_cmfb/XWLR`, `hailin_cmfb/XWHR`), a slew boost from copies of the error pair current beyond a quarter and three quarters of its tail (`hailin_cmfb/XBU4`, `hailin_cmfb/XBD4`)
+     - Row ``recover_time`` (recover bench, release to the output CM within 10 mV and the output within 0.1 %), both rails, both settings, three corners, in CI; the bench prints G2 at release and the CM peak
+   * - LR-11
+     - The trim carries a third to a half of the CMFB current at rest, and at ss_cold G2 sits 40 mV above its floor
+     - medium
+     - The bulk from replicas of the fold sources, tail and sinks (`hailin_cmfb/XQF`, `hailin_cmfb/XQT`, `hailin_cmfb/XQS`), so the trim rests near the middle of its window at every corner
+     - Row ``trim_window`` (cm_mismatch, 30 samples, both settings, three corners) in CI
+   * - LR-12
+     - Documents quote sizes and currents that the netlists do not hold
+     - medium
+     - Sizes and currents are quoted only with their device; the stale ones corrected
+     - ``tests/test_documents.py`` reads every W, L, nf, area and current quoted in this table and the README against ``ip/*.spice``, in CI
+   * - LR-13
+     - Stability and gain judged at vicm 0.2 V only, while the summing nodes move from 0.09 to 0.27 V
+     - medium
+     - The project's own rows at vicm 0 and 0.4 on the short AC benches
+     - Rows ``pm_dm_vicm``, ``pm_cm_vicm`` and ``dc_gain_vicm`` at the three corners in CI
+   * - LR-14
+     - VCMFB couples 8.8 fF to one fold node and 11.5 fF to the other in the extracted stage
+     - low
+     - Not fixed yet: the symmetric VCMFB route belongs to the drawing of the other blocks
+     - Pending: the P/N coupling test comes with the other blocks' layout
+   * - MR-1
+     - The model's parameter file exists only under ``build/``; a global plusarg makes every instance share one corner
+     - high
+     - One parameter file a corner and setting under ``model/params/``, written by ``make model-params`` from a run and naming it; each instance takes its files as parameters
+     - ``tests/test_model.py`` runs a committed file in a bare Icarus bench and compares its settling time with the file's own record
+   * - MR-2
+     - The model has no VSS pin and an absolute floor
+     - medium
+     - The model takes the top cell's pins (VSS, LP and PD included); floor and ceiling relative to VSS
+     - ``tests/test_model.py``: a second instance with every pin raised by 0.2 V gives the same outputs plus 0.2 V
+   * - MR-3
+     - A supply, input CM or VOCM out of range is silent, and a NaN input leaves the outputs NaN for good
+     - medium
+     - Warnings for a supply, input CM, pin or VOCM out of range; a power-on threshold that resets the states; a non-finite input reported and its last value held
+     - The self-checking edge bench (``make model-edge``), run by ``tests/test_model.py``
+   * - MR-4
+     - The odd polynomial is fitted through exactly three amplitudes; between them the model's HD3 leaves the 3 dB band
+     - medium
+     - Odd terms fitted over seven amplitudes; model and transistors compared at every amplitude that the sweep publishes
+     - Row ``thd_agreement_amplitude`` at the three corners in CI (missed at 1.2 Vppd, pending)
+   * - MR-5
+     - The datasheet has no ratings, input impedance, bandwidth, slew rate, VOCM range, PSRR, CMRR, noise density or swing, and "typical" is a worst value
+     - medium
+     - Min, typical and max columns over the corners; ratings, recommended conditions, the modes, bandwidth, input impedance, noise density, CMRR, PSRR, VOCM range, swing and slew from benches ``char_ac`` and ``char_vocm``
+     - ``tests/test_datasheet.py`` asserts each row
+   * - MR-6
+     - The model's output is an ideal voltage, so an ADC's sampling kickback cannot be simulated
+     - medium
+     - The load currents enter the model's output and CM nodes, so the fitted closed loop is the output impedance
+     - Row ``model_kickback`` (2 pF at VOCM +/- 0.4 V switched onto each output by a transmission gate) at the three corners in CI
+   * - MR-7
+     - A 1 V differential input gives 1.566 Vppd in the model and 1.711 Vppd on the transistors
+     - low
+     - Each pin clipped on its own: the CM loop gives way until the other pin reaches its own limit
+     - Row ``model_swing`` against the fit's swing bench at the three corners in CI
+
+6. Review of the plan for modes, drawing and the top
+====================================================
+
+The fifth table holds the findings on the plan for the two settings, the
+drawing of every block and the top (PR-6 to PR-10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PR-6
+     - A 10 mV drop at a switched feed half's source cuts that half by 9 to 18 %, and the replica row fails in the full setting
+     - high
+     - A drain switch on each cut half and an always-on twin of it on the other half (`hailin_bias/XW7A`), so the full setting's line currents stay within 0.02 %
+     - Rows ``bias_replicas`` and ``bias_replicas_lp`` (op) at the three corners in CI; op prints each line in both settings
+   * - PR-7
+     - The CMFB's own cascode line follows the switched VBNT and halves in the lower setting, so the VCMFB diode's drain falls below the sinks'
+     - medium
+     - ``hailin_cmfb`` takes VBNC as a pin; the local rebuild is gone
+     - Rows ``headroom_lp``, ``trim_window`` and ``output_cm_mismatch`` in the lower setting in CI
+   * - PR-8
+     - Each change of setting throws the outputs to a rail for 0.7 to 1.4 us, because the trim follows G2 on its 8 pF
+     - high
+     - The trim in two matched halves (`hailin_cmfb/XTRA`, `hailin_cmfb/XTRB`), one cut with the lines; the switch gates slowed by an RC of about 2 us
+     - Rows ``mode_cm_peak``, ``mode_settle``, ``mode_g2_shift`` and ``mode_core_current`` (mode_change), three corners, in CI; the CM peak is missed and pending
+   * - PR-9
+     - A bound on the trim's current does not stop wind-up; no trim window lets the direct and bulk paths hold the CM
+     - high
+     - As LR-10: a two-sided clamp on G2 from replicas and a slew boost while the error pair is saturated
+     - Rows ``recover_time``, ``trim_window`` and ``pm_cm`` in CI
+   * - PR-10
+     - A drawn top listed alone leaves the loop-breaking benches nothing to break
+     - medium
+     - Not fixed yet: the top is drawn in a later step, as a core whose break nets are pins inside a schematic wrapper
+     - Pending with the drawn top
+
+7. Review of the plan for power-down
+====================================
+
+The sixth table holds the findings on power-down (PD-1 to PD-4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PD-1
+     - With every line clamped the trim still draws 44.5 uA at tt and up to 0.78 mA with G2 at VSS
+     - high
+     - A PMOS drain switch on each trim half (`hailin_cmfb/XSA`, `hailin_cmfb/XSB`), open in power-down
+     - Row ``pd_current`` (10 us after PD, G2 at rest or wound to either end) at tt, printed at every corner, in CI
+   * - PD-2
+     - With the lines cut and nothing clamped, O1 floats to 1.79 V and on release Cc pulls the outputs to -0.43 to -0.51 V
+     - high
+     - Shunt clamps in power-down on every line, VCMFB, O1P and O1N
+     - Rows ``pd_current`` and ``wake_out_min`` in CI
+   * - PD-3
+     - Wake-up takes 10 to 31 us with G2 reset to VDD
+     - medium
+     - G2 held on its capacitor, the window and boost idle until the lines are up, VBN and VCMFB released late
+     - Rows ``wake_time``, ``wake_out_min`` and ``wake_core_current`` after 50 ns, 100 us and 2 ms of power-down, both settings and LP changed at release, in CI
+   * - PD-4
+     - X held at VSS leaves the start-up pull-up drawing 0.55 to 0.84 uA; X left high lets the injector fight the VPC pull-up at 125 uA
+     - medium
+     - An NMOS switch at the injector's source (`hailin_bias/XS4`), open in power-down
+     - Rows ``pd_current`` and ``wake_core_current`` in CI

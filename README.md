@@ -26,6 +26,8 @@ The top cell is `hailin` in `ip/hailin.spice`.
 | INP, INN | input | OUTP - OUTN = +4 (INP - INN); 5 kohm to the summing nodes |
 | OUTP, OUTN | output | 0.4 to 1.2 V each, into 2 pF |
 | VOCM | input | output common-mode reference, 0.8 V; gates only, no DC load |
+| LP | input | lower-current setting at VDD, full setting at VSS; a gate only, may change while the amplifier runs |
+| PD | input | power-down at VDD; a gate only; the outputs are left to the feedback network |
 
 ## 2. Block diagram
 

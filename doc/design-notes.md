@@ -467,3 +467,96 @@ Notes from its design:
   `signoff run signoff/hailin.toml`, extracted stage); the fit reads the
   smaller Cc, so model_settle alone would not see it (within 1.5 %). It is the
   planted fault `cc_sense_size`, caught by the project row model_pm.
+
+## 12. Lower-current setting and power-down
+
+From `signoff sim signoff/hailin.toml BENCH --corner CORNER` runs of op,
+main, mode_change, wakeup and pd_current, hailin_fc extracted and the other
+blocks schematic.
+
+- **An nfet of W 0.42 um and L 20 um stopped every bench at ss_cold.** The
+  slow inverters that drive the switch gates had one such pull-down; the
+  kit's model bin for that size gives a negative Pclm at ss, and ngspice ended
+  with "Transient op failed" and NaN node voltages. Fix: two W 0.42 L 10
+  devices in series, in hailin_bias and hailin_cmfb.
+- **Wake-up in the lower setting took 10.9 to 12.3 us at ss_cold.** One
+  2.5 uA feed half charges about 19 pF of gates on VBP. Fix: both halves feed
+  the lines through power-down (a NOR of LP and PD before the slow gate), so
+  the lines come up at the full setting's slew (9.1 to 9.3 us at ss_cold).
+- **An NMOS drain switch starved the trim at ss_cold.** With its source at
+  VCMFB (0.74 V) and its gate at 1.62 V it was barely on, the trim sat in
+  triode, power-up did not settle (output CM 27 mV off at 30 us) and G2 held
+  on the window's low edge. Fix: a PMOS drain switch whose gate is at VSS when
+  on; it works as a cascode with its source about |Vtp| above VSS, which
+  leaves the trim about 0.45 V.
+- **Each change of setting throws the output CM to a rail** (mode_change:
+  0.75 to 1.14 V peak at every corner, limit 50 mV). Once a drain switch
+  crosses, its line changes within about 0.2 us, and the switches cross at
+  different gate voltages (the NMOS-fed PMOS lines near 0.7 V, the PMOS-fed
+  NMOS lines and the trim near 1.4 V). For 0.05 to 0.5 us the fold sources,
+  sinks, stage-2 loads and trim are out of balance by tens of uA, beyond the
+  direct path's 16 uA, and the outputs rail. Three attempts failed:
+  1. One slow gate for every half, at 0.25, 1, 2.5 and 4 pF: 0.77 to 0.96 V at
+     tt. The ramp's speed cannot close the gap between the crossing voltages.
+  2. The VBP line at 4 I0, so its time constant is near the others': 0.76 to
+     0.95 V at tt.
+  3. A separate, tuned slow gate for the VBP and VBPT halves, with attempt 2:
+     94 mV rising and 271 mV falling at tt, 477 to 778 mV at ss_cold; a 20 %
+     change of that gate's fall moved the peak by 300 to 600 mV, and the 4 I0
+     line left the lower setting's output CM at 0.50 V at ss_cold. Undone.
+  The next step is an equal RC on every switched line, with the trim's half
+  on the same time constant, so the currents move slowly and together
+  whatever the switch thresholds.
+- **The outputs dip to -0.285 V on wake-up at ss_cold** with LP high through
+  power-down (wakeup, limit -0.1 V). Power-up has not finished when PD rises
+  at 25 us, so O1 sits near 1.5 V; its clamp pulls it to VSS in about 0.1 us
+  and Cc couples the step into the outputs. Not fixed yet.
+
+## 13. Common-mode loop recovery
+
+From recover, cm_mismatch (30 samples) and stb_cm runs, with the lower
+setting's bias block merged.
+
+- **The CM loop oscillated rail to rail under mismatch** (cm_mismatch, tt:
+  three samples of 30 at 46 to 498 mV, period about 1.2 us, G2 bouncing
+  between the window's ends). The window spanned 0.34 to 1.7 times the trim's
+  rest, wider than the direct path's 16 uA can hold, and a boost of 6 times
+  the excess acted through that delay. Fix: the bulk from stage replicas
+  (trim sigma 6.1 to 3.3 uA), the window narrowed to 0.82 to 1.23 times the
+  rest, the boost at 4 times: no sample oscillates.
+- **Recovery from VDD stays 1.5 to 3.4 us after the window and boost**
+  (recover, lower setting 2.74 us at tt and 3.44 us at ss_cold, limit 2 us).
+  The 10 mA sources hold the outputs near 2.6 V; at release they fall 2.5 V in
+  50 ns and VBP is kicked from 0.60 to 0.24 V at tt, so the fold sources and
+  stage-2 loads carry several times their current and O1 stays high until VBP
+  recovers (0.7 to 1.5 us). The CM stays railed whatever G2 does. Attempts on
+  the CMFB side (boost at 2 and 4 times, a narrower window) did not move it;
+  the fix lies in the VBP line (more current or a bypass to VDD).
+- **stb_cm's gain margin voided the run** once the trim was split and switched: the
+  phase no longer crosses -180 deg inside the sweep. Fix: the gain margin is
+  the largest loop gain from ten times the crossover to 1 GHz.
+
+## 14. Model for integrators
+
+From the model and model_thd benches at tt and ff_hot and Icarus runs of the
+model's own benches.
+
+- **The input checks made a sine run three times slower** (0.87 against
+  0.34 s a simulated us): nine function calls with string arguments a step.
+  Fix: the control pins (VDD, VSS, VOCM, LP, PD) and the signals (INP, INN,
+  load currents) raise separate events, and finite signals well inside their
+  limits take a short path; the outputs are bit-identical.
+- **Sleeping with a loose threshold left stale outputs.** At 1e-6 V a step
+  the outputs froze 120 uV short of their final value while the model slept.
+  Fix: 1e-9 V a step.
+- **A 10 ohm kickback switch rang in the model**, which reads the load
+  current one step late. Fix: the model's kickback bench uses the on
+  resistance that the transistor bench prints (about 200 to 400 ohm), and the
+  datasheet says that a load's time constant must span several 0.1 ns steps.
+- **A failed fit deck left the others running for 11 minutes.** Fix: the fit
+  ends its running decks as soon as one fails.
+- **char_vocm took 6 minutes at tt** on a 10 mV grid. Fix: a 50 mV grid.
+- **The model's THD against amplitude misses at 1.2 Vppd** (6.27 dB at tt,
+  3.06 dB at ff_hot, limit 3 dB) after the fit moved to seven amplitudes: the
+  fitted third and fifth order terms cancel near that amplitude, and the
+  transistors' cancellation is shallower. One attempt recorded.
