@@ -19,6 +19,19 @@ TAG     = re.compile(r"^\*\s*\[(\w+)\](.*)$")
 PARAMS  = ("vds", "vdsat", "id", "gm")
 MOS     = re.compile(r"sky130_fd_pr__[np]fet_01v8\b", re.IGNORECASE)
 SAME_FINGER = 1e-3     # drawn widths sit on a 5 nm grid: 0.05 % off the schematic's
+OFF_A   = 1e-8         # a device below 10 nA is switched off (a cut half), not biased
+
+# bias line: its feed devices in hailin_bias (the halves of a switched line)
+LINES = {
+    "vbn":  ("xm7a", "xm7b"),
+    "vbnt": ("xm9a", "xm9b"),
+    "vbp":  ("xm10a", "xm10b"),
+    "vbpt": ("xm12a", "xm12b"),
+    "vbnc": ("xm8",),
+    "vbpc": ("xm11",),
+    "nm":   ("xm5",),
+    "core": ("xm3",),
+}
 
 # consumer group: (block instance, gate net, drain nets, replica as instance/device)
 GROUPS = {
@@ -130,8 +143,14 @@ def excluded(block):
 
 # ---- figures ----------------------------------------------------------------------
 
-def margins(devs, cells):
-    """{block: (least |Vds| - |Vdsat|, device)} over the devices meant to be saturated."""
+def switched_off(table):
+    """Device paths whose |Id| is below OFF_A: cut halves and idle switches."""
+    return {n for n, p in table.items() if "id" in p and abs(p["id"]) < OFF_A}
+
+
+def margins(devs, cells, off=frozenset()):
+    """{block: (least |Vds| - |Vdsat|, device)} over the devices meant to be saturated
+    and carrying current (paths in off are left out)."""
     per_block = {}
     skips = {b: excluded(f) for b, f in BLOCKS.items()}
     for path, (vds, vdsat) in devs.items():
@@ -139,7 +158,7 @@ def margins(devs, cells):
         if len(parts) < 4 or parts[0] != "m":
             raise ShowError(f"unexpected device path {path}")
         inst, dev = parts[2], parts[3]
-        if inst not in BLOCKS or dev in skips[inst]:
+        if inst not in BLOCKS or dev in skips[inst] or path in off:
             continue
         device = cells.get(BLOCKS[inst], {}).get(dev)
         if device is None:
@@ -198,21 +217,44 @@ def ratios(table, cells, groups=GROUPS):
     return out
 
 
+def line_currents(table, lines=LINES):
+    """{line: current of its feed devices in hailin_bias, A}."""
+    return {line: sum(abs(find(table, "xb", dev)["id"]) for dev in devs)
+            for line, devs in lines.items()}
+
+
+def group_currents(table, cells, groups=GROUPS):
+    """{group: total current of its consumer devices over every drain, A}."""
+    out = {}
+    for group, (inst, gate, drains, _) in groups.items():
+        block = cells.get(BLOCKS[inst], {})
+        names = [n for n, d in block.items() if d.gate == gate and d.drain in drains and not d.dummy]
+        if not names:
+            raise ShowError(f"{group}: no device of {BLOCKS[inst]} with gate {gate}")
+        out[group] = sum(abs(find(table, inst, n)["id"]) for n in names)
+    return out
+
+
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     text = (folder / "op_show.txt").read_text()
     cells = read_cells((folder / CELLS).read_text())
 
-    per_block = margins(parse_show(text), cells)
+    table = parse_table(text)
+    per_block = margins(parse_show(text), cells, switched_off(table))
     for block, (m, dev) in sorted(per_block.items()):
         print(f"sat_{block.split('_', 1)[1]}_mv = {m * 1e3:.4g}")
         print(f"post_op: least in {block}: {dev}", file=sys.stderr)
     print(f"min_sat_mv = {min(m for m, d in per_block.values()) * 1e3:.4g}")
 
-    groups = ratios(parse_table(text), cells)
+    groups = ratios(table, cells)
+    currents = group_currents(table, cells)
     for group, (r, gm_id) in groups.items():
         print(f"ratio_{group} = {r:.5g}")
         print(f"gmid_{group} = {gm_id:.4g}")
+        print(f"i_{group}_ua = {currents[group] * 1e6:.5g}")
+    for line, current in line_currents(table).items():
+        print(f"i_line_{line}_ua = {current * 1e6:.5g}")
     print(f"bias_ratio_err_pct = {max(abs(r - 1) for r, g in groups.values()) * 100:.4g}")
     return 0
 

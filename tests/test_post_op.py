@@ -165,13 +165,61 @@ def test_main_on_a_whole_case(tmp_path, capsys, monkeypatch):
     for path, p in id_table().items():
         rows[path] = (p["vds"], p["vdsat"], p["id"], p["gm"])
     rows["m.xd.xb.xm1.msky130_f"] = (0.5, 0.1, 5e-6, 1e-4)
+    for line, devs in post_op.LINES.items():
+        for dev in devs:
+            rows[f"m.xd.xb.{dev}.msky130_"] = (0.5, 0.1, 5e-6 / len(devs), 1e-4)
+    rows["m.xd.xb.xm7a.msky130_"] = (0.0, 0.1, 1e-12, 0.0)        # cut half: no current, no headroom
     (tmp_path / "op_show.txt").write_text(show(rows))
-    (tmp_path / "cells.spice").write_text((CASES / "op_cells.spice").read_text())
+    feeds = "".join(f"{dev.upper()} D{k} G VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1\n"
+                    for k, dev in enumerate(d for devs in post_op.LINES.values() for d in devs))
+    netlist = (CASES / "op_cells.spice").read_text().replace("XR1  VR", feeds + "XR1  VR")
+    (tmp_path / "cells.spice").write_text(netlist)
     assert post_op.main(["post_op.py", str(tmp_path)]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(out["bias_ratio_err_pct"]) == pytest.approx(3.0)
     assert float(out["ratio_fold_src"]) == pytest.approx(0.97)
     assert float(out["sat_fc_mv"]) == pytest.approx(110.0)     # sinks: 0.29 - 0.18
+    assert float(out["i_line_vbn_ua"]) == pytest.approx(2.5)   # one half cut
+    assert float(out["i_line_vbnc_ua"]) == pytest.approx(5.0)
+    assert float(out["i_tail_ua"]) == pytest.approx(161.6)
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(OSError):
         post_op.main(["post_op.py", str(tmp_path)])
+
+
+# ---- settings: cut halves, line and group currents ---------------------------------
+
+def test_switched_off_devices_leave_the_headroom_figure(monkeypatch):
+    monkeypatch.setattr(post_op, "excluded", lambda block: set())
+    devs = post_op.parse_show((CASES / "op_show.txt").read_text())
+    path = next(n for n in devs if n.split(".")[3] == "xm1n")
+    table = {n: {"id": 1e-4} for n in devs}
+    table[path] = {"id": -2e-9}                                  # a cut half, either sign
+    assert post_op.switched_off(table) == {path}
+    m = post_op.margins(devs, cells(), post_op.switched_off(table))
+    assert m["hailin_fc"] == (pytest.approx(0.35), "xm1p")
+    table[path] = {"id": 2e-8}                                  # 20 nA is biased
+    assert post_op.switched_off(table) == set()
+
+
+def test_line_currents_add_the_halves():
+    table = {"m.xd.xb.xm7a.msky130_": {"id": 2.5e-6, "gm": 1.0},
+             "m.xd.xb.xm7b.msky130_": {"id": -2.4e-6, "gm": 1.0},
+             "m.xd.xb.xm8.msky130_f": {"id": 5e-6, "gm": 1.0}}
+    got = post_op.line_currents(table, {"vbn": ("xm7a", "xm7b"), "vbnc": ("xm8",)})
+    assert got["vbn"] == pytest.approx(4.9e-6)
+    assert got["vbnc"] == pytest.approx(5e-6)
+    del table["m.xd.xb.xm7b.msky130_"]
+    with pytest.raises(post_op.ShowError, match="xm7b"):
+        post_op.line_currents(table, {"vbn": ("xm7a", "xm7b")})
+
+
+def test_group_currents_known_values():
+    got = post_op.group_currents(id_table(), cells())
+    assert got["tail"] == pytest.approx(161.6e-6)
+    assert got["fold_src"] == pytest.approx(236.4e-6)           # SP 120 uA + SN 116.4 uA
+    c = cells()
+    for name in [n for n, d in c["hailin_fc"].items() if d.gate == "vbpt"]:
+        del c["hailin_fc"][name]
+    with pytest.raises(post_op.ShowError, match="tail"):
+        post_op.group_currents(id_table(), c)
