@@ -139,8 +139,12 @@ XIL2P LPR  LPB  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 nf=1 ad=0.244 as
 XIL2N LPR  LPB  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-up of SWON, about 1 uA
 XIL3P SWON LPR  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* [bias_logic] share 0, gm/Id - (lower -), L 20: no-headroom, slow pull-down of SWON, about 1 uA
-XIL3N SWON LPR  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=20   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The slow pull-down is two W 0.42 L 10 devices in series: a single L 20 device
+* at W 0.42 stops ngspice at ss (the model's bin has a negative Pclm).
+* [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-down of SWON, upper of two
+XIL3N SWON LPR  SWM  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-down of SWON, lower of two
+XIL3M SWM  LPR  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 1 pF on SWON
 XCSW  SWON VSS  sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
@@ -157,8 +161,10 @@ XIP2P PDF  PDB  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 nf=1 ad=0.244 as
 XIP2N PDF  PDB  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * [bias_logic] share 0, gm/Id - (lower -), L 0.15: no-headroom, PDN driver, fast on assertion
 XIP3P PDN  PDB  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* [bias_logic] share 0, gm/Id - (lower -), L 20: no-headroom, PDN driver, slow on release
-XIP3N PDN  PDB  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=20   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, PDN driver, slow on release, upper of two
+XIP3N PDN  PDB  PDM  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, PDN driver, slow on release, lower of two
+XIP3M PDM  PDB  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 1 pF on PDN
 XCPD  PDN  VSS  sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
@@ -204,4 +210,6 @@ CWDAB D10B VSS 5f
 CWDCA D12A VSS 5f
 CWDCB D12B VSS 5f
 CWXSS XSS  VSS 5f
+CWSWM SWM  VSS 2f
+CWPDM PDM  VSS 2f
 .ends hailin_bias
