@@ -133,10 +133,18 @@ XRPT  PT   VBPT VDD  VDD sky130_fd_pr__pfet_01v8 W=25.286 L=2 nf=2 ad=5.5 as=5.5
 XIL1P LPB  LP   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * [bias_logic] share 0, gm/Id - (lower -), L 0.15: no-headroom, LP input inverter
 XIL1N LPB  LP   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* [bias_logic] share 0, gm/Id - (lower -), L 0.15: no-headroom, restores LP's sense for the NMOS switches
-XIL2P LPR  LPB  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* [bias_logic] share 0, gm/Id - (lower -), L 0.15: no-headroom, restores LP's sense for the NMOS switches
+* LPR is LP and not PD: both halves feed every line through power-down, so the
+* lines come up at the full setting's slew on release, and the lower setting's
+* half is then cut over the slow gate's 2 us. One half alone took 11-12 us to
+* pull VBP's gates down at ss_cold.
+* [bias_logic] share 0, gm/Id - (lower -), L 0.15: no-headroom, NOR of LPB and PD, series pull-up
+XIL2P LPR  LPB  NL2  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* [bias_logic] share 0, gm/Id - (lower -), L 0.15: no-headroom, NOR of LPB and PD, series pull-up
+XIL2Q NL2  PD   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* [bias_logic] share 0, gm/Id - (lower -), L 0.15: no-headroom, NOR of LPB and PD, pull-down
 XIL2N LPR  LPB  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* [bias_logic] share 0, gm/Id - (lower -), L 0.15: no-headroom, NOR of LPB and PD, pull-down
+XIL2M LPR  PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-up of SWON, about 1 uA
 XIL3P SWON LPR  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * The slow pull-down is two W 0.42 L 10 devices in series: a single L 20 device
@@ -211,5 +219,6 @@ CWDCA D12A VSS 5f
 CWDCB D12B VSS 5f
 CWXSS XSS  VSS 5f
 CWSWM SWM  VSS 2f
+CWNL2 NL2  VSS 2f
 CWPDM PDM  VSS 2f
 .ends hailin_bias
