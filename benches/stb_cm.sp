@@ -51,9 +51,11 @@ let ugf_mhz = ugf/1e6
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf_mhz"
 echo "dc_loop_gain_db = $&dc_loop_gain_db"
-meas ac f180 when tph=-180 fall=1
-meas ac gm180 find tdb when tph=-180 fall=1
-let gm_db = -gm180
+* gain margin as the least distance of |T| below 0 dB from ten times the
+* crossover to 1 GHz: the phase need not cross -180 deg in the sweep
+let ugf2 = 10*ugf
+meas ac hfmax max tdb from=$&ugf2 to=1g
+let gm_db = -hfmax
 echo "gain_margin_db = $&gm_db"
 * loop gain for the datasheet
 set wr_singlescale

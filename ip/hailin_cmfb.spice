@@ -49,8 +49,8 @@ XBP   BP   BP   VDD  VDD sky130_fd_pr__pfet_01v8 W=8.21   L=0.75 nf=1  ad=2.381 
 XPB   VCMFB BP  VDD  VDD sky130_fd_pr__pfet_01v8 W=82.1   L=0.75 nf=10 ad=12.73  as=12.73  pd=94.0   ps=94.0
 * [sink_cm] share 0.10, gm/Id 10, L 4: VCMFB diode, 20 fingers of the CMFB sinks' 4.1772 um (100 uA)
 XD    XDX  VCMFB VSS VSS sky130_fd_pr__nfet_01v8 W=83.544  L=4    nf=20 ad=12.72  as=12.72  pd=99.901 ps=99.901
-* [cm_dcasc] share 0, gm/Id 15, L 0.75: cascode on VKC, holds XDX at the sinks' 4 I0 R
-XDC   VCMFB VKC XDX  VSS sky130_fd_pr__nfet_01v8 W=47.84  L=0.75 nf=8  ad=7.805  as=7.805  pd=58.18  ps=58.18
+* [cm_dcasc] share 0, gm/Id 15, L 0.75: cascode on VBNC, holds XDX where the sinks' drains sit
+XDC   VCMFB VBNC XDX VSS sky130_fd_pr__nfet_01v8 W=47.84  L=0.75 nf=8  ad=7.805  as=7.805  pd=58.18  ps=58.18
 
 * ---- load diode on VCMFB --------------------------------------------------------
 * The sink gates at L 4 put about 6 pF on VCMFB; against XD alone that pole sat
@@ -72,19 +72,6 @@ XEC   VTL  VOCM CTR  VSS sky130_fd_pr__nfet_01v8 W=25.6596  L=1 nf=2  ad=5.581  
 * [cm_tail] share 0, gm/Id 19, L 4: one tail finger (28.8327 um, 5 uA) at CT's voltage; XET is 8 of it
 XTL   CTR  VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=28.8327   L=4    nf=1  ad=8.361  as=8.361  pd=58.825  ps=58.825
 
-* ---- VKC: the NMOS cascode line, rebuilt here ----------------------------------------
-* XD alone sat at 0.75 V against the sinks' 0.29 V, 3 % off by channel-length
-* modulation; hailin_cmfb has no VBNC pin, so the line is made again from
-* the bias block's own recipe (4 units of its core resistor).
-* [cm_dcasc] share 0.005, gm/Id 14, L 0.75: one XBP finger, 5 uA into the line
-XKP   VKC  BP   VDD  VDD sky130_fd_pr__pfet_01v8 W=8.21   L=0.75 nf=1  ad=2.381  as=2.381  pd=17.2   ps=17.2
-* [cm_dcasc] share 0, gm/Id 15, L 0.75: cascode replica diode, XDC's density
-XKC   VKC  VKC  KS   VSS sky130_fd_pr__nfet_01v8 W=2.392  L=0.75 nf=1  ad=0.694  as=0.694  pd=5.96   ps=5.96
-XRK1  KS   RK1  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
-XRK2  RK1  RK2  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
-XRK3  RK2  RK3  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
-XRK4  RK3  VSS  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
-
 * ---- integrator ---------------------------------------------------------------------
 * [cm_int_tail] share 0.0008, gm/Id 19, L 4: 0.8 uA on VBNT (0.16 of a tail finger), sets the integrator's gm
 XIT   CI   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=4.613  L=4    nf=1  ad=1.338  as=1.338  pd=10.39  ps=10.39
@@ -96,13 +83,73 @@ XI2   G2   VOCM CI   VSS sky130_fd_pr__nfet_01v8 W=8      L=2    nf=2  ad=1.16  
 XIL1  NI   NI   VDD  VDD sky130_fd_pr__pfet_01v8 W=4.7    L=4    nf=2  ad=0.682  as=0.682  pd=6.13   ps=6.13
 * [cm_int_load] share 0.0004, gm/Id 12, L 4: mirror output onto G2, matched to XIL1
 XIL2  G2   NI   VDD  VDD sky130_fd_pr__pfet_01v8 W=4.7    L=4    nf=2  ad=0.682  as=0.682  pd=6.13   ps=6.13
-* [cm_trim] share 0.012, gm/Id 12, L 4: trim, 60 mirror fingers (12 uA); G2 rests at the mirror's own gate voltage
-XTR   VCMFB G2  VDD  VDD sky130_fd_pr__pfet_01v8 W=141    L=4    nf=60 ad=20.45  as=20.45  pd=163.3  ps=163.3
+* [cm_trim] share 0.006, gm/Id 12, L 4: trim half A, 30 mirror fingers; cut in the lower setting and in power-down
+XTRA  TDA   G2  VDD  VDD sky130_fd_pr__pfet_01v8 W=70.5   L=4    nf=30 ad=10.904 as=10.904 pd=84.48  ps=84.48
+* [cm_trim] share 0.006, gm/Id 12, L 4: trim half B, matched to XTRA; cut in power-down
+XTRB  TDB   G2  VDD  VDD sky130_fd_pr__pfet_01v8 W=70.5   L=4    nf=30 ad=10.904 as=10.904 pd=84.48  ps=84.48
+* A PMOS drain switch would see only VCMFB (0.6-0.75 V) as its Vsg, below
+* |Vtp| at ss_cold, so each half's drain switch is an NMOS with its gate at VDD.
+* [trim_switch] share 0, gm/Id -, L 0.5: half A's drain switch, on while TSA is high
+XSA   TDA   TSA VCMFB VSS sky130_fd_pr__nfet_01v8 W=10   L=0.5  nf=2  ad=2.9   as=2.9   pd=21.16  ps=21.16
+* [trim_switch] share 0, gm/Id -, L 0.5: half B's drain switch, on while TSB is high
+XSB   TDB   TSB VCMFB VSS sky130_fd_pr__nfet_01v8 W=10   L=0.5  nf=2  ad=2.9   as=2.9   pd=21.16  ps=21.16
 * integrating capacitor, 8 pF split 2:3 between VDD and VSS: G2 starts a
 * supply ramp near 0.4 VDD, close to where it rests, not at a rail (a 0.8 uA
 * integrator slewing from VDD took ~20 us at ss_cold)
 XCIP  G2   VDD  sky130_fd_pr__cap_mim_m3_1 W=40   L=40
 XCIN  G2   VSS  sky130_fd_pr__cap_mim_m3_1 W=49   L=49
+
+* ---- modes: switch gates ----------------------------------------------------------
+* The trim switch gates ramp through a slow inverter into 1 pF (about 2 us),
+* the recipe of the bias lines' switches, so the trim half and the lines
+* move together. TSA is high in the full setting, TSB unless powered down;
+* PDS is a slow copy of PD that closes the VCMFB clamp early and opens it
+* late.
+* [mode_logic] share 0, gm/Id -, L 0.5: NOR of LP and PD, pull-ups in series
+XNA1  NAP   LP   VDD  VDD sky130_fd_pr__pfet_01v8 W=1.68  L=0.5  nf=1  ad=0.487 as=0.487 pd=3.94   ps=3.94
+* [mode_logic] share 0, gm/Id -, L 0.5: NOR pull-up, second in series
+XNA2  NA    PD   NAP  VDD sky130_fd_pr__pfet_01v8 W=1.68  L=0.5  nf=1  ad=0.487 as=0.487 pd=3.94   ps=3.94
+* [mode_logic] share 0, gm/Id -, L 0.5: NOR pull-down on LP
+XNA3  NA    LP   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.5  nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* [mode_logic] share 0, gm/Id -, L 0.5: NOR pull-down on PD
+XNA4  NA    PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.5  nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* [mode_logic] share 0, gm/Id -, L 0.5: inverter, OA high in the lower setting or power-down
+XOA1  OA    NA   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.5  nf=1  ad=0.244 as=0.244 pd=2.26   ps=2.26
+* [mode_logic] share 0, gm/Id -, L 0.5: inverter pull-down
+XOA2  OA    NA   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.5  nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* [mode_slow] share 0, gm/Id -, L 10: slow pull-up of TSA, about 2 us into 1 pF
+XTA1  TSA   OA   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* [mode_slow] share 0, gm/Id -, L 20: slow pull-down of TSA
+XTA2  TSA   OA   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=20   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+XCTA  TSA   VSS  sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+* [mode_logic] share 0, gm/Id -, L 0.5: inverter, PDB low in power-down
+XPB1  PDB   PD   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.5  nf=1  ad=0.244 as=0.244 pd=2.26   ps=2.26
+* [mode_logic] share 0, gm/Id -, L 0.5: inverter pull-down
+XPB2  PDB   PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.5  nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* [mode_logic] share 0, gm/Id -, L 0.5: inverter, PDT high in power-down
+XPT1  PDT   PDB  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.5  nf=1  ad=0.244 as=0.244 pd=2.26   ps=2.26
+* [mode_logic] share 0, gm/Id -, L 0.5: inverter pull-down
+XPT2  PDT   PDB  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.5  nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* [mode_slow] share 0, gm/Id -, L 10: slow pull-up of TSB
+XTB1  TSB   PDT  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* [mode_slow] share 0, gm/Id -, L 20: slow pull-down of TSB
+XTB2  TSB   PDT  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=20   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+XCTB  TSB   VSS  sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+* [mode_slow] share 0, gm/Id -, L 10: slow pull-up of PDS
+XSD1  PDS   PDB  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* [mode_slow] share 0, gm/Id -, L 20: slow pull-down of PDS
+XSD2  PDS   PDB  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=20   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+XCSD  PDS   VSS  sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+
+* ---- power-down clamps ---------------------------------------------------------------
+* The lines are clamped in the bias block; these hold the nodes that the lines
+* leave floating here. G2 is left alone: it keeps its charge for the wake-up.
+* [pd_clamp] share 0, gm/Id -, L 0.5: VCMFB to VSS, on above PDS's threshold, so it lets go late
+XKV   VCMFB PDS  VSS  VSS sky130_fd_pr__nfet_01v8 W=2     L=0.5  nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+* [pd_clamp] share 0, gm/Id -, L 0.5: bulk line BP to VDD
+XKB   BP    PDB  VDD  VDD sky130_fd_pr__pfet_01v8 W=1     L=0.5  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+* [pd_clamp] share 0, gm/Id -, L 0.5: error-pair tail line VTL to VSS
+XKT   VTL   PDT  VSS  VSS sky130_fd_pr__nfet_01v8 W=1     L=0.5  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * ---- estimated wire loads until drawn ------------------------------------------------
 CWS   SNS  VSS 10f
@@ -110,8 +157,6 @@ CWD1  D1   VSS 10f
 CWD2  D2   VSS 10f
 CWBP  BP   VSS 5f
 CWX   XDX  VSS 5f
-CWK   VKC  VSS 5f
-CWKS  KS   VSS 5f
 CWV   VCMFB VSS 20f
 CWT   CT   VSS 10f
 CWTL  VTL  VSS 5f
@@ -119,4 +164,6 @@ CWCR  CTR  VSS 5f
 CWCI  CI   VSS 5f
 CWNI  NI   VSS 5f
 CWG   G2   VSS 10f
+CWTA  TDA  VSS 5f
+CWTB  TDB  VSS 5f
 .ends hailin_cmfb
