@@ -164,9 +164,10 @@ XCSW  SWON VSS  sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 * feed, whose drain can fall to its Vdsat, so they cut near 0.7 V of gate
 * against about 1.4 V for the VBN and VBNT switches (and the CMFB trim's),
 * whose sources are the lines. On SWON alone the PMOS lines moved about 1 us
-* late and the outputs went to a rail. SWP falls 2.5 times faster and rises
-* 1.6 times slower than SWON, so the switches cross at about the same time
-* (within about 0.1 us at tt; faster or slower falls were worse).
+* late and the outputs went to a rail. SWP falls about 3.5 times faster and
+* rises 1.6 times slower than SWON, so the switches cross at about the same
+* time. The fall rate is a tuned value: 20 % either way doubled the output-CM
+* excursion of a change to the lower setting at tt.
 * [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-up of SWP, first of four in series
 XIL4P SWP  LPR  SP1  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-up of SWP, second of four
@@ -177,8 +178,8 @@ XIL4R SP2  LPR  SP3  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as
 XIL4S SP3  LPR  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-down of SWP, upper of two
 XIL4N SWP  LPR  SPM  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-down of SWP, lower of two
-XIL4M SPM  LPR  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* [bias_logic] share 0, gm/Id - (lower -), L 4: no-headroom, slow pull-down of SWP, lower of two
+XIL4M SPM  LPR  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 0.4 pF on SWP
 XCSP  SWP  VSS  sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2
 
