@@ -88,22 +88,18 @@ XW9B  D9B  VDD  VBNT VSS sky130_fd_pr__nfet_01v8 W=4     L=0.5 nf=1  ad=1.16  as
 XRNT  VBNT VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=28.8327  L=4   nf=1  ad=8.361 as=8.361 pd=58.825 ps=58.825
 
 * ---- VBP: fold-source and stage-2 load replica, cascoded ----------------------------
-* VBP carries 4 I0, not I0: its line holds about 19 pF of fold-source and
-* stage-2 load gates, and at I0 it lagged the other lines by 1-2 us on a change
-* of setting, which threw the outputs to a rail. At 4 I0 its time constant
-* (C over the replica's gm) is near VBN's and VBPT's.
-* [bias_half] share 0.01, gm/Id 17.6 (lower 17.6), L 4.0: switched half of the VBP feed, 2 I0 at XM6's density
-XM10A D10A NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=40    L=4   nf=4  ad=7.25  as=7.25  pd=51.8  ps=51.8
-* [bias_half] share 0.01, gm/Id 17.6 (lower 17.6), L 4.0: always-on half, matched to XM10A
-XM10B D10B NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=40    L=4   nf=4  ad=7.25  as=7.25  pd=51.8  ps=51.8
+* [bias_half] share 0.0025, gm/Id 17.6 (lower 17.6), L 4.0: switched half of the NMOS copy of I0, XM6's density
+XM10A D10A NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=10    L=4   nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+* [bias_half] share 0.0025, gm/Id 17.6 (lower 17.6), L 4.0: always-on half, matched to XM10A
+XM10B D10B NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=10    L=4   nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
 * [bias_switch] share 0, gm/Id - (lower -), L 0.5: no-headroom, cuts XM10A in the lower setting
-XW10A VBP  SWP  D10A VSS sky130_fd_pr__nfet_01v8 W=4     L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW10A VBP  SWON D10A VSS sky130_fd_pr__nfet_01v8 W=4     L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 * [bias_switch] share 0, gm/Id - (lower -), L 0.5: no-headroom, always on, XW10A's drop in XM10B
 XW10B VBP  VDD  D10B VSS sky130_fd_pr__nfet_01v8 W=4     L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 * [bias_ref] share 0, gm/Id 17.2 (lower 17.4), L 0.75: cascode at a quarter of the PMOS cascodes' density, body at source: holds the replica at ~0.4 V, between the fold sources' 0.28 V and the stage-2 loads' ~1 V
-XRPK  VBP  VBPC PRP  PRP sky130_fd_pr__pfet_01v8 W=233.6 L=0.75 nf=32 ad=33.87 as=33.87 pd=253.6 ps=253.6
-* [fold_src] share 0, gm/Id 10 (lower 12.7), L 2: four fold-source fingers (8.8376 um, 5 uA each)
-XRP   PRP  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 W=35.3504 L=2 nf=4 ad=6.41 as=6.41 pd=45.5 ps=45.5
+XRPK  VBP  VBPC PRP  PRP sky130_fd_pr__pfet_01v8 W=58.4  L=0.75 nf=8 ad=8.468 as=8.468 pd=63.4  ps=63.4
+* [fold_src] share 0, gm/Id 10 (lower 12.7), L 2: one fold-source finger (8.8376 um, 5 uA)
+XRP   PRP  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 W=8.8376 L=2 nf=1  ad=2.563 as=2.563 pd=18.835 ps=18.835
 
 * ---- VBPC: PMOS cascode line, 4 I0 R below VDD ---------------------------------------
 * [bias_mirror] share 0.005, gm/Id 17.6 (lower 17.6), L 4.0: NMOS copy of I0, matched to XM6
@@ -122,7 +118,7 @@ XM12A D12A NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=10    L=4   nf=1  ad=2.9   as
 * [bias_half] share 0.0025, gm/Id 17.6 (lower 17.6), L 4.0: always-on half, matched to XM12A
 XM12B D12B NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=10    L=4   nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
 * [bias_switch] share 0, gm/Id - (lower -), L 0.5: no-headroom, cuts XM12A in the lower setting
-XW12A VBPT SWP  D12A VSS sky130_fd_pr__nfet_01v8 W=4     L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW12A VBPT SWON D12A VSS sky130_fd_pr__nfet_01v8 W=4     L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 * [bias_switch] share 0, gm/Id - (lower -), L 0.5: no-headroom, always on, XW12A's drop in XM12B
 XW12B VBPT VDD  D12B VSS sky130_fd_pr__nfet_01v8 W=4     L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 * [bias_ref] share 0, gm/Id 15.1 (lower 16.5), L 0.75: cascode on VBPC at the PMOS cascodes' density, holds PT 4 I0 R below VDD
@@ -132,7 +128,10 @@ XRPT  PT   VBPT VDD  VDD sky130_fd_pr__pfet_01v8 W=25.286 L=2 nf=2 ad=5.5 as=5.5
 
 * ---- setting: slow gate of the switched halves -----------------------------------------
 * SWON is high in the full setting. The slow inverter charges 1 pF through a long
-* device, so the lines change over about 2 us, together with the CMFB trim's halves.
+* device (about 0.8 us to fall and 1.7 us to rise at tt), together with the
+* CMFB trim's halves. Note that the VBP and VBPT switches sit above NMOS feeds
+* whose drains can fall to their Vdsat, so they cut near 0.7 V of SWON against
+* about 1.4 V for the VBN and VBNT switches: those lines move later.
 * [bias_logic] share 0, gm/Id - (lower -), L 0.15: no-headroom, LP input inverter
 XIL1P LPB  LP   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * [bias_logic] share 0, gm/Id - (lower -), L 0.15: no-headroom, LP input inverter
@@ -159,29 +158,6 @@ XIL3N SWON LPR  SWM  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as
 XIL3M SWM  LPR  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 1 pF on SWON
 XCSW  SWON VSS  sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-
-* SWP gates the VBP and VBPT halves. Their NMOS switches sit above the NMOS
-* feed, whose drain can fall to its Vdsat, so they cut near 0.7 V of gate
-* against about 1.4 V for the VBN and VBNT switches (and the CMFB trim's),
-* whose sources are the lines. On SWON alone the PMOS lines moved about 1 us
-* late and the outputs went to a rail. SWP falls about 3.5 times faster and
-* rises 1.6 times slower than SWON, so the switches cross at about the same
-* time. The fall rate is a tuned value: 20 % either way doubled the output-CM
-* excursion of a change to the lower setting at tt.
-* [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-up of SWP, first of four in series
-XIL4P SWP  LPR  SP1  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-up of SWP, second of four
-XIL4Q SP1  LPR  SP2  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-up of SWP, third of four
-XIL4R SP2  LPR  SP3  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-up of SWP, fourth of four
-XIL4S SP3  LPR  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* [bias_logic] share 0, gm/Id - (lower -), L 10: no-headroom, slow pull-down of SWP, upper of two
-XIL4N SWP  LPR  SPM  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* [bias_logic] share 0, gm/Id - (lower -), L 4: no-headroom, slow pull-down of SWP, lower of two
-XIL4M SPM  LPR  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.4 pF on SWP
-XCSP  SWP  VSS  sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2
 
 * ---- power-down: gates --------------------------------------------------------------------
 * PDB is high in operation, PDF follows PD. PDN, the VBN clamp's gate, falls
@@ -247,9 +223,5 @@ CWDCB D12B VSS 5f
 CWXSS XSS  VSS 5f
 CWSWM SWM  VSS 2f
 CWNL2 NL2  VSS 2f
-CWSP1 SP1  VSS 2f
-CWSP2 SP2  VSS 2f
-CWSP3 SP3  VSS 2f
-CWSPM SPM  VSS 2f
 CWPDM PDM  VSS 2f
 .ends hailin_bias
