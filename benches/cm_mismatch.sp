@@ -46,12 +46,13 @@ meas tran trim_a   avg itrim from=28u to=30u
 meas tran i0_a     avg iref  from=28u to=30u
 meas tran lp_v  avg v(LP)  from=28u to=30u
 meas tran vdd_v avg v(VDD) from=28u to=30u
-* half A is cut in the lower setting
-let fingers = 60 - 30 * (lp_v > vdd_v / 2)
+* half A is cut in the lower setting, where LP sits at VDD
+let fingers = 60 - 30 * lp_v / vdd_v
 let per_finger = trim_a / fingers
 let to_high = ln(i0_a / 4 / per_finger)
 let to_low  = ln(per_finger / (i0_a / 6))
-let window_margin_pct = 100 * min(to_high, to_low) / ln(1.5)
+let nearer  = (to_high + to_low - abs(to_high - to_low)) / 2
+let window_margin_pct = 100 * nearer / ln(1.5)
 let trim_ua = trim_a * 1e6
 let i0_ua = i0_a * 1e6
 echo "g2_v = $&g2_v"

@@ -7,8 +7,8 @@
 * carries the signal at the crossover), a bulk current with no signal, and a
 * trim set by the integrator on G2, which drives the CM error to the
 * integrator's own offset at DC. Its zero sits about a thirtieth of the CM
-* crossover down. A wound-up trim gives at most its full current and comes
-* back at 0.8 uA / 8 pF (0.1 V/us).
+* crossover down. After an overload G2 can stand only inside a window made
+* from trim replicas, and a boost moves it while the error pair is saturated.
 .subckt hailin_cmfb VDD VSS OUTP OUTN VOCM VCMFB VBP VBPC VBPT VBN VBNC VBNT LP PD
 
 * ---- sense --------------------------------------------------------------------
@@ -109,12 +109,12 @@ XIL2  G2   NI   VDD  VDD sky130_fd_pr__pfet_01v8 W=4.7    L=4    nf=2  ad=0.682 
 XTRA  TDA   G2  VDD  VDD sky130_fd_pr__pfet_01v8 W=70.5   L=4    nf=30 ad=10.904 as=10.904 pd=84.48  ps=84.48
 * [cm_trim] share 0.03, gm/Id 8.5 (lower 8.5), L 4: trim half B, matched to XTRA, 30 uA in both settings; cut in power-down
 XTRB  TDB   G2  VDD  VDD sky130_fd_pr__pfet_01v8 W=70.5   L=4    nf=30 ad=10.904 as=10.904 pd=84.48  ps=84.48
-* A PMOS drain switch would see only VCMFB (0.6-0.75 V) as its Vsg, below
-* |Vtp| at ss_cold, so each half's drain switch is an NMOS with its gate at VDD.
-* [trim_switch] share 0, gm/Id -, L 0.5: half A's drain switch, on while TSA is high
-XSA   TDA   TSA VCMFB VSS sky130_fd_pr__nfet_01v8 W=10   L=0.5  nf=2  ad=2.9   as=2.9   pd=21.16  ps=21.16
-* [trim_switch] share 0, gm/Id -, L 0.5: half B's drain switch, on while TSB is high
-XSB   TDB   TSB VCMFB VSS sky130_fd_pr__nfet_01v8 W=10   L=0.5  nf=2  ad=2.9   as=2.9   pd=21.16  ps=21.16
+* With its gate at VSS a drain switch works as a cascode: its source sits
+* |Vtp| above VSS (1.15 V at ss_cold), which leaves the trim 0.45 V.
+* [trim_switch] share 0, gm/Id -, L 0.5: half A's drain switch, open while TSA is high
+XSA   VCMFB TSA TDA  TDA sky130_fd_pr__pfet_01v8 W=20    L=0.5  nf=4  ad=4.35  as=4.35  pd=31.5   ps=31.5
+* [trim_switch] share 0, gm/Id -, L 0.5: half B's drain switch, open while PDS is high
+XSB   VCMFB PDS TDB  TDB sky130_fd_pr__pfet_01v8 W=20    L=0.5  nf=4  ad=4.35  as=4.35  pd=31.5   ps=31.5
 * integrating capacitor, 8 pF split 2:3 between VDD and VSS: G2 starts a
 * supply ramp near 0.4 VDD, close to where it rests, not at a rail (a 0.8 uA
 * integrator slewing from VDD took ~20 us at ss_cold)
@@ -174,10 +174,11 @@ XBD4  G2    BD   VSS  VSS sky130_fd_pr__nfet_01v8 W=8      L=2    nf=4  ad=1.45 
 
 * ---- modes: switch gates ----------------------------------------------------------
 * The trim switch gates ramp through a slow inverter into 1 pF (about 2 us),
-* the recipe of the bias lines' switches, so the trim half and the lines
-* move together. TSA is high in the full setting, TSB unless powered down;
-* PDS is a slow copy of PD that closes the VCMFB clamp early and opens it
-* late.
+* the recipe of the bias lines' switches, so the trim half and the lines move
+* together. TSA is high in the lower setting or power-down, PDS in power-down;
+* PDS also closes the VCMFB clamp early and opens it late. Each L 20
+* pull-down is two of L 10 in series: one L 20 device stopped the supply
+* ramp's first operating point at ss_cold.
 * [mode_logic] share 0, gm/Id -, L 0.5: NOR of LP and PD, pull-ups in series
 XNA1  NAP   LP   VDD  VDD sky130_fd_pr__pfet_01v8 W=1.68  L=0.5  nf=1  ad=0.487 as=0.487 pd=3.94   ps=3.94
 * [mode_logic] share 0, gm/Id -, L 0.5: NOR pull-up, second in series
@@ -186,14 +187,12 @@ XNA2  NA    PD   NAP  VDD sky130_fd_pr__pfet_01v8 W=1.68  L=0.5  nf=1  ad=0.487 
 XNA3  NA    LP   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.5  nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
 * [mode_logic] share 0, gm/Id -, L 0.5: NOR pull-down on PD
 XNA4  NA    PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.5  nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
-* [mode_logic] share 0, gm/Id -, L 0.5: inverter, OA high in the lower setting or power-down
-XOA1  OA    NA   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.5  nf=1  ad=0.244 as=0.244 pd=2.26   ps=2.26
-* [mode_logic] share 0, gm/Id -, L 0.5: inverter pull-down
-XOA2  OA    NA   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.5  nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
 * [mode_slow] share 0, gm/Id -, L 10: slow pull-up of TSA, about 2 us into 1 pF
-XTA1  TSA   OA   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
-* [mode_slow] share 0, gm/Id -, L 20: slow pull-down of TSA
-XTA2  TSA   OA   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=20   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+XTA1  TSA   NA   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* [mode_slow] share 0, gm/Id -, L 10: slow pull-down of TSA, upper of two in series (L 20 in all)
+XTA2  TSA   NA   TAM  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* [mode_slow] share 0, gm/Id -, L 10: lower of the two
+XTA3  TAM   NA   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
 XCTA  TSA   VSS  sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 * [mode_logic] share 0, gm/Id -, L 0.5: inverter, PDB low in power-down
 XPB1  PDB   PD   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.5  nf=1  ad=0.244 as=0.244 pd=2.26   ps=2.26
@@ -203,15 +202,12 @@ XPB2  PDB   PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.5  nf=1  ad=0.122 
 XPT1  PDT   PDB  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.5  nf=1  ad=0.244 as=0.244 pd=2.26   ps=2.26
 * [mode_logic] share 0, gm/Id -, L 0.5: inverter pull-down
 XPT2  PDT   PDB  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=0.5  nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
-* [mode_slow] share 0, gm/Id -, L 10: slow pull-up of TSB
-XTB1  TSB   PDT  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
-* [mode_slow] share 0, gm/Id -, L 20: slow pull-down of TSB
-XTB2  TSB   PDT  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=20   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
-XCTB  TSB   VSS  sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 * [mode_slow] share 0, gm/Id -, L 10: slow pull-up of PDS
 XSD1  PDS   PDB  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42  L=10   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
-* [mode_slow] share 0, gm/Id -, L 20: slow pull-down of PDS
-XSD2  PDS   PDB  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=20   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* [mode_slow] share 0, gm/Id -, L 10: slow pull-down of PDS, upper of two in series (L 20 in all)
+XSD2  PDS   PDB  SDM  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
+* [mode_slow] share 0, gm/Id -, L 10: lower of the two
+XSD3  SDM   PDB  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42  L=10   nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
 XCSD  PDS   VSS  sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 * [mode_logic] share 0, gm/Id -, L 0.5: inverter, PDSB low until PDS has fallen on wake-up
 XPS1  PDSB  PDS  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84  L=0.5  nf=1  ad=0.244 as=0.244 pd=2.26   ps=2.26
