@@ -4,6 +4,7 @@
 # Build and run the hailin model in Icarus
 # ============================================================================
 import argparse
+import hashlib
 import math
 import re
 import shutil
@@ -20,7 +21,7 @@ BENCH = HERE / "hailin_tb.sv"
 # ---------------------------------------------------------------------------
 # Parameter file
 # ---------------------------------------------------------------------------
-# name: True where the value must be > 0
+# name: True where the value must be > 0, False for any sign, None for >= 0
 PARAMETERS = {
     "rg_ohm":         True,
     "rf_ohm":         True,
@@ -43,6 +44,7 @@ PARAMETERS = {
     "out_floor_v":    True,
     "o1_limit_v":     True,
     "cm_bw_hz":       True,
+    "wake_us":        None,
 }
 
 # the model's own number form: no nan, no inf, no hex
@@ -64,6 +66,8 @@ def _check_value(path, where, name, value):
         raise ModelError(f"parameter file {path}{where}: value of '{name}' is not finite: '{text}'")
     if PARAMETERS[name] and not v > 0:
         raise ModelError(f"parameter file {path}{where}: value of '{name}' must be > 0, got {v:g}")
+    if PARAMETERS[name] is None and v < 0:
+        raise ModelError(f"parameter file {path}{where}: value of '{name}' must be >= 0, got {v:g}")
     return v
 
 
@@ -131,47 +135,67 @@ def _run(cmd, what):
     return text
 
 
+class Build:
+    """Where and how the testbench is compiled; one executable a pair of parameter files."""
+
+    def __init__(self, folder, source_ohm, load_f, step_ns):
+        self.folder = Path(folder)
+        self.source_ohm = float(source_ohm)
+        self.load_f = float(load_f)
+        self.step_ns = float(step_ns)
+
+    def executable(self, params, params_lower=None):
+        """The .vvp of the testbench whose instance reads these files, compiled once."""
+        full = Path(params).resolve()
+        lower = Path(params_lower).resolve() if params_lower else full
+        key = hashlib.sha1(f"{full}\n{lower}".encode()).hexdigest()[:12]
+        vvp = self.folder / f"hailin_tb_{key}.vvp"
+        stamp = self.folder / f"hailin_tb_{key}.command"
+        cmd = [_tool("iverilog"), "-g2012", "-o", vvp,
+               f"-Phailin_tb.PARAMS_FULL=\"{full}\"",
+               f"-Phailin_tb.PARAMS_LOWER=\"{lower}\"",
+               f"-Phailin_tb.SOURCE_OHM={self.source_ohm!r}",
+               f"-Phailin_tb.LOAD_F={self.load_f!r}",
+               f"-Phailin_tb.STEP_NS={self.step_ns!r}",
+               BENCH, MODEL]
+        line = " ".join(str(c) for c in cmd)
+        # a build of the same command, newer than both sources, is kept
+        if vvp.is_file() and stamp.is_file() and stamp.read_text() == line \
+                and vvp.stat().st_mtime > max(MODEL.stat().st_mtime, BENCH.stat().st_mtime):
+            return vvp
+        if stamp.exists():
+            stamp.unlink()
+        _run(cmd, "iverilog")
+        stamp.write_text(line)
+        return vvp
+
+
 def compile_model(folder, source_ohm=1000.0, load_f=2e-12, step_ns=0.1):
-    """Compile the testbench and model once into FOLDER; return the .vvp path."""
+    """A build in FOLDER: the testbench is compiled for each parameter file on first use."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vvp = folder / "hailin_tb.vvp"
-    stamp = folder / "hailin_tb.command"
-    cmd = [_tool("iverilog"), "-g2012", "-o", vvp,
-           f"-Phailin_tb.SOURCE_OHM={float(source_ohm)!r}",
-           f"-Phailin_tb.LOAD_F={float(load_f)!r}",
-           f"-Phailin_tb.STEP_NS={float(step_ns)!r}",
-           BENCH, MODEL]
-    line = " ".join(str(c) for c in cmd)
-    # a build of the same command, newer than both sources, is kept
-    if vvp.is_file() and stamp.is_file() and stamp.read_text() == line \
-            and vvp.stat().st_mtime > max(MODEL.stat().st_mtime, BENCH.stat().st_mtime):
-        return vvp
-    if stamp.exists():
-        stamp.unlink()
-    _run(cmd, "iverilog")
-    stamp.write_text(line)
-    return vvp
+    _tool("iverilog")
+    return Build(folder, source_ohm, load_f, step_ns)
 
 
 def _plusarg(name, value):
     return f"+{name}={value!r}" if isinstance(value, float) else f"+{name}={value}"
 
 
-def _simulate(vvp, params, folder, wave, args):
-    vvp = Path(vvp)
-    params = Path(params)
-    if not vvp.is_file():
-        raise ModelError(f"{vvp}: no compiled model (call compile_model first)")
+def _simulate(build, params, folder, wave, args, params_lower=None, extra=()):
+    if not isinstance(build, Build):
+        raise ModelError(f"{build}: not a model build (call compile_model first)")
+    vvp = build.executable(params, params_lower)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / f"model_{wave}.txt"
     if out.exists():
         out.unlink()
-    cmd = [_tool("vvp"), "-n", vvp, f"+params={params}", f"+out={out}", f"+wave={wave}"]
+    cmd = [_tool("vvp"), "-n", vvp, f"+out={out}", f"+wave={wave}"]
     cmd += [_plusarg(k, float(v)) for k, v in args.items() if v is not None]
-    _run(cmd, "vvp")
-    return read_samples(out)
+    cmd += list(extra)
+    text = _run(cmd, "vvp")
+    return read_samples(out) if not extra else (read_samples(out), text)
 
 
 def read_samples(path):
@@ -191,14 +215,11 @@ def read_samples(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def discretisation(vvp, params, folder):
+def discretisation(build, params, folder):
     """(Phi 4x4, Gamma 4x3) as the model computed them at time 0."""
-    vvp = Path(vvp)
-    if not vvp.is_file():
-        raise ModelError(f"{vvp}: no compiled model (call compile_model first)")
-    out = Path(folder) / "model_discretisation.txt"
-    text = _run([_tool("vvp"), "-n", vvp, f"+params={params}", f"+out={out}", "+wave=step",
-                 "+t_step_ns=0", "+t_edge_ns=0", "+t_end_ns=1", "+show_discretisation"], "vvp")
+    (_, text) = _simulate(build, params, folder, "step",
+                          {"t_step_ns": 0.0, "t_edge_ns": 0.0, "t_end_ns": 1.0},
+                          extra=["+show_discretisation"])
     phi = np.full((4, 4), np.nan)
     gamma = np.full((4, 3), np.nan)
     for line in text.splitlines():
@@ -210,20 +231,36 @@ def discretisation(vvp, params, folder):
     return phi, gamma
 
 
-def run_step(vvp, params, folder, vicm=None, vstep=None, t_step_ns=None, t_edge_ns=None,
-             t_end_ns=None, vdd=None, vocm=None):
+def run_step(build, params, folder, vicm=None, vstep=None, t_step_ns=None, t_edge_ns=None,
+             t_end_ns=None, vdd=None, vocm=None, lp=None, params_lower=None):
     """Step response; defaults as the settle bench. Returns (t, outp, outn)."""
-    return _simulate(vvp, params, folder, "step", {
+    return _simulate(build, params, folder, "step", {
         "vicm": vicm, "vstep": vstep, "t_step_ns": t_step_ns, "t_edge_ns": t_edge_ns,
-        "t_end_ns": t_end_ns, "vdd": vdd, "vocm": vocm})
+        "t_end_ns": t_end_ns, "vdd": vdd, "vocm": vocm, "lp": lp}, params_lower)
 
 
-def run_sine(vvp, params, folder, vsrc_pk, freq_hz, periods, per_period, settle_ns=0.0,
-             vdd=None, vocm=None, vicm=None):
+def run_sine(build, params, folder, vsrc_pk, freq_hz, periods, per_period, settle_ns=0.0,
+             vdd=None, vocm=None, vicm=None, lp=None, params_lower=None):
     """Coherent samples of a sine response. Returns (t, outp, outn)."""
-    return _simulate(vvp, params, folder, "sine", {
+    return _simulate(build, params, folder, "sine", {
         "vsrc_pk": vsrc_pk, "freq_hz": freq_hz, "periods": periods, "per_period": per_period,
-        "settle_ns": settle_ns, "vdd": vdd, "vocm": vocm, "vicm": vicm})
+        "settle_ns": settle_ns, "vdd": vdd, "vocm": vocm, "vicm": vicm, "lp": lp}, params_lower)
+
+
+def run_levels(build, params, folder, vstart, vstop, levels, hold_ns=None, vdd=None, vocm=None,
+               vicm=None, lp=None, params_lower=None):
+    """Settled outputs at equally spaced differential source levels. Returns (vd, outp, outn)."""
+    return _simulate(build, params, folder, "levels", {
+        "vstart": vstart, "vstop": vstop, "levels": levels, "hold_ns": hold_ns, "vdd": vdd,
+        "vocm": vocm, "vicm": vicm, "lp": lp}, params_lower)
+
+
+def run_kick(build, params, folder, kick_ohm, kick_ns=None, kick_v=None, kick_f=None, t_end_ns=None,
+             vdd=None, vocm=None, vicm=None, lp=None, params_lower=None):
+    """Outputs as precharged capacitors are switched onto them. Returns (t, outp, outn)."""
+    return _simulate(build, params, folder, "kick", {
+        "kick_ohm": kick_ohm, "kick_ns": kick_ns, "kick_v": kick_v, "kick_f": kick_f,
+        "t_end_ns": t_end_ns, "vdd": vdd, "vocm": vocm, "vicm": vicm, "lp": lp}, params_lower)
 
 
 # ---------------------------------------------------------------------------

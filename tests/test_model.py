@@ -318,7 +318,7 @@ def test_parameter_file_faults_in_the_reader(name, message):
 
 def test_write_and_read_params(tmp_path):
     p = rm.read_params(CASES / "nominal.params")
-    assert p["g3_s_per_v2"] == 1.0e-5 and p["cc_f"] == 3.0e-12 and len(p) == 21
+    assert p["g3_s_per_v2"] == 1.0e-5 and p["cc_f"] == 3.0e-12 and len(p) == 22
     path = rm.write_params(tmp_path / "copy.params", p, ["copy of nominal"])
     assert path.read_text().startswith("# copy of nominal\n")
     assert rm.read_params(path) == p
