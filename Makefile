@@ -6,7 +6,7 @@ PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := main thd ol stb_dm stb_cm settle noise offset startup op recover resnoise
 
-.PHONY: all typ test pytest gmid split layout signoff crossings sweeps datasheet clean
+.PHONY: all typ test pytest gmid split layout signoff crossings sweeps datasheet clean model-params model-edge
 
 # ---- typical corner, one run a bench --------------------------------------------
 all: typ
@@ -71,6 +71,20 @@ sweeps: layout
 # simulation. The curves need matplotlib.
 datasheet:
 	$(PY) doc/datasheet.py
+
+# ---- model ---------------------------------------------------------------------
+# One parameter file a corner and setting for integrators, from the model
+# benches of a sign-off run (model_thd: full setting, model at lp 1: lower).
+MODEL_RUN      ?= build/signoff/hailin
+MODEL_RUN_MADE ?= signoff run signoff/hailin.toml
+model-params:
+	$(PY) model/params.py $(MODEL_RUN) model/params --described "$(MODEL_RUN_MADE)"
+
+# The model's self-checking bench of its limits and modes, on the committed tt files.
+model-edge:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/hailin_edge_tb.vvp model/hailin_edge_tb.sv model/hailin.sv
+	vvp -n build/model/hailin_edge_tb.vvp
 
 clean:
 	rm -rf build

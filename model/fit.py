@@ -12,6 +12,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,7 +32,7 @@ LOAD_F           = 2e-12             # bench load, each output
 FIT_BAND_HZ      = (1e3, 5e7)        # AC points that the capacitances are fitted to
 LOW_HZ           = 10.0              # below every pole: gm and gain read here
 DISTORTION_HZ    = 20e3
-DISTORTION_VPPD  = (0.4, 1.6, 2.4)   # open-loop runs that the odd terms are fitted to
+DISTORTION_VPPD  = (0.2, 0.4, 0.8, 1.2, 1.6, 2.0, 2.4)   # open-loop runs that the odd terms are fitted to
 NONLINEAR_ORDERS = (3, 5, 7)
 STEP_VSTEP       = 0.3               # fit_step: differential source step, V
 STEP_UP_S        = 1e-6
@@ -41,16 +42,32 @@ SETTLE_STEP_S    = 1e-6
 SETTLE_EDGE_S    = 1e-9
 SETTLE_BAND_V    = 1e-3              # 0.1 % of the 1 V step
 BAND_CHECK_V     = (0.9e-3, 1.1e-3)
+KICK_AT_S        = 0.5e-6            # kickback bench: sampling gates' edge
+KICK_EDGE_S      = 1e-9
+KICK_V           = 0.4               # precharge about VOCM
+KICK_F           = 2e-12
+KICK_END_S       = 1.5e-6
+WAKE_RELEASE_S   = 12e-6 + 5e-9      # fit_wake: PD's falling edge, 50 % point
+WAKE_BAND_V      = 10e-3
+SWING_SOURCE_V   = 1.0               # fit_swing: each sweep's end, 0.05 V apart
+SWING_LEVELS     = 21
+JOBS             = int(os.environ.get("HAILIN_FIT_JOBS", "2"))   # decks side by side
 # THD compared with the transistors: (tag, f0, output Vppd, tmax, figure), 2500
 # steps a period (1000 at 1 MHz). Each figure is the worst |difference| of its
 # group, and each group bounds one stretch of the model's sweeps: frequency at
 # full scale up to 100 kHz, 1 MHz beyond it, amplitude at 20 kHz.
+# The amplitude group holds every amplitude that the sweep against amplitude
+# publishes, 1.6 Vppd being in the full-scale group.
 THD_POINTS = (
     ("2k",       2e3, 1.6, 200e-9, "thd_diff_db"),
     ("20k",     20e3, 1.6,  20e-9, "thd_diff_db"),
     ("100k",   100e3, 1.6,   4e-9, "thd_diff_db"),
     ("1meg",     1e6, 1.6,   1e-9, "thd_hf_diff_db"),
     ("20k_0v2", 20e3, 0.2,  20e-9, "thd_amp_diff_db"),
+    ("20k_0v4", 20e3, 0.4,  20e-9, "thd_amp_diff_db"),
+    ("20k_0v8", 20e3, 0.8,  20e-9, "thd_amp_diff_db"),
+    ("20k_1v2", 20e3, 1.2,  20e-9, "thd_amp_diff_db"),
+    ("20k_2v0", 20e3, 2.0,  20e-9, "thd_amp_diff_db"),
     ("20k_2v4", 20e3, 2.4,  20e-9, "thd_amp_diff_db"),
 )
 THD_TDEL         = 10e-6             # thd bench: sine start, after the bias settles
@@ -309,6 +326,29 @@ def cm_bandwidth(f, h):
     return float(math.exp(math.log(f[i - 1]) + a * (math.log(f[i]) - math.log(f[i - 1]))))
 
 
+def wake_time(t, cm_error, t_release, band=WAKE_BAND_V):
+    """Time from t_release to the last exit of |cm_error| from band, 0 if it never leaves.
+
+    Raises FitError when the error is outside the band at the record's end,
+    or the release lies outside the record.
+    """
+    t = np.asarray(t, dtype=float)
+    err = np.abs(np.asarray(cm_error, dtype=float))
+    if t.size != err.size or t.size < 2 or not np.all(np.isfinite(err)):
+        raise FitError("the wake-up record is empty, uneven or not finite")
+    if not t[0] <= t_release < t[-1]:
+        raise FitError(f"release at {t_release:.4g} s lies outside the record")
+    out = np.nonzero((t >= t_release) & (err > band))[0]
+    if out.size == 0:
+        return 0.0
+    i = int(out[-1])
+    if i == t.size - 1:
+        raise FitError(f"the output CM is {err[-1] * 1e3:.3g} mV from VOCM at the record's end: no wake-up")
+    # crossing between point i (outside) and i+1 (inside)
+    w = (err[i] - band) / (err[i] - err[i + 1])
+    return float(t[i] + w * (t[i + 1] - t[i]) - t_release)
+
+
 def loop_figures(p):
     """(pm_deg, ugf_hz, DC loop gain in dB) of the model's loop."""
     lin = Linear(p, SOURCE_OHM, LOAD_F)
@@ -321,19 +361,52 @@ def loop_figures(p):
 # ---------------------------------------------------------------------------
 # The fit
 # ---------------------------------------------------------------------------
-def fit(work, header, netlist, vdd):
-    """Every parameter of the model at this corner, and the figures that check them."""
-    work = Path(work)
-    run = lambda deck, **kw: run_deck(f"model/{deck}.sp", work / deck, header, netlist, **kw)
+class Decks:
+    """Runs the fit's decks at one corner and setting, side by side where independent."""
+
+    def __init__(self, work, header, netlist, lp, jobs=JOBS):
+        self.work, self.header, self.netlist, self.lp = Path(work), header, netlist, lp
+        self.pool = ThreadPoolExecutor(max_workers=max(1, jobs))
+
+    def start(self, deck, folder=None, params=None, **kw):
+        """A future of run_deck; deck is a path from the project's root."""
+        folder = self.work / (folder or Path(deck).stem)
+        return self.pool.submit(run_deck, deck, folder, self.header, self.netlist,
+                                params={"lp": self.lp, **(params or {})}, **kw)
+
+    def close(self):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+
+def fit(decks, vdd, distortion=True, extra=()):
+    """Every parameter of the model at this corner and setting, and the figures that check them.
+
+    extra holds (key, deck, kwargs) of transistor benches to start with the
+    fit's own; their figures come back under their key. Without distortion,
+    the odd terms are left at zero.
+    """
+    work = decks.work
     p, checks = {}, {}
 
+    # ---- independent decks first ---------------------------------------------
+    network = decks.start("model/fit_network.sp", needs=("rg_ohm", "rf_ohm", "rsh_ohm"))
+    opened = decks.start("model/fit_open.sp", files=("open.dat", "short1.dat"))
+    stage2 = decks.start("model/fit_stage2.sp", files=("stage2.dat", "short2.dat"))
+    swing = decks.start("model/fit_swing.sp", needs=("o1_cm_v", "vx_cm_v", "vcmfb_v"),
+                        files=("swing_up.dat", "swing_down.dat"))
+    cm = decks.start("model/fit_cm.sp", files=("cm.dat",))
+    step = decks.start("model/fit_step.sp", files=("step.dat",))
+    wake = decks.start("model/fit_wake.sp", files=("wake.dat",))
+    stb = decks.start("benches/stb_dm.sp", needs=("pm_deg", "ugf_mhz"))
+    others = {key: decks.start(deck, **kw) for key, deck, kw in extra}
+
     # network
-    fig = run("fit_network", needs=("rg_ohm", "rf_ohm", "rsh_ohm"))
+    fig = network.result()
     p.update({k: fig[k] for k in ("rg_ohm", "rf_ohm", "rsh_ohm")})
 
     # AC of the stages
-    run("fit_open", files=("open.dat", "short1.dat"))
-    run("fit_stage2", files=("stage2.dat", "short2.dat"))
+    opened.result()
+    stage2.result()
     f, vx, v1, vo, vfb = ac_columns(work / "fit_open" / "open.dat", "vx", "v1", "vo", "vfb")
     f1, vx1, isc1 = ac_columns(work / "fit_open" / "short1.dat", "vx", "isc")
     f2, v2, vo2 = ac_columns(work / "fit_stage2" / "stage2.dat", "v2", "vo")
@@ -341,6 +414,15 @@ def fit(work, header, netlist, vdd):
     if not (np.array_equal(f, f1) and np.array_equal(f, f2) and np.array_equal(f, f3)):
         raise FitError("the AC runs do not share one frequency grid")
     data = {"f": f, "a1": v1 / vx, "ao": vo / vx, "a2": vo2 / v2, "y2": isc2 / v2s, "hx": vx / vfb}
+
+    # odd terms of stage 2's output: open loop at 20 kHz, CM loop closed
+    gain = float(np.interp(DISTORTION_HZ, f, np.abs(data["ao"])))
+    runs = []
+    if distortion:
+        for vppd in DISTORTION_VPPD:
+            folder = f"fit_distortion_{vppd:g}".replace(".", "v")
+            runs.append((folder, decks.start("model/fit_distortion.sp", folder, files=("distortion.dat",),
+                                             params={"vxpk": vppd / 4.0 / gain, "f0": DISTORTION_HZ})))
 
     # low-frequency gains
     p["gm1_s"] = -low_frequency(f, isc1 / vx1).real
@@ -361,68 +443,78 @@ def fit(work, header, netlist, vdd):
     checks["fit_rms_pct"] *= 100.0
 
     # common-mode loop
-    run("fit_cm", files=("cm.dat",))
+    cm.result()
     fc, hcm = ac_columns(work / "fit_cm" / "cm.dat", "vcm")
     p["cm_bw_hz"] = cm_bandwidth(fc, hcm)
 
     # swing limits
-    levels = run("fit_swing", needs=("o1_cm_v", "vx_cm_v", "vcmfb_v"),
-                 files=("swing_up.dat", "swing_down.dat"))
+    levels = swing.result()
     p["out_headroom_v"], p["out_floor_v"], p["o1_limit_v"] = swing_limits(
         vdd, measure.read_wrdata(work / "fit_swing" / "swing_up.dat"),
         measure.read_wrdata(work / "fit_swing" / "swing_down.dat"))
 
-    # odd terms of stage 2's output: open loop at 20 kHz, CM loop closed
-    gain = float(np.interp(DISTORTION_HZ, f, np.abs(data["ao"])))
-    records = []
-    for vppd in DISTORTION_VPPD:
-        folder = work / f"fit_distortion_{vppd:g}".replace(".", "v")
-        run_deck("model/fit_distortion.sp", folder, header, netlist, files=("distortion.dat",),
-                 params={"vxpk": vppd / 4.0 / gain, "f0": DISTORTION_HZ})
-        rec = measure.read_wrdata(folder / "distortion.dat")
-        records.append((measure.scale(rec),) + tuple(measure.column(rec, n) for n in ("vx", "v1", "vo")))
-    g = output_nonlinearity(records, p, DISTORTION_HZ)
-    p["g3_s_per_v2"], p["g5_s_per_v4"], p["g7_s_per_v6"] = g[3], g[5], g[7]
-
     # stage 1's current limits: its static curve at the idle levels
-    run("fit_stage1", files=("stage1.dat",),
-        params={"o1cm": levels["o1_cm_v"], "vxcm": levels["vx_cm_v"], "vcmfb": levels["vcmfb_v"]})
+    decks.start("model/fit_stage1.sp", files=("stage1.dat",),
+                params={"o1cm": levels["o1_cm_v"], "vxcm": levels["vx_cm_v"],
+                        "vcmfb": levels["vcmfb_v"]}).result()
     s1 = measure.read_wrdata(work / "fit_stage1" / "stage1.dat")
     p["i1_rise_a"], p["i1_fall_a"] = stage1_limits(measure.scale(s1), measure.column(s1, "iout"),
                                                    p["gm1_s"])
 
+    # odd terms
+    if distortion:
+        records = []
+        for folder, job in runs:
+            job.result()
+            rec = measure.read_wrdata(work / folder / "distortion.dat")
+            records.append((measure.scale(rec),) + tuple(measure.column(rec, n) for n in ("vx", "v1", "vo")))
+        g = output_nonlinearity(records, p, DISTORTION_HZ)
+        p["g3_s_per_v2"], p["g5_s_per_v4"], p["g7_s_per_v6"] = g[3], g[5], g[7]
+    else:
+        p["g3_s_per_v2"] = p["g5_s_per_v4"] = p["g7_s_per_v6"] = 0.0
+
+    # wake-up from power-down
+    wake.result()
+    wk = measure.read_wrdata(work / "fit_wake" / "wake.dat")
+    p["wake_us"] = 1e6 * wake_time(measure.scale(wk), measure.column(wk, "cm"), WAKE_RELEASE_S)
+
     # slew of the transistors, for the model's to be compared with
-    run("fit_step", files=("step.dat",))
+    step.result()
     st = measure.read_wrdata(work / "fit_step" / "step.dat")
     rise, fall = slew_rates(measure.scale(st), measure.column(st, "vo"), STEP_UP_S, STEP_DOWN_S)
     checks["transistor_slew_rise_vus"], checks["transistor_slew_fall_vus"] = rise / 1e6, fall / 1e6
 
     # loop against stb_dm
-    fig = run_deck("benches/stb_dm.sp", work / "stb_dm", header, netlist, needs=("pm_deg", "ugf_mhz"))
+    fig = stb.result()
     pm, ugf, t0 = loop_figures(p)
     checks.update({"pm_deg": pm, "ugf_mhz": ugf / 1e6, "loop_gain_db": t0,
                    "transistor_pm_deg": fig["pm_deg"], "transistor_ugf_mhz": fig["ugf_mhz"],
                    "pm_err_deg": pm - fig["pm_deg"],
                    "pm_match_deg": abs(pm - fig["pm_deg"]),
                    "ugf_err_pct": 100.0 * (ugf / 1e6 / fig["ugf_mhz"] - 1.0)})
-    return p, checks
+    return p, checks, {key: job.result() for key, job in others.items()}
 
 
-def model_slopes(path, work, vvp):
+def model_slopes(path, work, build, lp):
     """(rise, fall) in V/s of the model on fit_step's two edges."""
     slopes = []
     for sign in (1.0, -1.0):
-        t, outp, outn = run_model.run_step(vvp, path, Path(work) / "model_slew", vstep=sign * STEP_VSTEP,
-                                           t_step_ns=STEP_UP_S * 1e9, t_end_ns=2000.0)
+        t, outp, outn = run_model.run_step(build, path, Path(work) / "model_slew", vstep=sign * STEP_VSTEP,
+                                           t_step_ns=STEP_UP_S * 1e9, t_end_ns=2000.0, lp=lp,
+                                           params_lower=path)
         slope = np.gradient(np.asarray(outp) - np.asarray(outn), np.asarray(t))
         slopes.append(float(np.max(sign * slope[np.asarray(t) > STEP_UP_S])))
     return tuple(slopes)
 
 
-def write_parameters(p, work, corner):
+def write_parameters(p, work, corner, lp, what):
+    setting = "lower" if lp else "full"
     path = Path(work) / "hailin.params"
-    run_model.write_params(path, p, [f"hailin model parameters at corner {corner}",
-                                     "written by model/fit.py from its block benches"])
+    lines = [f"hailin model parameters at corner {corner}, {setting} setting",
+             f"written by model/fit.py ({what}) from its block benches"]
+    if not any(p[k] for k in ("g3_s_per_v2", "g5_s_per_v4", "g7_s_per_v6")):
+        lines.append("fitted for settling only: the odd terms are not fitted and stand at zero")
+    run_model.write_params(path, p, lines)
     return path
 
 
@@ -434,24 +526,65 @@ def settle_times(t, vd, bands):
     return [measure.settle_time(t, vd, t0, band) for band in bands]
 
 
-def compare_settling(p_path, work, header, netlist, vvp):
-    fig = run_deck("benches/settle.sp", Path(work) / "settle", header, netlist,
-                   needs=("t_settle_ns",), files=("settle.dat",))
-    data = measure.read_wrdata(Path(work) / "settle" / "settle.dat")
+def compare_settling(p_path, decks, build, settle_fig):
+    """Model against the settle bench's run (settle_fig its printed figures)."""
+    work = decks.work
+    data = measure.read_wrdata(work / "settle" / "settle.dat")
     bands = (SETTLE_BAND_V,) + BAND_CHECK_V
     t_tr = settle_times(measure.scale(data), measure.column(data, "vd"), bands)
-    t, outp, outn = run_model.run_step(vvp, p_path, Path(work) / "model_settle", vstep=SETTLE_VSTEP,
+    t, outp, outn = run_model.run_step(build, p_path, work / "model_settle", vstep=SETTLE_VSTEP,
                                        t_step_ns=SETTLE_STEP_S * 1e9,
-                                       t_edge_ns=SETTLE_EDGE_S * 1e9, t_end_ns=2500.0)
+                                       t_edge_ns=SETTLE_EDGE_S * 1e9, t_end_ns=2500.0,
+                                       lp=decks.lp, params_lower=p_path)
     t_mod = settle_times(t, np.asarray(outp) - np.asarray(outn), bands)
     return {
         "settle_ns": t_mod[0] * 1e9,
         "transistor_settle_ns": t_tr[0] * 1e9,
-        "transistor_bench_settle_ns": fig["t_settle_ns"],
+        "transistor_bench_settle_ns": settle_fig["t_settle_ns"],
         "settle_err_pct": 100.0 * abs(t_mod[0] / t_tr[0] - 1.0),
         "transistor_band_spread_pct": 100.0 * abs(t_tr[1] - t_tr[2]) / t_tr[0],
         "band_spread_pct": 100.0 * abs(t_mod[1] - t_mod[2]) / t_mod[0],
     }
+
+
+def compare_kick(p_path, decks, build, kick_fig):
+    """Model against the kickback bench: the same capacitors through the gate's resistance."""
+    work = decks.work
+    data = measure.read_wrdata(work / "kickback" / "kickback.dat")
+    t0 = KICK_AT_S + KICK_EDGE_S / 2
+    t_tr = measure.settle_time(measure.scale(data), measure.column(data, "vd"), t0, SETTLE_BAND_V)
+    # the model's switch closes at once, at the gates' 50 % point
+    t, outp, outn = run_model.run_kick(build, p_path, work / "model_kick", kick_ohm=kick_fig["ron_ohm"],
+                                       kick_ns=t0 * 1e9, kick_v=KICK_V, kick_f=KICK_F,
+                                       t_end_ns=KICK_END_S * 1e9, lp=decks.lp, params_lower=p_path)
+    t_mod = measure.settle_time(t, np.asarray(outp) - np.asarray(outn), t0, SETTLE_BAND_V)
+    return {"kick_ns": t_mod * 1e9, "transistor_kick_ns": t_tr * 1e9,
+            "transistor_bench_kick_ns": kick_fig["kick_ns"], "kick_ron_ohm": kick_fig["ron_ohm"],
+            "kick_err_pct": 100.0 * abs(t_mod / t_tr - 1.0)}
+
+
+def compare_swing(p_path, decks, build, vdd):
+    """Model against fit_swing's two DC sweeps, level by level.
+
+    Returns the worst |model - transistor| differential output over both
+    sweeps, and the worst relative error at the sweeps' ends, where both
+    pins are at their limits.
+    """
+    work = decks.work
+    worst_mv, end_pct = 0.0, 0.0
+    for name, sign in (("swing_up", 1.0), ("swing_down", -1.0)):
+        tr = measure.read_wrdata(work / "fit_swing" / f"{name}.dat")
+        src = np.asarray(measure.scale(tr), dtype=float)
+        vo_tr = np.asarray(measure.column(tr, "v(outp)")) - np.asarray(measure.column(tr, "v(outn)"))
+        vd, outp, outn = run_model.run_levels(build, p_path, work / f"model_{name}", vstart=0.0,
+                                              vstop=sign * SWING_SOURCE_V, levels=SWING_LEVELS,
+                                              vdd=vdd, lp=decks.lp, params_lower=p_path)
+        vo_mod = np.asarray(outp) - np.asarray(outn)
+        if src.size != vd.size or np.max(np.abs(src - vd)) > 1e-9:
+            raise FitError(f"{name}: the model's source levels are not the sweep's")
+        worst_mv = max(worst_mv, 1e3 * float(np.max(np.abs(vo_mod - vo_tr))))
+        end_pct = max(end_pct, 100.0 * abs(vo_mod[-1] / vo_tr[-1] - 1.0))
+    return {"swing_worst_mv": worst_mv, "swing_end_err_pct": end_pct}
 
 
 def thd_of(t, vd, f0, periods):
@@ -459,20 +592,30 @@ def thd_of(t, vd, f0, periods):
     return measure.thd_from_amps(amps), 2 * h1
 
 
-def compare_thd(p, p_path, work, header, netlist, vvp):
+def thd_benches():
+    """(key, deck, kwargs) of the transistor THD runs, one a compared point."""
+    out = []
+    for tag, f0, vppd, tmax, _ in THD_POINTS:
+        vpin = vppd / 4.0 / 4.0
+        out.append((f"thd_{tag}", "benches/thd.sp",
+                    {"folder": f"thd_{tag}", "files": ("thd.dat",),
+                     "params": {"f0": f0, "vpin": vpin, "tmax": tmax, "tdel": THD_TDEL,
+                                "tstop": THD_TDEL + (THD_PERIODS + 1) / f0}}))
+    return out
+
+
+def compare_thd(p, p_path, decks, build):
+    work = decks.work
     out = {group: 0.0 for *_, group in THD_POINTS}
     for tag, f0, vppd, tmax, group in THD_POINTS:
         vpin = vppd / 4.0 / 4.0
-        folder = Path(work) / f"thd_{tag}"
-        run_deck("benches/thd.sp", folder, header, netlist, files=("thd.dat",),
-                 params={"f0": f0, "vpin": vpin, "tmax": tmax, "tdel": THD_TDEL,
-                         "tstop": THD_TDEL + (THD_PERIODS + 1) / f0})
-        data = measure.read_wrdata(folder / "thd.dat")
+        data = measure.read_wrdata(work / f"thd_{tag}" / "thd.dat")
         thd_tr, vppd_tr = thd_of(measure.scale(data), measure.column(data, "vod"), f0, THD_PERIODS)
         vsrc = 2 * vpin * (p["rg_ohm"] + SOURCE_OHM) / p["rg_ohm"]
-        t, outp, outn = run_model.run_sine(vvp, p_path, Path(work) / f"model_thd_{tag}", vsrc_pk=vsrc,
+        t, outp, outn = run_model.run_sine(build, p_path, work / f"model_thd_{tag}", vsrc_pk=vsrc,
                                            freq_hz=f0, periods=1, per_period=1024,
-                                           settle_ns=MODEL_SETTLE_S * 1e9)
+                                           settle_ns=MODEL_SETTLE_S * 1e9, lp=decks.lp,
+                                           params_lower=p_path)
         thd_mod, vppd_mod = thd_of(t, np.asarray(outp) - np.asarray(outn), f0, 1)
         diff = thd_mod - thd_tr
         out[group] = max(out[group], abs(diff))
@@ -490,26 +633,43 @@ def environment():
     missing = [n for n in need if not os.environ.get(n)]
     if missing:
         raise FitError(f"not run by signoff: {', '.join(missing)} unset")
+    lp = os.environ.get("SIGNOFF_LP", "0").strip()
+    if lp not in ("0", "1"):
+        raise FitError(f"SIGNOFF_LP = {lp!r}: the setting is 0 (full) or 1 (lower)")
     return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
             os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
-            os.environ["SIGNOFF_CORNER"])
+            os.environ["SIGNOFF_CORNER"], int(lp))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fit.py")
     parser.add_argument("what", choices=("settle", "thd"))
     args = parser.parse_args(argv)
-    work, header, netlist, vdd, corner = environment()
+    work, header, netlist, vdd, corner, lp = environment()
 
-    p, checks = fit(work, header, netlist, vdd)
-    vvp = run_model.compile_model(work / "icarus", source_ohm=SOURCE_OHM, load_f=LOAD_F)
-    p_path = write_parameters(p, work, corner)
-    rise, fall = model_slopes(p_path, work, vvp)
-    checks["slew_rise_vus"], checks["slew_fall_vus"] = rise / 1e6, fall / 1e6
+    # The settling bench fits every term but the odd ones, which only the THD
+    # bench needs; both compare the settling, so each file carries its figure.
+    extra = [("settle", "benches/settle.sp", {"needs": ("t_settle_ns",), "files": ("settle.dat",)})]
     if args.what == "settle":
-        checks.update(compare_settling(p_path, work, header, netlist, vvp))
+        extra.append(("kick", "benches/kickback.sp",
+                      {"needs": ("kick_ns", "ron_ohm"), "files": ("kickback.dat",)}))
     else:
-        checks.update(compare_thd(p, p_path, work, header, netlist, vvp))
+        extra += thd_benches()
+    decks = Decks(work, header, netlist, lp)
+    try:
+        p, checks, figures = fit(decks, vdd, distortion=args.what == "thd", extra=extra)
+    finally:
+        decks.close()
+    build = run_model.compile_model(work / "icarus", source_ohm=SOURCE_OHM, load_f=LOAD_F)
+    p_path = write_parameters(p, work, corner, lp, f"bench model{'_thd' if args.what == 'thd' else ''}")
+    rise, fall = model_slopes(p_path, work, build, lp)
+    checks["slew_rise_vus"], checks["slew_fall_vus"] = rise / 1e6, fall / 1e6
+    checks.update(compare_settling(p_path, decks, build, figures["settle"]))
+    if args.what == "settle":
+        checks.update(compare_kick(p_path, decks, build, figures["kick"]))
+        checks.update(compare_swing(p_path, decks, build, vdd))
+    else:
+        checks.update(compare_thd(p, p_path, decks, build))
 
     for name, value in list(p.items()) + list(checks.items()):
         print(f"{name} = {value:.6g}")

@@ -365,6 +365,7 @@ module hailin #(
   real wake_at_ns;              // end of the present wake-up
   int  steps_still;             // steps since an input last moved
   bit  input_event;
+  string where;                 // this instance, for its messages
 
   always @(VDD, VSS, INP, INN, VOCM, LP, PD, IOUTP, IOUTN) input_event = 1;
 
@@ -374,8 +375,8 @@ module hailin #(
       if (!bad[index]) begin
         bad[index] = 1;
         warn_nan++;
-        $display("hailin: warning at %0t: %s is not a finite number; its last value %g is held",
-                 $realtime, pin, held);
+        $display("%s: warning at %0.1f ns: %s is not a finite number; its last value %g is held",
+                 where, $realtime, pin, held);
       end
       return held;
     end
@@ -409,15 +410,15 @@ module hailin #(
     now = supply < SUPPLY_MIN_V || supply > SUPPLY_MAX_V;
     if (now && !in_supply) begin
       warn_supply++;
-      $display("hailin: warning at %0t: supply VDD - VSS = %g V is outside %g to %g V",
-               $realtime, supply, SUPPLY_MIN_V, SUPPLY_MAX_V);
+      $display("%s: warning at %0.1f ns: supply VDD - VSS = %g V is outside %g to %g V",
+               where, $realtime, supply, SUPPLY_MIN_V, SUPPLY_MAX_V);
     end
     in_supply = now;
     now = powered && (input_cm < INPUT_CM_MIN_V - 1.0e-6 || input_cm > INPUT_CM_MAX_V + 1.0e-6);
     if (now && !in_input_cm) begin
       warn_input_cm++;
-      $display("hailin: warning at %0t: input common mode %g V is outside %g to %g V",
-               $realtime, input_cm, INPUT_CM_MIN_V, INPUT_CM_MAX_V);
+      $display("%s: warning at %0.1f ns: input common mode %g V is outside %g to %g V",
+               where, $realtime, input_cm, INPUT_CM_MIN_V, INPUT_CM_MAX_V);
     end
     in_input_cm = now;
     now = beyond_rails(inp_in, vss_in, vdd_in) || beyond_rails(inn_in, vss_in, vdd_in)
@@ -425,8 +426,8 @@ module hailin #(
        || beyond_rails(pd_in, vss_in, vdd_in);
     if (now && !in_pin) begin
       warn_pin++;
-      $display("hailin: warning at %0t: a pin is beyond the rails by more than %g V (INP %g, INN %g, VOCM %g, LP %g, PD %g; VSS %g, VDD %g)",
-               $realtime, PIN_MARGIN_V, inp_in, inn_in, vocm_in, lp_in, pd_in, vss_in, vdd_in);
+      $display("%s: warning at %0.1f ns: a pin is beyond the rails by more than %g V (INP %g, INN %g, VOCM %g, LP %g, PD %g; VSS %g, VDD %g)",
+               where, $realtime, PIN_MARGIN_V, inp_in, inn_in, vocm_in, lp_in, pd_in, vss_in, vdd_in);
     end
     in_pin = now;
     // VOCM must leave each output a full-scale swing inside its limits
@@ -434,8 +435,8 @@ module hailin #(
                       || vocm_in > vdd_in - out_headroom_v - SWING_V);
     if (now && !in_vocm) begin
       warn_vocm++;
-      $display("hailin: warning at %0t: VOCM %g V is outside its range %g to %g V",
-               $realtime, vocm_in, vss_in + out_floor_v + SWING_V, vdd_in - out_headroom_v - SWING_V);
+      $display("%s: warning at %0.1f ns: VOCM %g V is outside its range %g to %g V",
+               where, $realtime, vocm_in, vss_in + out_floor_v + SWING_V, vdd_in - out_headroom_v - SWING_V);
     end
     in_vocm = now;
   endtask
@@ -529,6 +530,7 @@ module hailin #(
       $fatal(1, "hailin: STEP_NS must lie in (0, 0.1], got %g", STEP_NS);
     if (SOURCE_OHM < 0.0) $fatal(1, "hailin: SOURCE_OHM must be >= 0, got %g", SOURCE_OHM);
     if (!(LOAD_F >= 0.0)) $fatal(1, "hailin: LOAD_F must be >= 0, got %g", LOAD_F);
+    where = $sformatf("%m");
     names = '{"rg_ohm", "rf_ohm", "rsh_ohm", "cx_f",
               "gm1_s", "r1_ohm", "c1_f", "i1_rise_a", "i1_fall_a",
               "gm2_s", "r2_ohm", "c2_f", "g3_s_per_v2", "g5_s_per_v4", "g7_s_per_v6",

@@ -28,7 +28,7 @@ CORNERS         = ("tt", "ss_cold", "ff_hot")
 TOLERANCE_DB    = 3.0
 FULL_SCALE_VPPD = 1.6
 SWEEP_HZ        = 20e3
-AMPLITUDES_VPPD = (0.2, 0.4, 0.8, 1.2, 1.6, 2.0, 2.4, 2.8, 3.0, 3.2)
+AMPLITUDES_VPPD = (0.2, 0.4, 0.8, 1.2, 1.6, 2.0, 2.4)   # each one compared with the transistors
 FREQUENCIES_HZ  = (1e3, 2e3, 5e3, 1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6)
 PER_PERIOD      = 1024
 SETTLE_NS       = 5000.0
@@ -71,6 +71,25 @@ def compared_points(figures):
             pts.append((tag, f0, vppd, figures[corner][name], group))
         out[corner] = pts
     return out
+
+
+def transistor_points(figures):
+    """{corner: [(f0, vppd, transistor THD in dBc)]} of every compared point."""
+    out = {}
+    for corner in CORNERS:
+        pts = []
+        for tag, f0, vppd, _, _ in fit.THD_POINTS:
+            name = f"transistor_thd_{tag}_dbc"
+            if name not in figures.get(corner, {}):
+                raise SweepError(f"{corner}: model_thd printed no {name}")
+            pts.append((f0, vppd, figures[corner][name]))
+        out[corner] = pts
+    return out
+
+
+def model_bias(points):
+    """{corner: mean of model THD less transistor THD} over the compared points."""
+    return {c: float(np.mean([d for _, _, _, d, _ in pts])) for c, pts in points.items()}
 
 
 def check_agreement(points, tolerance=TOLERANCE_DB):
@@ -137,6 +156,14 @@ def write_record(path, command, amp, freq, points):
     ]
     for c in CORNERS:
         lines.append(f"| {c} | " + " | ".join(f"{d:+.2f} dB" for _, _, _, d, _ in points[c]) + " |")
+    bias = model_bias(points)
+    lines += ["", "Over these points the model reads " + ", ".join(
+        f"{bias[c]:+.1f} dB at {c}" for c in CORNERS) + " against the transistors on average "
+        "(negative: the model is the cleaner), so a sweep's figures carry that bias. Both "
+        "leave out the feedback resistors' voltage coefficient: the combined res_high_po "
+        "model that the benches load has it commented out, and the kit's reference model of "
+        "the same resistor moved THD by at most 1.4 dB where it was tried. The plots mark "
+        "the transistor points with crosses."]
     lines += sweep_section(
         "2. THD against output amplitude", "amplitude",
         f"The table gives THD in dBc at {SWEEP_HZ / 1e3:g} kHz against the differential output "
@@ -163,13 +190,17 @@ def sweep_section(title, kind, intro, head, labels, table):
     return lines
 
 
-def plot(path, x, series, xlabel, title, logx):
+def plot(path, x, series, xlabel, title, logx, marks=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     for corner, ys in series.items():
-        ax.plot(x, ys, marker="o", markersize=3, label=corner)
+        line, = ax.plot(x, ys, marker="o", markersize=3, label=f"{corner}, model")
+        if marks and marks.get(corner):
+            mx, my = zip(*marks[corner])
+            ax.plot(mx, my, linestyle="none", marker="x", markersize=6, color=line.get_color(),
+                    label=f"{corner}, transistors")
     ax.axhline(-75, color="grey", linestyle="--", linewidth=0.8, label="-75 dBc, the THD row at 20 kHz")
     if logx:
         ax.set_xscale("log")
@@ -192,7 +223,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     runs, doc = Path(args.runs), Path(args.doc)
 
-    points = compared_points(read_figures(runs))
+    figures = read_figures(runs)
+    points = compared_points(figures)
+    measured = transistor_points(figures)
     f_range, a_range = check_agreement(points)
     amplitudes = [a for a in AMPLITUDES_VPPD if a_range and a_range[0] <= a <= a_range[1]]
     frequencies = [f for f in FREQUENCIES_HZ if f_range and f_range[0] <= f <= f_range[1]]
@@ -221,13 +254,18 @@ def main(argv=None):
         freq[c] = [next(results) for _ in frequencies]
 
     write_record(doc / "thd_sweeps.md", args.command, amp, freq, points)
-    for name, xs, table, xlabel, title, logx in (
+    amp_marks = {c: [(a, thd) for f0, a, thd in measured[c] if f0 == SWEEP_HZ and a in amplitudes]
+                 for c in CORNERS}
+    freq_marks = {c: [(f0, thd) for f0, a, thd in measured[c] if a == FULL_SCALE_VPPD and f0 in frequencies]
+                  for c in CORNERS}
+    for name, xs, table, xlabel, title, logx, marks in (
             ("thd_amplitude.png", amplitudes, amp, "output amplitude (Vppd)",
-             f"THD at {SWEEP_HZ / 1e3:g} kHz, model", False),
+             f"THD at {SWEEP_HZ / 1e3:g} kHz, model and transistors", False, amp_marks),
             ("thd_frequency.png", frequencies, freq, "frequency (Hz)",
-             f"THD at {FULL_SCALE_VPPD:g} Vppd, model", True)):
+             f"THD at {FULL_SCALE_VPPD:g} Vppd, model and transistors", True, freq_marks)):
         if xs:
-            plot(doc / name, xs, {c: [r[0] for r in table[c]] for c in CORNERS}, xlabel, title, logx)
+            plot(doc / name, xs, {c: [r[0] for r in table[c]] for c in CORNERS}, xlabel, title, logx,
+                 marks)
         else:
             (doc / name).unlink(missing_ok=True)
     return 0

@@ -268,3 +268,46 @@ def test_run_deck_puts_the_corners_params_after_the_decks_defaults(tmp_path, emp
                     "let v = v(a)\necho \"v_a = $&v\"\n.endc\n.end\n")
     got = fit.run_deck("vdd.sp", tmp_path / "run", header, empty, needs=("v_a",))
     assert got["v_a"] == pytest.approx(1.62, rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Wake-up time
+# ---------------------------------------------------------------------------
+def test_wake_time_of_a_decaying_cm_error():
+    """0.1 V exp(-(t - 12 us) / 1 us) after release falls through 10 mV at ln(10) us."""
+    t = np.linspace(0.0, 30e-6, 30001)
+    err = np.where(t < 12e-6, 0.0, 0.1 * np.exp(-(t - 12e-6) / 1e-6))
+    assert fit.wake_time(t, err, 12e-6) == pytest.approx(math.log(10) * 1e-6, rel=1e-3)
+    # a negative error counts the same, and half the time constant halves the time
+    err = np.where(t < 12e-6, 0.0, -0.1 * np.exp(-(t - 12e-6) / 0.5e-6))
+    assert fit.wake_time(t, err, 12e-6) == pytest.approx(math.log(10) * 0.5e-6, rel=1e-3)
+
+
+def test_wake_time_is_zero_when_the_cm_never_leaves_its_band():
+    t = np.linspace(0.0, 30e-6, 301)
+    assert fit.wake_time(t, np.full(t.size, 2e-3), 12e-6) == 0.0
+
+
+@pytest.mark.parametrize("case", ["unsettled", "release_outside", "nan", "uneven"])
+def test_wake_time_fails_on_bad_records(case):
+    t = np.linspace(0.0, 30e-6, 301)
+    err = np.full(t.size, 1e-3)
+    release = 12e-6
+    if case == "unsettled":
+        err[-1] = 0.05
+    elif case == "release_outside":
+        release = 40e-6
+    elif case == "nan":
+        err[10] = np.nan
+    else:
+        err = err[:-1]
+    with pytest.raises(fit.FitError):
+        fit.wake_time(t, err, release)
+
+
+def test_thd_points_cover_every_published_amplitude():
+    sys.path.insert(0, str(ROOT / "model"))
+    import sweeps
+    compared = {a for _, f0, a, _, _ in fit.THD_POINTS if f0 == sweeps.SWEEP_HZ}
+    assert set(sweeps.AMPLITUDES_VPPD) <= compared
+    assert len(fit.DISTORTION_VPPD) > len(fit.NONLINEAR_ORDERS)

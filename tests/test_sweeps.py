@@ -62,3 +62,22 @@ def test_garbled_log_fails(tmp_path):
         write_log(tmp_path, c, "no figures here\n")
     with pytest.raises(sweeps.SweepError):
         sweeps.read_figures(tmp_path)
+
+
+def test_model_bias_is_the_mean_difference_with_its_sign():
+    pts = points_with({"2k": -2.0, "20k": -1.0})
+    n = len(fit.THD_POINTS)
+    expect = (-2.0 - 1.0 + 0.5 * (n - 2)) / n
+    assert sweeps.model_bias(pts)["tt"] == pytest.approx(expect)
+    pts = points_with({"2k": 2.0, "20k": 1.0})
+    assert sweeps.model_bias(pts)["tt"] == pytest.approx((3.0 + 0.5 * (n - 2)) / n)
+
+
+def test_transistor_points_and_a_missing_one():
+    figures = {c: {f"transistor_thd_{tag}_dbc": -90.0 - k for k, (tag, *_) in enumerate(fit.THD_POINTS)}
+               for c in sweeps.CORNERS}
+    got = sweeps.transistor_points(figures)
+    assert got["tt"][0] == (fit.THD_POINTS[0][1], fit.THD_POINTS[0][2], -90.0)
+    del figures["ff_hot"]["transistor_thd_20k_dbc"]
+    with pytest.raises(sweeps.SweepError, match="transistor_thd_20k_dbc"):
+        sweeps.transistor_points(figures)
