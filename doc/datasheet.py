@@ -212,15 +212,23 @@ def row_status(spec, report):
     return item["status"]
 
 
+def spread(entries):
+    """(lowest entry, typical value, highest entry); typical is the median over tt's conditions."""
+    low = min(entries, key=lambda e: e["value"])
+    high = max(entries, key=lambda e: e["value"])
+    at_tt = [e["value"] for e in entries if e["corner"] == "tt"]
+    return low, (float(np.median(at_tt)) if at_tt else None), high
+
+
 def characteristics(config, report, values, spec_dir, command):
-    """One line a row: parameter, limit, typical, worst and where, source, status, run."""
+    """One line a row: parameter, limit, min, typical and max with where, source, status, run."""
     by_row = {}
     for e in values:
         by_row.setdefault(e["row"], []).append(e)
     benches = {b["name"]: b for b in config["bench"]}
     lines = []
     for spec in config["spec"]:
-        bench = spec["figure"].split(".")[0]
+        bench, figure = spec["figure"].split(".", 1)
         entries = by_row.get(spec["name"], [])
         unit = spec.get("unit", "")
         line = {"name": spec["name"], "about": spec.get("about", spec["name"]),
@@ -229,19 +237,38 @@ def characteristics(config, report, values, spec_dir, command):
         if not entries:
             if line["status"] == "met":
                 raise DatasheetError(f"{command}: row {spec['name']} is met but has no value")
-            line.update(typical="not measured", worst="not measured", source="-")
+            line.update(typical="not measured", worst="not measured", min="not measured",
+                        max="not measured", source="-")
             lines.append(line)
             continue
-        typical = worst([e for e in entries if e["corner"] == "tt"], spec)
+        low, typical, high = spread(entries)
         bad = worst(entries, spec)
-        line["typical"] = f"{fmt(typical['value'])} {unit}".strip() if typical else "-"
+        line["typical"] = f"{fmt(typical)} {unit}".strip() if typical is not None else "-"
         line["worst"] = f"{fmt(bad['value'])} {unit} ({bad['where']})".replace("  ", " ")
-        if bench == "model" or "command" in benches.get(bench, {}):
-            line["source"] = "model"
+        line["min"] = f"{fmt(low['value'])} {unit} ({low['where']})".replace("  ", " ")
+        line["max"] = f"{fmt(high['value'])} {unit} ({high['where']})".replace("  ", " ")
+        if "command" in benches.get(bench, {}):
+            # a command bench's transistor figures come from its own decks
+            line["source"] = (command_source(first_command_run(spec_dir, bench))
+                              if figure.startswith("transistor_") else "model")
         else:
             line["source"] = source_of(first_run(spec_dir, bench))
         lines.append(line)
     return lines
+
+
+def first_command_run(spec_dir, bench):
+    """The first run folder of a command bench, in name order."""
+    base = Path(spec_dir) / bench
+    runs = sorted(p for p in base.glob("*") if (p / "cells.spice").is_file()) if base.is_dir() else []
+    if not runs:
+        raise DatasheetError(f"{base}: no run of bench {bench}")
+    return runs[0]
+
+
+def command_source(folder):
+    """'extracted' where a command bench's cells hold the drawn stage's extraction."""
+    return "extracted" if EXTRACTED in read_text(Path(folder) / "cells.spice") else "schematic"
 
 
 def cell(text):
@@ -249,11 +276,11 @@ def cell(text):
 
 
 def characteristics_table(lines):
-    head = ["Parameter", "Limit", "Typical (tt)", "Worst (where)", "Source", "Status", "Run"]
+    head = ["Parameter", "Limit", "Min (where)", "Typical (tt)", "Max (where)", "Source", "Status", "Run"]
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for ln in lines:
         out.append("| " + " | ".join(cell(x) for x in (
-            f"{ln['about']} (`{ln['name']}`)", ln["limit"], ln["typical"], ln["worst"],
+            f"{ln['about']} (`{ln['name']}`)", ln["limit"], ln["min"], ln["typical"], ln["max"],
             ln["source"], ln["status"], ln["run"])) + " |")
     return "\n".join(out)
 
@@ -470,7 +497,7 @@ def diagram(root):
     return m.group(2).rstrip("\n")
 
 
-def conditions(config, root=ROOT):
+def conditions(config, root=ROOT, values=None):
     corners = config["corner"]
     vicm_typical = read_param(Path(root) / "benches" / "noise.sp", "vicm")
     vdd = [c["vdd"] for c in corners]
@@ -492,7 +519,76 @@ def conditions(config, root=ROOT):
               f"| Input common mode (V) | {fmt(min(vicm))} | {fmt(vicm_typical)} | {fmt(max(vicm))} |",
               "| Load, each output to VSS (pF) | | 2 | |",
               "| Source resistance, each input (kohm) | | 1 | |",
-              "| VOCM (V) | | 0.8 | |"]
+              f"| VOCM (V) | {vocm_end(config, values, 'vocm_low')} | 0.8 | {vocm_end(config, values, 'vocm_high')} |",
+              "| LP, PD (static CMOS levels) | VSS | | VDD |"]
+    if values is not None:
+        lines += ["", "The VOCM range is where the output common mode follows VOCM within 10 mV at",
+                  "every corner (rows vocm_low and vocm_high). A full-scale output also needs 0.4 V",
+                  "between VOCM and each output's limit (row output_swing)."]
+    return "\n".join(lines)
+
+
+def vocm_end(config, values, row):
+    """The worst value of a VOCM range row over the corners, or blank without one."""
+    spec = next((s for s in config["spec"] if s["name"] == row), None)
+    entries = [e for e in (values or []) if e["row"] == row]
+    if spec is None or not entries:
+        return ""
+    return fmt(worst(entries, spec)["value"])
+
+
+def ratings(config):
+    """Absolute maximum ratings: the ranges that were simulated, and the pins' junction limit."""
+    corners = config["corner"]
+    vdd = max(c["vdd"] for c in corners)
+    temp = [c["temp"] for c in corners]
+    return "\n".join([
+        "The ratings below are the edges of what was simulated. Beyond them nothing is",
+        "claimed: no stress, breakdown or ageing figure of the kit was applied.", "",
+        "| Rating | Minimum | Maximum | Reason |", "|---|---|---|---|",
+        f"| Supply VDD - VSS (V) | 0 | {fmt(vdd)} | the highest supply of any corner |",
+        "| INP, INN, VOCM, LP, PD (V) | VSS - 0.3 | VDD + 0.3 | junctions to the wells stay off; "
+        "the model warns beyond it |",
+        "| OUTP, OUTN, driven from outside (V) | VSS - 0.3 | VDD + 0.3 | the same junctions |",
+        f"| Junction temperature (C) | {fmt(min(temp))} | {fmt(max(temp))} | the corners' range |"])
+
+
+# rows of the modes table: mode, pins, row names that may give its current and wake-up
+MODES = (
+    ("Full setting", "LP low, PD low", "supply_current", "power_up"),
+    ("Lower setting", "LP high, PD low", "supply_current_lp", "power_up_lp"),
+    ("Power-down", "PD high", "pd_current", "wake_time"),
+)
+
+
+def modes(config, values):
+    """The modes with their supply current at tt and their start-up or wake-up time."""
+    specs = {s["name"]: s for s in config["spec"]}
+    by_row = {}
+    for e in values:
+        by_row.setdefault(e["row"], []).append(e)
+
+    def figure(row, pick):
+        if row not in specs:
+            return "not a row yet"
+        entries = by_row.get(row, [])
+        if not entries:
+            return "not measured"
+        e = pick(entries, specs[row])
+        return f"{fmt(e['value'])} {specs[row].get('unit', '')} ({e['where']})".replace("  ", " ")
+
+    def at_tt(entries, spec):
+        tt = [e for e in entries if e["corner"] == "tt"]
+        return worst(tt or entries, spec)
+
+    lines = ["The amplifier has three modes, set by two static CMOS pins. The current is the idle",
+             "supply current at tt, and the time is the worst over the corners: the power-up time",
+             "from the supply ramp in the two settings, and the wake-up time from PD released in",
+             "power-down.", "",
+             "| Mode | Pins | Supply current (tt) | Time to the output CM within 10 mV (worst) |",
+             "|---|---|---|---|"]
+    for mode, pins, current, time in MODES:
+        lines.append(f"| {mode} | {pins} | {figure(current, at_tt)} | {figure(time, worst)} |")
     return "\n".join(lines)
 
 
@@ -505,13 +601,15 @@ def corner(config, name):
 
 def characteristics_section(lines, command):
     return "\n".join([
-        f"Every value below comes from the last `{command}`. Typical is the worst value at",
-        "tt over the row's conditions (input common mode 0 and 0.4 V, supply ramps, mismatch",
-        "samples), and Worst is the worst value over every corner with the conditions where it",
-        "occurs. Source \"extracted\" means that hailin_fc is simulated from its layout",
+        f"Every value below comes from the last `{command}`. Min and Max are the lowest and",
+        "highest values over every corner and condition (input common mode 0 and 0.4 V, supply",
+        "ramps, settings, mismatch samples), each with the corner and condition where it occurs.",
+        "Typical is the median at tt over the row's conditions. Source \"extracted\" means that",
+        "hailin_fc is simulated from its layout",
         "(capacitance only) and the other four blocks as schematic, since hailin_fc is the only",
-        "drawn block. Rows from `model` come from the real-number model. The rows of the",
-        "specification come first, then the project's own rows.", "",
+        "drawn block. Source \"model\" marks a figure of the real-number model; the model",
+        "benches' transistor figures (slew, swing) carry their netlist's source. The rows of",
+        "the specification come first, then the project's own rows.", "",
         characteristics_table(lines)])
 
 
@@ -555,24 +653,24 @@ def curves_section(root, config, spec_dir, offset_run, command, figures):
     def image(key, alt):
         return f"![{alt}]({png[key].name})"
 
-    out += ["### 5.1 Loop gain", "",
+    out += ["### 7.1 Loop gain", "",
             "The loop gain of the differential loop and of the common-mode loop is shown below,",
             "magnitude and phase, at the three corners. The phase is drawn in the range where the",
             "benches read the phase margin, so the margin is the distance from -180 degrees where",
             "the magnitude crosses 0 dB.", "",
             image("dm", "Differential loop gain"), "", made("stb_dm"), "",
             image("cm", "Common-mode loop gain"), "", made("stb_cm"), "",
-            "### 5.2 Output noise", "",
+            "### 7.2 Output noise", "",
             "The differential output noise density includes the source resistors.", "",
             image("noise", "Output noise density"), "", made("noise"), "",
-            "### 5.3 Step response", "",
+            "### 7.3 Step response", "",
             "A differential input step takes OUTP - OUTN from -0.5 V to +0.5 V. The lower plot",
             "shows the error against the final value, with the 0.1 % band at 1 mV.", "",
             image("step", "Step response"), "", made("settle"), "",
-            "### 5.4 Power-up", "",
+            "### 7.4 Power-up", "",
             f"The supply ramps from 0 over {fmt(ramp_us)} us, and the output common mode settles to VOCM.", "",
             image("power", "Power-up"), "", made("main"), "",
-            "### 5.5 Input offset", "",
+            "### 7.5 Input offset", "",
             "The untrimmed input offset of 300 fixed-seed mismatch samples at tt is shown for each",
             "input common mode. Its sigma at each input common mode is listed next.", "",
             "| Input common mode | Samples | Sigma (mV) |", "|---|---|---|"]
@@ -600,7 +698,7 @@ def model_exists(root, config):
 def thd_section(root, config):
     """THD against amplitude and frequency from the model's sweeps, once they exist."""
     root = Path(root)
-    head = ["### 5.6 THD against amplitude and frequency", ""]
+    head = ["### 7.6 THD against amplitude and frequency", ""]
     doc = root / SWEEPS_DOC
     pngs = [root / p for p in SWEEPS_PNGS]
     present = doc.is_file()
@@ -625,8 +723,36 @@ def thd_section(root, config):
         else:
             out += [f"No sweep against {what} is published: a compared {what} point misses its",
                     "tolerance (the THD sweeps record, section 1).", ""]
-    return out + ["From `make sweeps`; model. The tables are in the THD sweeps record, "
-                  "sections 2 and 3.", ""]
+    bias = thd_bias(table)
+    out += ["Over the compared points the model reads " + ", ".join(
+                f"{value:+.1f} dB at {corner}" for corner, value in bias.items()) +
+            " against the transistors on average, so the sweeps carry that bias (negative: the model",
+            "is the cleaner). Neither the model nor the transistor runs hold the feedback",
+            "resistors' voltage coefficient: the combined res_high_po model that the benches load",
+            "has it commented out. The kit's reference model of the same resistor, put in the",
+            "network in place of it, moved THD by at most 1.4 dB at ss_cold and by 0.2 to 0.9 dB",
+            "at tt with the drawn stage.", ""]
+    return out + ["From `make sweeps`; model, with the transistor points marked. The tables are in",
+                  "the THD sweeps record, sections 2 and 3.", ""]
+
+
+def thd_bias(table):
+    """{corner: mean of the dB cells} of the compared points' table (model less transistor)."""
+    out = {}
+    for row in table[2:]:
+        cells = [c.strip() for c in row.strip().strip("|").split("|")]
+        values = []
+        for c in cells[1:]:
+            m = re.fullmatch(r"([-+]?[0-9.]+) dB", c)
+            if not m:
+                raise DatasheetError(f"THD sweeps record: cell {c!r} is not a difference in dB")
+            values.append(float(m.group(1)))
+        if not values:
+            raise DatasheetError(f"THD sweeps record: row {row!r} has no point")
+        out[cells[0]] = sum(values) / len(values)
+    if not out:
+        raise DatasheetError("THD sweeps record: the compared points' table has no corner")
+    return out
 
 
 def first_table(text):
@@ -717,7 +843,9 @@ def build(root, build_dir, offset_run, output):
         "GENERATED": (f"<!-- Generated by `make datasheet` (doc/datasheet.py) from {TEMPLATE} and the "
                       f"results of `{command}`, `{fc_command}` and `make crossings`. Do not edit. -->"),
         "DIAGRAM": diagram(root),
-        "CONDITIONS": conditions(config, root),
+        "RATINGS": ratings(config),
+        "CONDITIONS": conditions(config, root, values),
+        "MODES": modes(config, values),
         "CHARACTERISTICS": characteristics_section(
             characteristics(config, report, values, spec_dir, command), command),
         "CURVES": curves,

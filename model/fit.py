@@ -571,7 +571,7 @@ def compare_swing(p_path, decks, build, vdd):
     pins are at their limits.
     """
     work = decks.work
-    worst_mv, end_pct = 0.0, 0.0
+    worst_mv, end_pct, ends = 0.0, 0.0, []
     for name, sign in (("swing_up", 1.0), ("swing_down", -1.0)):
         tr = measure.read_wrdata(work / "fit_swing" / f"{name}.dat")
         src = np.asarray(measure.scale(tr), dtype=float)
@@ -584,7 +584,9 @@ def compare_swing(p_path, decks, build, vdd):
             raise FitError(f"{name}: the model's source levels are not the sweep's")
         worst_mv = max(worst_mv, 1e3 * float(np.max(np.abs(vo_mod - vo_tr))))
         end_pct = max(end_pct, 100.0 * abs(vo_mod[-1] / vo_tr[-1] - 1.0))
-    return {"swing_worst_mv": worst_mv, "swing_end_err_pct": end_pct}
+        ends.append(vo_tr[-1])
+    return {"swing_worst_mv": worst_mv, "swing_end_err_pct": end_pct,
+            "transistor_swing_vppd": abs(ends[0] - ends[1])}
 
 
 def thd_of(t, vd, f0, periods):

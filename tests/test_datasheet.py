@@ -68,8 +68,13 @@ def test_typical_and_worst_of_a_row_with_conditions(tmp_path):
         for name in ("run.sp", "cells.spice"):
             (run / name).write_text((CASES / "runs" / "extracted" / name).read_text())
     lines = {ln["name"]: ln for ln in datasheet.characteristics(config, report, values, tmp_path, "run")}
-    assert lines["settle"]["typical"] == "113.5 ns"
+    # typical: the median at tt over its conditions; min and max over every corner
+    assert lines["settle"]["typical"] == "113.2 ns"
     assert lines["settle"]["worst"] == "123.2 ns (ss_cold vicm=0.4)"
+    assert lines["settle"]["min"] == "108 ns (ff_hot vicm=0.4)"
+    assert lines["settle"]["max"] == "123.2 ns (ss_cold vicm=0.4)"
+    assert lines["pm_dm"]["min"] == "64.2 deg (ff_hot)"
+    assert lines["pm_dm"]["max"] == "72.2 deg (ss_cold)"
     assert lines["pm_dm"]["typical"] == "69.3 deg"
     assert lines["pm_dm"]["worst"] == "64.2 deg (ff_hot)"
     assert lines["settle"]["source"] == "extracted"
@@ -216,8 +221,23 @@ def test_offset_run_missing_asks_for_crossings():
 
 def test_thd_sweeps_included_when_made():
     text = "\n".join(datasheet.thd_section(CASES / "sweeps", {"bench": []}))
-    assert "| 1.6 | -100 |" in text
+    assert "| tt | -1.00 dB | -2.00 dB |" in text
     assert "thd_amplitude.png" in text and "thd_frequency.png" in text
+    # the model's bias beside the sweeps, and the resistor caveat
+    assert "-1.5 dB at tt, +1.0 dB at ss_cold, -0.2 dB at ff_hot" in text
+    assert "voltage coefficient" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_thd_bias_is_the_mean_of_each_corner(order):
+    table = ["| corner | a | b |", "|---|---|---|"] + ["| tt | -3.00 dB | +1.00 dB |",
+                                                      "| ff_hot | +2.00 dB | +4.00 dB |"][::order]
+    assert datasheet.thd_bias(table) == {"tt": -1.0, "ff_hot": 3.0}
+
+
+def test_thd_bias_fails_on_a_garbled_cell():
+    with pytest.raises(DatasheetError, match="not a difference"):
+        datasheet.thd_bias(["| corner | a |", "|---|---|", "| tt | -110 |"])
 
 
 def test_thd_sweeps_missing_once_the_model_exists_fail():
@@ -238,3 +258,59 @@ def test_missing_sign_off_report_is_named(tmp_path):
     with pytest.raises(DatasheetError, match="report.json.*make test"):
         datasheet.build(ROOT, tmp_path, tmp_path / "offset", tmp_path / "datasheet.md")
     assert not (tmp_path / "datasheet.md").exists()
+
+
+# ---- rows an integrator looks for, ratings and modes ---------------------------------------
+
+DATASHEET_ROWS = ("bandwidth", "slew_rise", "slew_fall", "output_swing", "vocm_low", "vocm_high",
+                  "psrr", "cmrr", "noise_density", "input_impedance", "supply_current",
+                  "supply_current_lp", "model_kickback", "model_swing", "model_settle_lp",
+                  "thd_agreement_amplitude")
+
+
+def test_every_datasheet_row_is_in_the_configuration():
+    config = datasheet.load_config(datasheet.CONFIG, ROOT)
+    names = {s["name"] for s in config["spec"]}
+    missing = [r for r in DATASHEET_ROWS if r not in names]
+    assert not missing, missing
+    benches = {b["name"] for b in config["bench"]}
+    for spec in config["spec"]:
+        if spec["name"] in DATASHEET_ROWS:
+            assert spec["figure"].split(".")[0] in benches, spec["name"]
+            assert "min" in spec or "max" in spec, spec["name"]
+
+
+def test_every_datasheet_row_gets_a_line(tmp_path):
+    config = datasheet.load_config(datasheet.CONFIG, ROOT)
+    specs = [s for s in config["spec"] if s["name"] in DATASHEET_ROWS]
+    report = {"checks": {"spec": {"items": [{"name": s["name"], "status": "pending", "pending": True}
+                                            for s in specs]}}}
+    lines = datasheet.characteristics({"spec": specs, "bench": config["bench"]}, report, [],
+                                      tmp_path, "run")
+    assert [ln["name"] for ln in lines] == [s["name"] for s in specs]
+    table = datasheet.characteristics_table(lines)
+    for name in DATASHEET_ROWS:
+        assert f"(`{name}`)" in table
+
+
+def test_ratings_follow_the_corners():
+    config = {"corner": [{"name": "tt", "vdd": 1.8, "temp": 27},
+                         {"name": "ff_hot", "vdd": 1.98, "temp": 125},
+                         {"name": "ss_cold", "vdd": 1.62, "temp": -40}]}
+    text = datasheet.ratings(config)
+    assert "| Supply VDD - VSS (V) | 0 | 1.98 |" in text
+    assert "| Junction temperature (C) | -40 | 125 |" in text
+
+
+def test_modes_name_their_rows_or_say_why_not():
+    config = {"spec": [{"name": "supply_current", "figure": "main.idd_ma", "max": 1.2, "unit": "mA"},
+                       {"name": "power_up", "figure": "main.power_up_us", "max": 12, "unit": "us"},
+                       {"name": "supply_current_lp", "figure": "main.idd_ma", "max": 0.6, "unit": "mA"}]}
+    values = [{"row": "supply_current", "where": "tt vicm=0.0", "corner": "tt", "value": 1.02},
+              {"row": "supply_current", "where": "tt vicm=0.4", "corner": "tt", "value": 1.05},
+              {"row": "power_up", "where": "tt", "corner": "tt", "value": 5.0},
+              {"row": "power_up", "where": "ss_cold", "corner": "ss_cold", "value": 8.0}]
+    text = datasheet.modes(config, values)
+    assert "| Full setting | LP low, PD low | 1.05 mA (tt vicm=0.4) | 8 us (ss_cold) |" in text
+    assert "| Lower setting | LP high, PD low | not measured | not a row yet |" in text
+    assert "| Power-down | PD high | not a row yet | not a row yet |" in text

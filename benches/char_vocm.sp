@@ -1,0 +1,45 @@
+* ============================================================================
+* char_vocm.sp
+* Range of VOCM over which the output common mode follows
+* ============================================================================
+* VOCM is swept at DC with the amplifier idle, on a 50 mV grid (each point
+* costs an operating point of the whole amplifier). vocm_min_v and
+* vocm_max_v are the ends of the range in which the output CM stays within
+* 10 mV of VOCM.
+.param vicm = 0.2
+.param lp   = 0
+.param vdd  = 1.8
+.include ip/hailin.spice
+
+* ---------------------------------------------------------------------------
+* Supply, sources and load
+* ---------------------------------------------------------------------------
+VDD  VDD 0 {vdd}
+VSS  VSS 0 0
+VSP  SP  0 {vicm}
+VSN  SN  0 {vicm}
+RSP  SP  INP  1k
+RSN  SN  INN  1k
+VOC  OC  0 0.8
+ROC  OC  VOCM 1k
+CLP  OUTP 0 2p
+CLN  OUTN 0 2p
+X1   VDD VSS INP INN OUTP OUTN VOCM LP PD hailin
+* mode pins: lower setting from {lp}, power-down off
+BLP  LP 0 V = {lp} * v(VDD)
+VPD  PD 0 0
+
+.control
+set num_threads=1
+save v(OUTP) v(OUTN) v(VOCM) v(VDD)
+dc VOC 0.1 1.7 0.05
+let err   = abs((v(OUTP) + v(OUTN)) / 2 - v(VOCM))
+let good  = err lt 10m
+let vgood = v(VOCM) * good + 10 * (1 - good)
+let vlast = v(VOCM) * good
+let lo = vecmin(vgood)
+let hi = vecmax(vlast)
+echo "vocm_min_v = $&lo"
+echo "vocm_max_v = $&hi"
+.endc
+.end

@@ -23,13 +23,21 @@ network. The block diagram follows.
 @DIAGRAM@
 ```
 
-A real-number SystemVerilog model with the same pins (VDD as a real) stands in
-for the transistors in chip simulation. It holds the feedback network with the
-summing node's pole, stage 1 with its slew limits, stage 2 with its Miller
-capacitor, nulling resistor and odd terms of third, fifth and seventh order,
-the output swing limits and the
-common-mode loop, stepped at 0.1 ns. Its parameters are fitted from block
-benches at each corner, and its rows in section 4 are marked "model".
+A real-number SystemVerilog model (`model/hailin.sv`) with the pins of the top
+cell, each a real, stands in for the transistors in chip simulation. It holds
+the feedback network with the summing node's pole, stage 1 with its slew
+limits, stage 2 with its Miller capacitor, nulling resistor and odd terms of
+third, fifth and seventh order, each output's swing limits relative to VSS and
+the common-mode loop, stepped at 0.1 ns. Its parameters are fitted from block
+benches at each corner and setting, and one file for each is committed in
+`model/params/`, chosen per instance. In power-down, or with the supply below
+its power-on threshold, the outputs follow the feedback network and the
+model's states are reset; it wakes up in the fitted time. A load that draws
+charge (an ADC's sampling capacitor) drives the ports IOUTP and IOUTN, so the
+closed-loop output impedance acts on it. The model warns when the supply,
+the input common mode, VOCM or a pin leaves its range, and holds the last
+finite value of an input that is not a number. Its rows in section 6 are
+marked "model".
 
 ## 2. Pins
 
@@ -42,27 +50,37 @@ The top cell is `hailin` in `ip/hailin.spice`. Its pins are listed below.
 | INP, INN | input | differential input; OUTP - OUTN = +4 (INP - INN) |
 | OUTP, OUTN | output | differential output, 0.4 to 1.2 V each, into 2 pF |
 | VOCM | input | output common-mode reference; a gate only, with no DC load |
+| LP | input | lower-current setting at VDD, full setting at VSS; a gate only |
+| PD | input | power-down at VDD; a gate only |
 
-## 3. Operating conditions
+## 3. Absolute maximum ratings
 
-The characteristics in section 4 hold over the conditions below. Every bench
+@RATINGS@
+
+## 4. Recommended operating conditions
+
+The characteristics in section 6 hold over the conditions below. Every bench
 drives the inputs from 1 kohm per side, feeds VOCM through 1 kohm and loads
 each output with 2 pF to VSS.
 
 @CONDITIONS@
 
-## 4. Characteristics
+## 5. Modes
+
+@MODES@
+
+## 6. Characteristics
 
 @CHARACTERISTICS@
 
-## 5. Typical curves
+## 7. Typical curves
 
 @CURVES@
 
-## 6. Layout
+## 8. Layout
 
 @LAYOUT@
 
-## 7. Verification
+## 9. Verification
 
 @VERIFICATION@
