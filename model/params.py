@@ -78,6 +78,7 @@ def write(run, out, corner, setting, described):
     header += [line[2:] for line in Path(params).read_text().splitlines()[:3]
                if line.startswith("# ") and "fitted for settling only" in line]
     header += [f"run {name} = {value:.6g}" for name, value in figures.items()]
+    Path(out).mkdir(parents=True, exist_ok=True)
     path = Path(out) / file_name(corner, setting)
     run_model.write_params(path, values, header)
     return path
@@ -90,7 +91,6 @@ def main(argv=None):
     parser.add_argument("--described", default="signoff run signoff/hailin.toml",
                         help="how the run was made, for the files' headers")
     args = parser.parse_args(argv)
-    Path(args.out).mkdir(parents=True, exist_ok=True)
     for corner in CORNERS:
         for setting in SETTINGS:
             print(f"params: wrote {write(args.run, args.out, corner, setting, args.described)}")
