@@ -6,7 +6,7 @@ PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := main thd ol stb_dm stb_cm settle noise offset startup op recover resnoise
 
-.PHONY: all typ test pytest gmid split layout signoff crossings sweeps datasheet clean model-params model-edge
+.PHONY: all typ test pytest gmid split layout signoff crossings sweeps datasheet clean model-params model-edge model-speed
 
 # ---- typical corner, one run a bench --------------------------------------------
 all: typ
@@ -85,6 +85,12 @@ model-edge:
 	@mkdir -p build/model
 	iverilog -g2012 -o build/model/hailin_edge_tb.vvp model/hailin_edge_tb.sv model/hailin.sv
 	vvp -n build/model/hailin_edge_tb.vvp
+
+# The model's wall time over 100 us of held steps, on the committed tt files.
+model-speed:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/hailin_speed_tb.vvp model/hailin_speed_tb.sv model/hailin.sv
+	time vvp -n build/model/hailin_speed_tb.vvp +t_end_ns=100000 +hold_ns=5000
 
 clean:
 	rm -rf build

@@ -364,10 +364,11 @@ module hailin #(
   bit  running;                 // amplifying: powered, PD low and awake
   real wake_at_ns;              // end of the present wake-up
   int  steps_still;             // steps since an input last moved
-  bit  input_event;
+  bit  control_event, signal_event;
   string where;                 // this instance, for its messages
 
-  always @(VDD, VSS, INP, INN, VOCM, LP, PD, IOUTP, IOUTN) input_event = 1;
+  always @(VDD, VSS, VOCM, LP, PD) control_event = 1;
+  always @(INP, INN, IOUTP, IOUTN) signal_event  = 1;
 
   function automatic real finite_or(input real value, input real held, input bit [3:0] index,
                                     input string pin);
@@ -523,6 +524,7 @@ module hailin #(
   bit  pd_high, lp_high, was_powered, was_pd, waking;
   int  n_steps, most;
   real settled;
+  real signal_cm;
   real d0, d1, d2, d3, d4;
 
   initial begin
@@ -590,11 +592,12 @@ module hailin #(
     end
     steps_still = 0;
     change      = 1.0;
-    input_event = 1;
+    control_event = 1;
     forever begin
       // ---- inputs and checks, only when an input has moved -----------------------
-      if (input_event) begin
-        input_event = 0;
+      if (control_event) begin
+        control_event = 0;
+        signal_event  = 0;
         read_inputs();
         powered = vdd_in - vss_in >= POWER_ON_V;
         pd_high = pd_in - vss_in > 0.5 * (vdd_in - vss_in);
@@ -606,6 +609,28 @@ module hailin #(
           wake_at_ns = $realtime + 1.0e3 * wake_us;
         was_powered = powered;
         was_pd      = pd_high;
+        vi_now      = inp_in - inn_in;
+        iout_d      = ioutp_in - ioutn_in;
+        iout_c      = ioutp_in + ioutn_in;
+        steps_still = 0;
+      end else if (signal_event) begin
+        signal_event = 0;
+        // Finite signals well inside their limits take the short way: a sine
+        // moves them every step, and the full checks cost more than the step.
+        if (INP - INP == 0.0 && INN - INN == 0.0 && IOUTP - IOUTP == 0.0 && IOUTN - IOUTN == 0.0
+            && !(bad[2] || bad[3] || bad[7] || bad[8])) begin
+          inp_in   = INP;
+          inn_in   = INN;
+          ioutp_in = IOUTP;
+          ioutn_in = IOUTN;
+          signal_cm = 0.5 * (inp_in + inn_in) - vss_in;
+          if (in_input_cm || in_pin || signal_cm < INPUT_CM_MIN_V || signal_cm > INPUT_CM_MAX_V
+              || beyond_rails(inp_in, vss_in, vdd_in) || beyond_rails(inn_in, vss_in, vdd_in))
+            check_inputs();
+        end else begin
+          read_inputs();
+          check_inputs();
+        end
         vi_now      = inp_in - inn_in;
         iout_d      = ioutp_in - ioutn_in;
         iout_c      = ioutp_in + ioutn_in;

@@ -350,7 +350,9 @@ def test_missing_plusargs_fail(build, tmp_path):
 # ---------------------------------------------------------------------------
 # Lint
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("files", [["model/hailin.sv"], ["model/hailin_tb.sv", "model/hailin.sv"]])
+@pytest.mark.parametrize("files", [["model/hailin.sv"], ["model/hailin_tb.sv", "model/hailin.sv"],
+                                   ["model/hailin_edge_tb.sv", "model/hailin.sv"],
+                                   ["model/hailin_speed_tb.sv", "model/hailin.sv"]])
 def test_verilator_lint_is_clean(files, tmp_path):
     exe = shutil.which("verilator")
     assert exe, "verilator is not on PATH"
@@ -462,3 +464,54 @@ def test_params_from_a_run_without_a_corner_or_a_figure_fail(tmp_path):
     bad.write_text("# run settle_ns = fast\n")
     with pytest.raises(committed.ParamsError, match="not a number"):
         committed.read_carried(bad)
+
+
+COMMITTED = ROOT / "model" / "params"
+
+
+@pytest.mark.parametrize("setting", list(committed.SETTINGS))
+@pytest.mark.parametrize("corner", committed.CORNERS)
+def test_a_bare_icarus_run_of_a_committed_file_gives_the_ci_settling(tmp_path, corner, setting):
+    """iverilog and vvp alone, the file named on the instance: the settle bench's step
+    settles to 0.1 % in the time that the CI run printed beside the file's values."""
+    path = COMMITTED / committed.file_name(corner, setting)
+    figures = committed.read_carried(path)
+    vvp = tmp_path / "hailin_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), f'-Phailin_tb.PARAMS_FULL="{path}"',
+                    f'-Phailin_tb.PARAMS_LOWER="{path}"', "model/hailin_tb.sv", "model/hailin.sv"],
+                   cwd=ROOT, check=True, capture_output=True)
+    out = tmp_path / "step.txt"
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+out={out}", "+wave=step", "+vstep=0.15",
+                           "+t_step_ns=1000", "+t_edge_ns=1", "+t_end_ns=2500",
+                           f"+lp={1 if setting == 'lower' else 0}"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0 and "warning" not in done.stdout, done.stdout + done.stderr
+    t, outp, outn = rm.read_samples(out)
+    settle = measure.settle_time(t, outp - outn, 1000.5e-9, 1e-3)
+    assert settle * 1e9 == pytest.approx(figures["settle_ns"], rel=2e-3)
+    assert figures["settle_err_pct"] <= 10.0
+
+
+def test_edge_bench_passes_on_the_committed_files(tmp_path):
+    vvp = tmp_path / "hailin_edge_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "model/hailin_edge_tb.sv", "model/hailin.sv"],
+                   cwd=ROOT, check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(vvp)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0 and "hailin_edge_tb: PASS" in done.stdout, done.stdout + done.stderr
+
+
+def test_edge_bench_with_a_wake_up_time(tmp_path):
+    """The test files with a 2 us wake-up, and a lower file of another gain."""
+    full = dict(rm.read_params(CASES / "nominal.params"), wake_us=2.0)
+    lower = dict(full, rg_ohm=6.0e3)
+    pf = rm.write_params(tmp_path / "full.params", full)
+    pl = rm.write_params(tmp_path / "lower.params", lower)
+    vvp = tmp_path / "hailin_edge_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), f'-Phailin_edge_tb.PARAMS_FULL="{pf}"',
+                    f'-Phailin_edge_tb.PARAMS_LOWER="{pl}"', "model/hailin_edge_tb.sv", "model/hailin.sv"],
+                   cwd=ROOT, check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(vvp)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0 and "hailin_edge_tb: PASS" in done.stdout, done.stdout + done.stderr
+    # every case warned once on each instance
+    for what in ("supply", "input common mode", "beyond the rails", "VOCM", "not a finite number"):
+        assert sum(what in line for line in done.stdout.splitlines()) >= 2, what
