@@ -123,8 +123,12 @@ def parse_figures(text):
     return figures
 
 
-def run_deck(deck, folder, header, netlist, params=None, needs=(), files=()):
-    """Simulate deck in folder; return its printed figures, checking needs and files."""
+def run_deck(deck, folder, header, netlist, params=None, needs=(), files=(), running=None):
+    """Simulate deck in folder; return its printed figures, checking needs and files.
+
+    running, a set, holds the ngspice process while it runs, so that a caller
+    can stop it when another deck has failed.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -140,7 +144,16 @@ def run_deck(deck, folder, header, netlist, params=None, needs=(), files=()):
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
     for name in files:
         (folder / name).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True)
+    if running is not None:
+        running.add(proc)
+    try:
+        out, err = proc.communicate()
+    finally:
+        if running is not None:
+            running.discard(proc)
+    done = subprocess.CompletedProcess(proc.args, proc.returncode, out, err)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     bad = [ln for ln in log.splitlines() if ln.lower().startswith("error")]
@@ -367,14 +380,23 @@ class Decks:
     def __init__(self, work, header, netlist, lp, jobs=JOBS):
         self.work, self.header, self.netlist, self.lp = Path(work), header, netlist, lp
         self.pool = ThreadPoolExecutor(max_workers=max(1, jobs))
+        self.running = set()
 
     def start(self, deck, folder=None, params=None, **kw):
         """A future of run_deck; deck is a path from the project's root."""
         folder = self.work / (folder or Path(deck).stem)
         return self.pool.submit(run_deck, deck, folder, self.header, self.netlist,
-                                params={"lp": self.lp, **(params or {})}, **kw)
+                                params={"lp": self.lp, **(params or {})}, running=self.running, **kw)
 
-    def close(self):
+    def close(self, failed=False):
+        """Wait for the decks; after a failure, stop those still running first.
+
+        A deck whose operating point fails can iterate for many minutes, and
+        its figures are of no use once the fit has failed.
+        """
+        if failed:
+            for proc in list(self.running):
+                proc.kill()
         self.pool.shutdown(wait=True, cancel_futures=True)
 
 
@@ -660,8 +682,10 @@ def main(argv=None):
     decks = Decks(work, header, netlist, lp)
     try:
         p, checks, figures = fit(decks, vdd, distortion=args.what == "thd", extra=extra)
-    finally:
-        decks.close()
+    except BaseException:
+        decks.close(failed=True)
+        raise
+    decks.close()
     build = run_model.compile_model(work / "icarus", source_ohm=SOURCE_OHM, load_f=LOAD_F)
     p_path = write_parameters(p, work, corner, lp, f"bench model{'_thd' if args.what == 'thd' else ''}")
     rise, fall = model_slopes(p_path, work, build, lp)

@@ -90,8 +90,14 @@ def main(argv=None):
     parser.add_argument("out", help="folder of the committed files")
     parser.add_argument("--described", default="signoff run signoff/hailin.toml",
                         help="how the run was made, for the files' headers")
+    parser.add_argument("--corners", default=",".join(CORNERS),
+                        help="the corners to write, comma-separated (default: every one)")
     args = parser.parse_args(argv)
-    for corner in CORNERS:
+    corners = [c for c in args.corners.split(",") if c]
+    unknown = [c for c in corners if c not in CORNERS]
+    if unknown or not corners:
+        raise ParamsError(f"--corners {args.corners!r}: each must be one of {', '.join(CORNERS)}")
+    for corner in corners:
         for setting in SETTINGS:
             print(f"params: wrote {write(args.run, args.out, corner, setting, args.described)}")
     return 0

@@ -311,3 +311,22 @@ def test_thd_points_cover_every_published_amplitude():
     compared = {a for _, f0, a, _, _ in fit.THD_POINTS if f0 == sweeps.SWEEP_HZ}
     assert set(sweeps.AMPLITUDES_VPPD) <= compared
     assert len(fit.DISTORTION_VPPD) > len(fit.NONLINEAR_ORDERS)
+
+
+def test_a_failed_fit_stops_the_decks_still_running(tmp_path):
+    class Running:
+        killed = False
+
+        def kill(self):
+            self.killed = True
+
+    decks = fit.Decks(tmp_path, "header.spice", "cells.spice", 0, jobs=1)
+    proc = Running()
+    decks.running.add(proc)
+    decks.close(failed=True)
+    assert proc.killed
+    decks = fit.Decks(tmp_path, "header.spice", "cells.spice", 0, jobs=1)
+    proc = Running()
+    decks.running.add(proc)
+    decks.close()
+    assert not proc.killed
