@@ -629,18 +629,25 @@ def thd_benches():
 
 
 def compare_thd(p, p_path, decks, build):
+    """Model against each transistor THD run; the model's runs go side by side."""
     work = decks.work
-    out = {group: 0.0 for *_, group in THD_POINTS}
-    for tag, f0, vppd, tmax, group in THD_POINTS:
-        vpin = vppd / 4.0 / 4.0
-        data = measure.read_wrdata(work / f"thd_{tag}" / "thd.dat")
-        thd_tr, vppd_tr = thd_of(measure.scale(data), measure.column(data, "vod"), f0, THD_PERIODS)
-        vsrc = 2 * vpin * (p["rg_ohm"] + SOURCE_OHM) / p["rg_ohm"]
+
+    def model_point(point):
+        tag, f0, vppd, _, _ = point
+        vsrc = 2 * (vppd / 16.0) * (p["rg_ohm"] + SOURCE_OHM) / p["rg_ohm"]
         t, outp, outn = run_model.run_sine(build, p_path, work / f"model_thd_{tag}", vsrc_pk=vsrc,
                                            freq_hz=f0, periods=1, per_period=1024,
                                            settle_ns=MODEL_SETTLE_S * 1e9, lp=decks.lp,
                                            params_lower=p_path)
-        thd_mod, vppd_mod = thd_of(t, np.asarray(outp) - np.asarray(outn), f0, 1)
+        return thd_of(t, np.asarray(outp) - np.asarray(outn), f0, 1)
+
+    build.executable(p_path, p_path)
+    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+        runs = list(pool.map(model_point, THD_POINTS))
+    out = {group: 0.0 for *_, group in THD_POINTS}
+    for (tag, f0, vppd, tmax, group), (thd_mod, vppd_mod) in zip(THD_POINTS, runs):
+        data = measure.read_wrdata(work / f"thd_{tag}" / "thd.dat")
+        thd_tr, vppd_tr = thd_of(measure.scale(data), measure.column(data, "vod"), f0, THD_PERIODS)
         diff = thd_mod - thd_tr
         out[group] = max(out[group], abs(diff))
         out.update({f"thd_{tag}_dbc": thd_mod, f"transistor_thd_{tag}_dbc": thd_tr,
