@@ -472,7 +472,7 @@ COMMITTED = ROOT / "model" / "params"
 # Strict, so the mark must go once the file is there.
 MISSING_CORNER = pytest.mark.xfail(
     reason="no ss_cold file: the fit's decks fail their operating point at ss_cold", strict=True)
-MISSING_CORNERS = ("ss_cold", "ff_hot")
+MISSING_CORNERS = ("ss_cold",)
 COMMITTED_CORNERS = [pytest.param(c, marks=MISSING_CORNER) if c in MISSING_CORNERS else c
                      for c in committed.CORNERS]
 
