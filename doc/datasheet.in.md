@@ -34,7 +34,9 @@ benches at each corner and setting, and one file for each is committed in
 its power-on threshold, the outputs follow the feedback network and the
 model's states are reset; it wakes up in the fitted time. A load that draws
 charge (an ADC's sampling capacitor) drives the ports IOUTP and IOUTN, so the
-closed-loop output impedance acts on it. The model warns when the supply,
+closed-loop output impedance acts on it. The model reads those currents one
+step late, so the load's own time constant (switch resistance times its
+capacitance) should span several 0.1 ns steps. The model warns when the supply,
 the input common mode, VOCM or a pin leaves its range, and holds the last
 finite value of an input that is not a number. Its rows in section 6 are
 marked "model".
