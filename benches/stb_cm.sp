@@ -1,8 +1,12 @@
-* hailin stb_cm: loop gain of the common-mode loop (Middlebrook double injection).
-* The five leaves are instantiated directly; the loop is broken at VCMFB between
-* hailin_cmfb's output (VCMA, driver side) and hailin_fc's VCMFB input (VCMB,
-* load side): voltage injection in a 0 V source in a first AC run, current
-* injection into VCMB in a second. The differential loop stays closed.
+* ============================================================================
+* stb_cm.sp
+* Loop gain of the common-mode loop
+* ============================================================================
+* Middlebrook double injection. The five leaves are instantiated directly and
+* the loop is broken at VCMFB between hailin_cmfb's output (VCMA, driver side)
+* and hailin_fc's VCMFB input (VCMB, load side): voltage injection in a 0 V
+* source in a first AC run, current injection into VCMB in a second. The
+* differential loop stays closed.
 * Tv = -v(VCMA)/v(VCMB); Ti = -i_drv/i_load; T = (Tv Ti - 1)/(Tv + Ti + 2).
 * pm_deg = 180 + phase(T) at |T| = 1, phase unwrapped (cph).
 .param vicm = 0.2
