@@ -1,8 +1,12 @@
-* hailin stb_cm: loop gain of the common-mode loop (Middlebrook double injection).
-* The five leaves are instantiated directly; the loop is broken at VCMFB between
-* hailin_cmfb's output (VCMA, driver side) and hailin_fc's VCMFB input (VCMB,
-* load side): voltage injection in a 0 V source in a first AC run, current
-* injection into VCMB in a second. The differential loop stays closed.
+* ============================================================================
+* stb_cm.sp
+* Loop gain of the common-mode loop
+* ============================================================================
+* Middlebrook double injection. The five leaves are instantiated directly and
+* the loop is broken at VCMFB between hailin_cmfb's output (VCMA, driver side)
+* and hailin_fc's VCMFB input (VCMB, load side): voltage injection in a 0 V
+* source in a first AC run, current injection into VCMB in a second. The
+* differential loop stays closed.
 * Tv = -v(VCMA)/v(VCMB); Ti = -i_drv/i_load; T = (Tv Ti - 1)/(Tv + Ti + 2).
 * pm_deg = 180 + phase(T) at |T| = 1, phase unwrapped (cph).
 .param vicm = 0.2
@@ -51,9 +55,11 @@ let ugf_mhz = ugf/1e6
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf_mhz"
 echo "dc_loop_gain_db = $&dc_loop_gain_db"
-meas ac f180 when tph=-180 fall=1
-meas ac gm180 find tdb when tph=-180 fall=1
-let gm_db = -gm180
+* gain margin as the least distance of |T| below 0 dB from ten times the
+* crossover to 1 GHz: the phase need not cross -180 deg in the sweep
+let ugf2 = 10*ugf
+meas ac hfmax max tdb from=$&ugf2 to=1g
+let gm_db = -hfmax
 echo "gain_margin_db = $&gm_db"
 * loop gain for the datasheet
 set wr_singlescale

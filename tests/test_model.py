@@ -318,7 +318,7 @@ def test_parameter_file_faults_in_the_reader(name, message):
 
 def test_write_and_read_params(tmp_path):
     p = rm.read_params(CASES / "nominal.params")
-    assert p["g3_s_per_v2"] == 1.0e-5 and p["cc_f"] == 3.0e-12 and len(p) == 21
+    assert p["g3_s_per_v2"] == 1.0e-5 and p["cc_f"] == 3.0e-12 and len(p) == 22
     path = rm.write_params(tmp_path / "copy.params", p, ["copy of nominal"])
     assert path.read_text().startswith("# copy of nominal\n")
     assert rm.read_params(path) == p
@@ -350,7 +350,9 @@ def test_missing_plusargs_fail(build, tmp_path):
 # ---------------------------------------------------------------------------
 # Lint
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("files", [["model/hailin.sv"], ["model/hailin_tb.sv", "model/hailin.sv"]])
+@pytest.mark.parametrize("files", [["model/hailin.sv"], ["model/hailin_tb.sv", "model/hailin.sv"],
+                                   ["model/hailin_edge_tb.sv", "model/hailin.sv"],
+                                   ["model/hailin_speed_tb.sv", "model/hailin.sv"]])
 def test_verilator_lint_is_clean(files, tmp_path):
     exe = shutil.which("verilator")
     assert exe, "verilator is not on PATH"
@@ -358,3 +360,166 @@ def test_verilator_lint_is_clean(files, tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     text = proc.stdout + proc.stderr
     assert proc.returncode == 0 and "%Warning" not in text and "%Error" not in text, text
+
+
+# ---------------------------------------------------------------------------
+# Lower setting, levels and kickback
+# ---------------------------------------------------------------------------
+def test_lp_selects_the_lower_files_parameters(build, tmp_path):
+    """The lower file has Rg 7.5 kohm: with LP high the final value follows its DC gain."""
+    folder, vvp = build
+    full = rm.read_params(CASES / "nominal.params")
+    lower = dict(full, rg_ohm=7.5e3)
+    path = rm.write_params(tmp_path / "lower.params", lower)
+    finals = {}
+    for lp in (0.0, 1.0):
+        t, outp, outn = rm.run_step(vvp, CASES / "nominal.params", tmp_path / f"lp{lp:g}", vstep=0.05,
+                                    t_step_ns=200.0, t_edge_ns=0.0, t_end_ns=1500.0, lp=lp,
+                                    params_lower=path)
+        finals[lp] = (outp - outn)[-1]
+    assert finals[0.0] == pytest.approx(0.05 * dc_gain(full), rel=1e-4)
+    assert finals[1.0] == pytest.approx(0.05 * dc_gain(lower), rel=1e-4)
+    assert dc_gain(lower) < 0.8 * dc_gain(full)
+
+
+def test_levels_follow_the_dc_gain_then_each_pin_clips(build, tmp_path):
+    """nominal.params: a small level gives DC gain times the source; at 0.6 V both pins sit
+    at their own limits, VDD - 0.25 V and 0.25 V, whatever VOCM."""
+    folder, vvp = build
+    p = rm.read_params(CASES / "nominal.params")
+    for vocm in (0.8, 1.1):
+        vd, outp, outn = rm.run_levels(vvp, CASES / "nominal.params", tmp_path / f"v{vocm:g}",
+                                       vstart=0.0, vstop=0.6, levels=5, vocm=vocm)
+        assert vd == pytest.approx([0.0, 0.15, 0.3, 0.45, 0.6])
+        assert (outp - outn)[1] == pytest.approx(0.15 * dc_gain(p), rel=1e-4)
+        assert outp[-1] == pytest.approx(1.8 - p["out_headroom_v"], abs=1e-9)
+        assert outn[-1] == pytest.approx(p["out_floor_v"], abs=1e-9)
+    # at VOCM 1.1 V the level 0.3 V clips OUTP only: the differential output is kept
+    assert (outp - outn)[2] == pytest.approx(0.3 * dc_gain(p), rel=1e-4)
+    assert outp[2] == pytest.approx(1.8 - p["out_headroom_v"], abs=1e-9)
+
+
+def test_kick_pulls_each_output_toward_its_capacitor_and_recovers(build, tmp_path):
+    """2 pF at VOCM + 0.4 V onto OUTP and VOCM - 0.4 V onto OUTN through 400 ohm (a time constant of several steps): the
+    first steps share charge with the 2.1 pF output node, so vo jumps positive, by less
+    than 0.8 V x 2 / 4.1; the loop then brings vo back to 0 and the CM to VOCM."""
+    folder, vvp = build
+    p = rm.read_params(CASES / "nominal.params")
+    t, outp, outn = rm.run_kick(vvp, CASES / "nominal.params", tmp_path, kick_ohm=400.0,
+                                kick_ns=200.0, t_end_ns=2000.0)
+    vo = outp - outn
+    before = t < 199e-9
+    assert np.max(np.abs(vo[before])) < 1e-9
+    bound = 0.8 * 2e-12 / (2e-12 + p["c2_f"] + LOAD_F)
+    assert 0.3 * bound < np.max(vo) < bound
+    assert -np.min(vo) < 0.2 * np.max(vo)
+    assert abs(vo[-1]) < 1e-6
+    assert abs(0.5 * (outp[-1] + outn[-1]) - 0.8) < 1e-6
+    # with the precharge reversed the jump is negative
+    t, outp, outn = rm.run_kick(vvp, CASES / "nominal.params", tmp_path, kick_ohm=400.0,
+                                kick_ns=200.0, kick_v=-0.4, t_end_ns=600.0)
+    assert np.min(outp - outn) < -0.3 * bound
+
+
+# ---------------------------------------------------------------------------
+# Committed parameter files from a run
+# ---------------------------------------------------------------------------
+import params as committed  # noqa: E402
+
+
+def fake_run(folder, settle_ns=115.0):
+    """A run folder as signoff leaves it: each fit's parameter file and command log."""
+    for corner in committed.CORNERS:
+        for setting, (bench, suffix) in committed.SETTINGS.items():
+            run = folder / "spec" / bench / f"{corner}{suffix}"
+            run.mkdir(parents=True)
+            (run / "hailin.params").write_text((CASES / "nominal.params").read_text())
+            (run / "command.log").write_text(
+                f"rg_ohm = 5000\nsettle_ns = {settle_ns}\ntransistor_settle_ns = 113.2\n"
+                "settle_err_pct = 1.6\n")
+    return folder
+
+
+def test_params_written_with_their_run_and_figures(tmp_path):
+    run = fake_run(tmp_path / "run", settle_ns=117.25)
+    path = committed.write(run, tmp_path / "out", "ss_cold", "lower", "signoff sim of the model benches")
+    text = path.read_text()
+    assert path.name == "hailin_ss_cold_lower.params"
+    assert "corner ss_cold, lower setting" in text and "generated by model/params.py" in text
+    assert "bench model at ss_cold_lp_1" in text and "signoff sim of the model benches" in text
+    assert committed.read_carried(path) == {"settle_ns": 117.25, "transistor_settle_ns": 113.2,
+                                            "settle_err_pct": 1.6}
+    assert rm.read_params(path) == rm.read_params(CASES / "nominal.params")
+
+
+def test_params_from_a_run_without_a_corner_or_a_figure_fail(tmp_path):
+    run = fake_run(tmp_path / "run")
+    (run / "spec" / "model_thd" / "tt" / "hailin.params").unlink()
+    with pytest.raises(committed.ParamsError, match="hailin.params: missing"):
+        committed.write(run, tmp_path / "out", "tt", "full", "run")
+    (run / "spec" / "model" / "tt_lp_1" / "command.log").write_text("settle_ns = 1\n")
+    with pytest.raises(committed.ParamsError, match="transistor_settle_ns"):
+        committed.write(run, tmp_path / "out", "tt", "lower", "run")
+    bad = tmp_path / "bad.params"
+    bad.write_text("# run settle_ns = fast\n")
+    with pytest.raises(committed.ParamsError, match="not a number"):
+        committed.read_carried(bad)
+
+
+COMMITTED = ROOT / "model" / "params"
+# A listed miss: with hailin_cmfb's W 0.42 L 20 nfets every deck of the fit
+# fails its operating point at ss_cold, so no ss_cold file is committed yet.
+# Strict, so the mark must go once the file is there.
+MISSING_CORNER = pytest.mark.xfail(
+    reason="no ss_cold file: the fit's decks fail their operating point at ss_cold", strict=True)
+MISSING_CORNERS = ("ss_cold",)
+COMMITTED_CORNERS = [pytest.param(c, marks=MISSING_CORNER) if c in MISSING_CORNERS else c
+                     for c in committed.CORNERS]
+
+
+@pytest.mark.parametrize("setting", list(committed.SETTINGS))
+@pytest.mark.parametrize("corner", COMMITTED_CORNERS)
+def test_a_bare_icarus_run_of_a_committed_file_gives_the_ci_settling(tmp_path, corner, setting):
+    """iverilog and vvp alone, the file named on the instance: the settle bench's step
+    settles to 0.1 % in the time that the CI run printed beside the file's values."""
+    path = COMMITTED / committed.file_name(corner, setting)
+    figures = committed.read_carried(path)
+    vvp = tmp_path / "hailin_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), f'-Phailin_tb.PARAMS_FULL="{path}"',
+                    f'-Phailin_tb.PARAMS_LOWER="{path}"', "model/hailin_tb.sv", "model/hailin.sv"],
+                   cwd=ROOT, check=True, capture_output=True)
+    out = tmp_path / "step.txt"
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+out={out}", "+wave=step", "+vstep=0.15",
+                           "+t_step_ns=1000", "+t_edge_ns=1", "+t_end_ns=2500",
+                           f"+lp={1 if setting == 'lower' else 0}"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0 and "warning" not in done.stdout, done.stdout + done.stderr
+    t, outp, outn = rm.read_samples(out)
+    settle = measure.settle_time(t, outp - outn, 1000.5e-9, 1e-3)
+    assert settle * 1e9 == pytest.approx(figures["settle_ns"], rel=2e-3)
+    assert figures["settle_err_pct"] <= 10.0
+
+
+def test_edge_bench_passes_on_the_committed_files(tmp_path):
+    vvp = tmp_path / "hailin_edge_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "model/hailin_edge_tb.sv", "model/hailin.sv"],
+                   cwd=ROOT, check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(vvp)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0 and "hailin_edge_tb: PASS" in done.stdout, done.stdout + done.stderr
+
+
+def test_edge_bench_with_a_wake_up_time(tmp_path):
+    """The test files with a 2 us wake-up, and a lower file of another gain."""
+    full = dict(rm.read_params(CASES / "nominal.params"), wake_us=2.0)
+    lower = dict(full, rg_ohm=6.0e3)
+    pf = rm.write_params(tmp_path / "full.params", full)
+    pl = rm.write_params(tmp_path / "lower.params", lower)
+    vvp = tmp_path / "hailin_edge_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), f'-Phailin_edge_tb.PARAMS_FULL="{pf}"',
+                    f'-Phailin_edge_tb.PARAMS_LOWER="{pl}"', "model/hailin_edge_tb.sv", "model/hailin.sv"],
+                   cwd=ROOT, check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(vvp)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0 and "hailin_edge_tb: PASS" in done.stdout, done.stdout + done.stderr
+    # every case warned once on each instance
+    for what in ("supply", "input common mode", "beyond the rails", "VOCM", "not a finite number"):
+        assert sum(what in line for line in done.stdout.splitlines()) >= 2, what
