@@ -4,7 +4,8 @@
 # ============================================================================
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := main thd ol stb_dm stb_cm settle noise offset startup op recover resnoise
+BENCHES := main thd ol stb_dm stb_cm settle noise offset startup startup_hold op gain recover resnoise \
+           cm_mismatch mode_change pd_current wakeup
 
 .PHONY: all typ test pytest gmid split layout signoff crossings sweeps datasheet clean model-params model-edge model-speed
 

@@ -41,6 +41,10 @@ CFP FBP ACP 1
 CFN FBN ACN 1
 VACP ACP 0 dc 0 ac 0.5
 VACN ACN 0 dc 0 ac 0.5 180
+* At ss_cold with vicm 0.4 every stepping method failed the operating point,
+* and ngspice's transient fallback is no answer through the 1 GH inductors.
+* A hint at the loop's DC point lets the operating point converge.
+.nodeset v(OUTP)=0.8 v(OUTN)=0.8 v(FBP)=0.8 v(FBN)=0.8 v(O1P)=0.78 v(O1N)=0.78
 .control
 set num_threads=1
 save v(OUTP) v(OUTN) v(VIP) v(VIN)

@@ -111,9 +111,9 @@ XTRA  TDA   G2  VDD  VDD sky130_fd_pr__pfet_01v8 W=70.5   L=4    nf=30 ad=10.904
 XTRB  TDB   G2  VDD  VDD sky130_fd_pr__pfet_01v8 W=70.5   L=4    nf=30 ad=10.904 as=10.904 pd=84.48  ps=84.48
 * With its gate at VSS a drain switch works as a cascode: its source sits
 * |Vtp| above VSS (1.15 V at ss_cold), which leaves the trim 0.45 V.
-* [trim_switch] share 0, gm/Id -, L 0.5: half A's drain switch, open while TSA is high
+* [trim_switch] share 0, gm/Id -, L 0.5: no-headroom, a switch, half A's drain switch, open while TSA is high
 XSA   VCMFB TSA TDA  TDA sky130_fd_pr__pfet_01v8 W=20    L=0.5  nf=4  ad=4.35  as=4.35  pd=31.5   ps=31.5
-* [trim_switch] share 0, gm/Id -, L 0.5: half B's drain switch, open while PDS is high
+* [trim_switch] share 0, gm/Id -, L 0.5: no-headroom, a switch, half B's drain switch, open while PDS is high
 XSB   VCMFB PDS TDB  TDB sky130_fd_pr__pfet_01v8 W=20    L=0.5  nf=4  ad=4.35  as=4.35  pd=31.5   ps=31.5
 * integrating capacitor, 8 pF split 2:3 between VDD and VSS: G2 starts a
 * supply ramp near 0.4 VDD, close to where it rests, not at a rail (a 0.8 uA
@@ -126,23 +126,23 @@ XCIN  G2   VSS  sky130_fd_pr__cap_mim_m3_1 W=49   L=49
 * (its replica diode on 4 units of the core resistor), which the lower setting
 * leaves alone: the trim runs on half its fingers there, so its current per
 * finger, and with it G2, stay put. The clamps draw nothing at rest.
-* [window_ref] share 0.005, gm/Id 15.1 (lower 15.1), L 1: I0 sink for the low edge, the VBNC replica diode's size
+* [window_ref] share 0.005, gm/Id 15.1 (lower 15.1), L 1: no-headroom, a comparator resting at a rail, I0 sink for the low edge, the VBNC replica diode's size
 XWLS  VL    VBNC WLS  VSS sky130_fd_pr__nfet_01v8 W=3.1074 L=1    nf=1  ad=0.901 as=0.901 pd=7.375  ps=7.375
 XRWL1 WLS   RWL1 VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 XRWL2 RWL1  RWL2 VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 XRWL3 RWL2  RWL3 VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 XRWL4 RWL3  VSS  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
-* [window_rep] share 0, gm/Id 8.5 (lower 8.5), L 4: 4 trim fingers on G2; VL rises once each carries I0/4
+* [window_rep] share 0, gm/Id 8.5 (lower 8.5), L 4: no-headroom, a comparator resting at a rail, 4 trim fingers on G2; VL rises once each carries I0/4
 XWLR  VL    G2   VDD  VDD sky130_fd_pr__pfet_01v8 W=9.4    L=4    nf=4  ad=1.7   as=1.7   pd=13.7   ps=13.7
 * [window_clamp] share 0, gm/Id -, L 0.5: pushes G2 up while VL is high
 XWLF  VDD   VL   G2   VSS sky130_fd_pr__nfet_01v8 W=2      L=0.5  nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-* [window_ref] share 0.005, gm/Id 15.1 (lower 15.1), L 1: I0 sink for the high edge
+* [window_ref] share 0.005, gm/Id 15.1 (lower 15.1), L 1: no-headroom, a comparator resting at a rail, I0 sink for the high edge
 XWHS  VH    VBNC WHS  VSS sky130_fd_pr__nfet_01v8 W=3.1074 L=1    nf=1  ad=0.901 as=0.901 pd=7.375  ps=7.375
 XRWH1 WHS   RWH1 VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 XRWH2 RWH1  RWH2 VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 XRWH3 RWH2  RWH3 VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
 XRWH4 RWH3  VSS  VSS      sky130_fd_pr__res_high_po_1p41 L=61.2
-* [window_rep] share 0, gm/Id 8.5 (lower 8.5), L 4: 6 trim fingers on G2; VH falls once each carries less than I0/6
+* [window_rep] share 0, gm/Id 8.5 (lower 8.5), L 4: no-headroom, a comparator resting at a rail, 6 trim fingers on G2; VH falls once each carries less than I0/6
 XWHR  VH    G2   VDD  VDD sky130_fd_pr__pfet_01v8 W=14.1   L=4    nf=6  ad=2.39  as=2.39  pd=18.2   ps=18.2
 * [window_clamp] share 0, gm/Id -, L 1: turns on as VH falls
 XWHI  WHD   VH   VDD  VDD sky130_fd_pr__pfet_01v8 W=2      L=1    nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
@@ -155,17 +155,17 @@ XWHO  G2    WHD  VSS  VSS sky130_fd_pr__nfet_01v8 W=4      L=1    nf=2  ad=0.87 
 * Copies of a tenth of E2's current against thresholds on VTL at a quarter
 * and three quarters of the tail. Inside that range (about +-40 mV of CM
 * error) both are off; beyond it the excess, times 4, moves G2.
-* [boost_sense] share 0.002, gm/Id 14.1 (lower 15.9), L 1: a tenth of E2's current, for the upward boost
+* [boost_sense] share 0.002, gm/Id 14.1 (lower 15.9), L 1: no-headroom, a comparator resting at a rail, a tenth of E2's current, for the upward boost
 XBU1  BU    D2   VDD  VDD sky130_fd_pr__pfet_01v8 W=5.4184 L=1    nf=1  ad=1.571 as=1.571 pd=11.417 ps=11.417
-* [boost_sense] share 0.001, gm/Id 19 (lower 21.2), L 4: threshold, a fifth of a tail finger (E2 at a quarter of the tail)
+* [boost_sense] share 0.001, gm/Id 19 (lower 21.2), L 4: no-headroom, a comparator resting at a rail, threshold, a fifth of a tail finger (E2 at a quarter of the tail)
 XBU2  BU    VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=5.7665 L=4    nf=1  ad=1.672 as=1.672 pd=12.113 ps=12.113
 * [boost_out] share 0, gm/Id -, L 2: supplies the deficit once E2 falls below a quarter
 XBU3  BU    BU   VDD  VDD sky130_fd_pr__pfet_01v8 W=2      L=2    nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 * [boost_out] share 0, gm/Id -, L 2: 4 times XBU3 into G2
 XBU4  G2    BU   VDD  VDD sky130_fd_pr__pfet_01v8 W=8      L=2    nf=4  ad=1.45  as=1.45  pd=11.2   ps=11.2
-* [boost_sense] share 0.002, gm/Id 14.1 (lower 15.9), L 1: a tenth of E2's current, for the downward boost
+* [boost_sense] share 0.002, gm/Id 14.1 (lower 15.9), L 1: no-headroom, a comparator resting at a rail, a tenth of E2's current, for the downward boost
 XBD1  BD    D2   VDD  VDD sky130_fd_pr__pfet_01v8 W=5.4184 L=1    nf=1  ad=1.571 as=1.571 pd=11.417 ps=11.417
-* [boost_sense] share 0.003, gm/Id 19 (lower 21.2), L 4: threshold, three fifths of a tail finger (E2 at three quarters)
+* [boost_sense] share 0.003, gm/Id 19 (lower 21.2), L 4: no-headroom, a comparator resting at a rail, threshold, three fifths of a tail finger (E2 at three quarters)
 XBD2  BD    VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=17.2996 L=4   nf=1  ad=5.017 as=5.017 pd=35.18  ps=35.18
 * [boost_out] share 0, gm/Id -, L 2: takes the excess once E2 passes three quarters
 XBD3  BD    BD   VSS  VSS sky130_fd_pr__nfet_01v8 W=2      L=2    nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58

@@ -56,6 +56,11 @@ CO1P O1P  SHP 1e-21
 CO1N O1N  SHN 1e-21
 VSHP SHP  0 0
 VSHN SHN  0 0
+* At ss_cold the stepping methods can fail the first operating point, and
+* ngspice's transient fallback is no answer through the 1 GH inductors (it
+* can stop with their two ends apart). A hint at the loop's DC point lets
+* the operating point converge.
+.nodeset v(OUTP)=0.8 v(OUTN)=0.8 v(FBP)=0.8 v(FBN)=0.8 v(O1P)=0.78 v(O1N)=0.78
 
 .control
 set num_threads=1

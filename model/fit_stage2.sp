@@ -51,6 +51,11 @@ COP  OUTP SOP 1e-21
 CON  OUTN SON 1e-21
 VSOP SOP  0 0
 VSON SON  0 0
+* At ss_cold the stepping methods can fail the first operating point, and
+* ngspice's transient fallback is no answer through the 1 GH inductors (it
+* stopped with O1 at 0.13 V and stage 2's input at 0.88 V). A hint at the
+* loop's DC point lets the operating point converge.
+.nodeset v(OUTP)=0.8 v(OUTN)=0.8 v(O1P)=0.78 v(O1N)=0.78 v(G2P)=0.78 v(G2N)=0.78
 
 .control
 set num_threads=1

@@ -36,6 +36,9 @@ Xcmfb VDD VSS OUTP OUTN VOCM VCMFB VBP VBPC VBPT VBN VBNC VBNT LP PD hailin_cmfb
 * mode pins: lower setting from {lp}, power-down off
 BLP LP 0 V = {lp} * v(VDD)
 VPD PD 0 0
+* At ss_cold the stepping methods can fail the first operating point; a hint
+* at the loop's DC point lets it converge.
+.nodeset v(OUTP)=0.8 v(OUTN)=0.8 v(O1P)=0.78 v(O1N)=0.78
 
 .control
 set num_threads=1

@@ -490,7 +490,9 @@ blocks schematic.
   on; it works as a cascode with its source about |Vtp| above VSS, which
   leaves the trim about 0.45 V.
 - **Each change of setting throws the output CM to a rail** (mode_change:
-  0.75 to 1.14 V peak at every corner, limit 50 mV). Once a drain switch
+  0.75 to 1.14 V peak at every corner when first built, 0.42 to 0.93 V in
+  the signoff run of 2026-12-22 with the recovery clamps merged; limit
+  50 mV). Once a drain switch
   crosses, its line changes within about 0.2 us, and the switches cross at
   different gate voltages (the NMOS-fed PMOS lines near 0.7 V, the PMOS-fed
   NMOS lines and the trim near 1.4 V). For 0.05 to 0.5 us the fold sources,
@@ -504,13 +506,21 @@ blocks schematic.
      94 mV rising and 271 mV falling at tt, 477 to 778 mV at ss_cold; a 20 %
      change of that gate's fall moved the peak by 300 to 600 mV, and the 4 I0
      line left the lower setting's output CM at 0.50 V at ss_cold. Undone.
-  The next step is an equal RC on every switched line, with the trim's half
-  on the same time constant, so the currents move slowly and together
-  whatever the switch thresholds.
-- **The outputs dip to -0.285 V on wake-up at ss_cold** with LP high through
-  power-down (wakeup, limit -0.1 V). Power-up has not finished when PD rises
-  at 25 us, so O1 sits near 1.5 V; its clamp pulls it to VSS in about 0.1 us
-  and Cc couples the step into the outputs. Not fixed yet.
+  4. An RC on every switched line (res_high_po, and a MIM on the NMOS lines)
+     of 1.1 to 1.5 us, the switch gates fast, the trim half's pull-down four
+     L 10 devices in series: 179 to 583 mV at tt (mode_settle 2.6 to 4.7 us).
+     Better, still ten times the limit, and not merged: the filters sit in
+     every line's start-up and wake-up path, which it was not run against.
+  The next step is to move the currents by a ramp rather than a switch: a
+  slow current-steering pair in each feed half, so no line waits on a
+  switch's threshold.
+- **The outputs dipped to -0.285 V on wake-up at ss_cold** with LP high
+  through power-down (wakeup, limit -0.1 V). Power-up had not finished when
+  PD rose at 25 us, so O1 sat near 1.5 V; its clamp pulled it to VSS in
+  about 0.1 us and Cc coupled the step into the outputs. With the PMOS trim
+  switches and the recovery clamps merged, the signoff run of 2026-12-22
+  reads a least of +0.009 V (ss_cold, lower setting, 50 ns down) and
+  mode_settle 4.7 us at worst; no run isolated which change moved them.
 
 ## 13. Common-mode loop recovery
 
@@ -532,6 +542,13 @@ setting's bias block merged.
   recovers (0.7 to 1.5 us). The CM stays railed whatever G2 does. Attempts on
   the CMFB side (boost at 2 and 4 times, a narrower window) did not move it;
   the fix lies in the VBP line (more current or a bypass to VDD).
+- **The headroom rows failed on the window and boost comparators** (op,
+  signoff run of 2026-12-22: -160 to -174 mV at ff_hot in XWLS, with XWHR,
+  XBU1 and XBD2 below zero at every corner, and the trim switches XSA and XSB
+  at 32 mV at ff_hot). Each comparator rests with one device at a rail by
+  design, and a conducting switch sits in triode, so none of them is meant to
+  be saturated. Fix: their tags say no-headroom, as the bias switches' do;
+  every other device keeps 60 mV or more in both settings.
 - **stb_cm's gain margin voided the run** once the trim was split and switched: the
   phase no longer crosses -180 deg inside the sweep. Fix: the gain margin is
   the largest loop gain from ten times the crossover to 1 GHz.
@@ -555,6 +572,17 @@ model's own benches.
   datasheet says that a load's time constant must span several 0.1 ns steps.
 - **A failed fit deck left the others running for 11 minutes.** Fix: the fit
   ends its running decks as soon as one fails.
+- **Every fit deck stopped at ss_cold** (model and model_thd, signoff run of
+  2026-12-22): fit_open's first operating point failed every stepping
+  method, and in the lower setting fit_stage2 took ngspice's transient
+  fallback, which through the 1 GH loop-break inductors stopped with O1 at
+  0.13 V and stage 2's input at 0.88 V, so the capacitance fit found
+  R2 = 0.5 kohm and did not converge. A hint on OUTP and OUTN alone cured
+  one setting and broke the other. Fix: a .nodeset on the outputs and O1
+  (and stage 2's input) at their DC values in fit_open, fit_stage2,
+  fit_swing and the ol bench, whose vicm 0.4 run at ss_cold failed the same
+  way; every model row is met at ss_cold and tt in both settings
+  (`signoff sim signoff/hailin.toml model --corner ss_cold,tt`).
 - **char_vocm took 6 minutes at tt** on a 10 mV grid. Fix: a 50 mV grid.
 - **The model's THD against amplitude misses at 1.2 Vppd** (6.27 dB at tt,
   3.06 dB at ff_hot, limit 3 dB) after the fit moved to seven amplitudes: the
