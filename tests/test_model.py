@@ -467,18 +467,10 @@ def test_params_from_a_run_without_a_corner_or_a_figure_fail(tmp_path):
 
 
 COMMITTED = ROOT / "model" / "params"
-# A listed miss: with hailin_cmfb's W 0.42 L 20 nfets every deck of the fit
-# fails its operating point at ss_cold, so no ss_cold file is committed yet.
-# Strict, so the mark must go once the file is there.
-MISSING_CORNER = pytest.mark.xfail(
-    reason="no ss_cold file: the fit's decks fail their operating point at ss_cold", strict=True)
-MISSING_CORNERS = ("ss_cold",)
-COMMITTED_CORNERS = [pytest.param(c, marks=MISSING_CORNER) if c in MISSING_CORNERS else c
-                     for c in committed.CORNERS]
 
 
 @pytest.mark.parametrize("setting", list(committed.SETTINGS))
-@pytest.mark.parametrize("corner", COMMITTED_CORNERS)
+@pytest.mark.parametrize("corner", list(committed.CORNERS))
 def test_a_bare_icarus_run_of_a_committed_file_gives_the_ci_settling(tmp_path, corner, setting):
     """iverilog and vvp alone, the file named on the instance: the settle bench's step
     settles to 0.1 % in the time that the CI run printed beside the file's values."""
