@@ -136,6 +136,9 @@ took 17 min 54 s on 8 cores, most of it the model's fit and its THD runs.
     make crossings  # the crossing corners and the 300-sample offset run: doc/crossings.md
     make sweeps     # THD against amplitude and frequency on the model: doc/thd_sweeps.md
     make datasheet  # doc/datasheet.md and its curves, from what make test and make crossings left
+    make model-params  # model/params/ from a sign-off run (MODEL_RUN, default build/signoff/hailin)
+    make model-edge    # the model's self-checking bench of its pins' edge cases
+    make model-speed   # the model's wall time over 100 us of held steps
 
 Tools this project needs: ngspice 45, the sky130A kit at `$PDK_ROOT`, Magic,
 Netgen and KLayout, Icarus Verilog and Verilator (`.ci/run` installs them
