@@ -355,8 +355,8 @@ def power_up(folder):
     return measure.scale(d) * 1e6, measure.column(d, "vdd", str(path)), (outp + outn) / 2
 
 
-def offset_samples(run):
-    """{vicm: [vos_mv]} from the sample runs of the 300-sample offset run."""
+def offset_samples(run, lower=False):
+    """{vicm: [vos_mv]} from the sample runs of the 300-sample offset run, in one setting."""
     base = Path(run) / "spec" / "offset"
     hint = "; run `make crossings` first"
     if not base.is_dir():
@@ -367,9 +367,11 @@ def offset_samples(run):
     pattern = re.compile(r"^vos_mv = (\S+)\s*$", re.M)
     out = {}
     for folder in runs:
-        m = re.match(r"^[a-z_]+?_vicm_([-0-9.]+)_sample_\d+$", folder.name)
+        m = re.match(r"^[a-z]+(?:_[a-z]+)?(_lp_1)?_vicm_([-0-9.]+)_sample_\d+$", folder.name)
         if not m:
             raise DatasheetError(f"{folder}: not a run of the offset bench at one input CM")
+        if bool(m.group(1)) != lower:
+            continue
         found = pattern.findall(read_text(folder / "run.log"))
         if len(found) != 1:
             raise DatasheetError(f"{folder}: no single 'vos_mv = ' line (the sample did not work)")
@@ -377,7 +379,9 @@ def offset_samples(run):
             value = float(found[0])
         except ValueError:
             raise DatasheetError(f"{folder}: vos_mv = {found[0]!r}") from None
-        out.setdefault(m.group(1), []).append(value)
+        out.setdefault(m.group(2), []).append(value)
+    if not out:
+        raise DatasheetError(f"{base}: no sample runs in the {'lower' if lower else 'full'} setting{hint}")
     return out
 
 

@@ -207,6 +207,11 @@ def test_offset_samples_by_input_cm():
     assert sorted(samples["0.4"]) == [-1.5, 0.75]
 
 
+def test_offset_samples_of_the_lower_setting_kept_apart():
+    samples = datasheet.offset_samples(CASES / "offset", lower=True)
+    assert samples == {"0.0": [9.5]}
+
+
 def test_offset_sample_that_did_not_work_fails():
     with pytest.raises(DatasheetError, match="sample_1"):
         datasheet.offset_samples(CASES / "offset_broken")
