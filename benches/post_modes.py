@@ -28,17 +28,24 @@ def _event(d, name, path):
 
 def mode_change(t, cm_err, dm_err, dm_ref, t_switch):
     """(peak |CM error| after the change, time from the change until the CM is
-    within CM_BAND and the output within DM_BAND of the twin's) in V and s."""
+    within CM_BAND and the output within DM_BAND of the twin's, settled) in V, s.
+
+    An output still outside its band at the record's end, or a twin that
+    carries no signal (the end setting does not amplify), never settles: the
+    time is then the record's length after the change, a lower bound, and
+    settled is False.
+    """
     after = t >= t_switch
     if np.count_nonzero(after) < 2:
         raise measure.MeasureError(f"no record after the change at {t_switch:.4g} s")
-    if np.max(np.abs(dm_ref[after])) < SIGNAL_MIN * FULL_SCALE:
-        raise measure.MeasureError("the twin's output carries no signal after the change")
     peak = float(np.max(np.abs(cm_err[after])))
     t_end = float(t[-1])
+    no_signal = np.max(np.abs(dm_ref[after])) < SIGNAL_MIN * FULL_SCALE
+    if no_signal or abs(cm_err[-1]) > CM_BAND or abs(dm_err[-1]) > DM_BAND * FULL_SCALE:
+        return peak, t_end - t_switch, False
     t_cm = measure.power_up_time(t, cm_err, 0.0, t_switch, t_end, CM_BAND)
     t_dm = measure.power_up_time(t, dm_err, 0.0, t_switch, t_end, DM_BAND * FULL_SCALE)
-    return peak, max(t_cm, t_dm)
+    return peak, max(t_cm, t_dm), True
 
 
 def wakeup(t, outp, outn, vocm, t_pd, t_release):
@@ -65,7 +72,10 @@ def main(argv):
 
     if bench == "mode_change":
         cm_err, dm_err, dm_ref = (measure.column(d, k, str(path)) for k in ("cm_err", "dm_err", "dm_ref"))
-        peak, settle = mode_change(t, cm_err, dm_err, dm_ref, _event(d, "t_switch", path))
+        peak, settle, settled = mode_change(t, cm_err, dm_err, dm_ref, _event(d, "t_switch", path))
+        if not settled:
+            print("post_modes: not settled by the record's end, or no signal in the end setting; "
+                  "settle_us is the record's length after the change, a lower bound", file=sys.stderr)
         print(f"cm_peak_mv = {peak * 1e3:.5g}")
         print(f"settle_us = {settle * 1e6:.5g}")
     else:

@@ -38,10 +38,10 @@ def test_mode_change_takes_the_later_of_cm_and_output_in_both_orders():
     slow, fast = np.exp(-x / 2e-6), np.exp(-x / 0.5e-6)
     ref = np.full_like(t, 0.8)
     # CM slow: 30 mV to 10 mV at 2 ln 3 us; output fast
-    _, a = post_modes.mode_change(t, 0.03 * slow, 0.004 * fast, ref, 10e-6)
+    _, a, _ = post_modes.mode_change(t, 0.03 * slow, 0.004 * fast, ref, 10e-6)
     assert a == pytest.approx(2e-6 * math.log(3), rel=0.01)
     # output slow: 4 mV to 0.8 mV at 2 ln 5 us; CM fast
-    _, b = post_modes.mode_change(t, 0.03 * fast, 0.004 * slow, ref, 10e-6)
+    _, b, _ = post_modes.mode_change(t, 0.03 * fast, 0.004 * slow, ref, 10e-6)
     assert b == pytest.approx(2e-6 * math.log(5), rel=0.01)
 
 
@@ -49,18 +49,39 @@ def test_mode_change_peak_is_after_the_change_only():
     t = np.linspace(0, 20e-6, 401)
     cm = np.where(t < 10e-6, 0.2, 0.0)                      # before the change: not counted
     cm[t >= 12e-6] = np.where(t[t >= 12e-6] < 12.05e-6, -0.02, 0.0)
-    peak, settle = post_modes.mode_change(t, cm, np.zeros_like(t), np.full_like(t, 0.8), 10e-6)
+    peak, settle, settled = post_modes.mode_change(t, cm, np.zeros_like(t), np.full_like(t, 0.8), 10e-6)
+    assert settled
     assert peak == pytest.approx(0.02)
     assert 2e-6 < settle < 2.2e-6
+
+
+def test_mode_change_never_settled_is_a_lower_bound():
+    """The record's 10 us after the change, flagged, in each way of not settling."""
+    t = np.linspace(0, 20e-6, 401)
+    zero = np.zeros_like(t)
+    cases = {
+        "no signal in the end setting": (zero, zero, zero + 0.1),
+        "CM still off at the end":      (zero + 0.02, zero, zero + 0.8),
+        "output still off at the end":  (zero, zero + 0.002, zero + 0.8),
+    }
+    for name, (cm, dm, ref) in cases.items():
+        peak, settle, settled = post_modes.mode_change(t, cm, dm, ref, 10e-6)
+        assert settle == pytest.approx(10e-6), name
+        assert not settled, name
+    assert post_modes.mode_change(t, zero + 0.02, zero, zero + 0.8, 10e-6)[0] == pytest.approx(0.02)
+
+
+def test_mode_change_never_settled_prints_its_bound(tmp_path, capsys):
+    rows = ["time t_switch cm_err dm_err dm_ref"]
+    rows += [f"{k * 1e-6:.6e} 1.0e-05 0.05 0 0" for k in range(21)]
+    out = run(tmp_path, capsys, "mode_change", "\n".join(rows) + "\n")
+    assert out["settle_us"] == pytest.approx(10.0)
+    assert out["cm_peak_mv"] == pytest.approx(50.0)
 
 
 def test_mode_change_failures():
     t = np.linspace(0, 20e-6, 401)
     zero = np.zeros_like(t)
-    with pytest.raises(measure.MeasureError, match="no signal"):
-        post_modes.mode_change(t, zero, zero, zero + 0.1, 10e-6)
-    with pytest.raises(measure.MeasureError, match="not settled"):
-        post_modes.mode_change(t, zero + 0.02, zero, zero + 0.8, 10e-6)
     with pytest.raises(measure.MeasureError, match="no record"):
         post_modes.mode_change(t, zero, zero, zero + 0.8, 30e-6)
 

@@ -63,69 +63,160 @@ its layout (capacitance only) and the other four blocks as **schematic**, except
 resistor_noise (a lone resistor). signoff's table words every row "on the
 schematic" for this mixed netlist; its notes name the four blocks without a
 layout, and each run's `cells.spice` holds the extracted stage. Each figure is
-the worst over the row's conditions (vicm 0 and 0.4 where the row names them).
-The verdict of that run is SIGNOFF PASS.
+the worst at its corner over the row's conditions (vicm 0 and 0.4, both rails,
+the mismatch samples, where the row names them). The run ends SIGNOFF OPEN:
+every row that fails is in `signoff/pending` (section 10).
+
+### 3.1 Rows of the specification
+
+Every row of the specification is met at the three corners; the table lists
+them in the full setting (LP low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function: gain error, 20 kHz, 1.6 Vppd | <= 1 % | 0.010 % | 0.008 % | 0.019 % | met |
-| output CM error while amplifying | <= 10 mV | 0.92 mV | 0.85 mV | 1.11 mV | met |
-| supply current, idle, from a transient | <= 1.2 mA (tt) | 1.017 mA | - | - | met |
-| THD, 1.6 Vppd, 20 kHz | <= -75 dBc | -104.8 dBc | -107.9 dBc | -91.5 dBc | met |
-| open-loop DC gain | >= 78 dB | 100.3 dB | 102.4 dB | 95.1 dB | met |
-| DM phase margin | >= 55 deg | 69.3 deg | 72.2 deg | 64.2 deg | met |
-| CM phase margin | >= 45 deg | 60.9 deg | 62.1 deg | 57.3 deg | met |
-| 0.1 % settling, 1 V differential step | <= 400 ns | 113.5 ns | 123.2 ns | 109.1 ns | met |
-| dynamic range, 100 Hz-1 MHz (.noise) | >= 68 dB | 71.4 dB | 71.9 dB | 71.1 dB | met |
-| offset sigma, 30 fixed-seed samples | <= 3 mV | 1.50 mV | 1.56 mV | 1.41 mV | met |
-| bias start-up, ramps 1 us / 100 us / 10 ms | >= 1 uA | 4.98 uA | 3.58 uA | 7.24 uA | met |
-| model settling against transistors | <= 10 % | 1.89 % | 0.26 % | 3.98 % | met |
-| stretch: THD at tt | <= -85 dBc | -105.0 dBc | | | met (gates nothing) |
-| stretch: dynamic range | >= 74 dB | 71.4 dB | 71.9 dB | 71.1 dB | missed (gates nothing) |
+| gain error, 20 kHz, 1.6 Vppd (function) | <= 1 % | 0.00997 | 0.008 | 0.019 | met |
+| output CM error while amplifying (output_cm) | <= 10 mV | 1.22 | 1.22 | 1.4 | met |
+| supply current, idle, from a transient (supply_current) | <= 1.2 mA | 1.09 | - | - | met |
+| THD, 1.6 Vppd, 20 kHz (thd) | <= -75 dBc | -104.8 | -107.8 | -91.4 | met |
+| open-loop DC gain (dc_gain) | >= 78 dB | 100.3 | 102.4 | 95.1 | met |
+| DM phase margin (pm_dm) | >= 55 deg | 69.3 | 72.2 | 64.1 | met |
+| CM phase margin (pm_cm) | >= 45 deg | 59.9 | 62 | 55.5 | met |
+| 0.1 % settling, 1 V differential step (settle) | <= 400 ns | 113.3 | 124.2 | 109.2 | met |
+| dynamic range, 100 Hz-1 MHz (.noise) (dynamic_range) | >= 68 dB | 71.4 | 71.9 | 71.1 | met |
+| offset sigma, 30 fixed-seed samples (offset) | <= 3 mV | 1.21 | 1.26 | 1.15 | met |
+| bias start-up, ramps 1 us / 100 us / 10 ms (startup) | >= 1 uA | 4.98 | 3.58 | 7.24 | met |
+| model settling against transistors (model_settle) | <= 10 % | 2.04 | 0.0637 | 4.09 | met |
+| stretch: THD at tt (thd_stretch) | <= -85 dBc | -105.0 | - | - | met (gates nothing) |
+| stretch: dynamic range (dynamic_range_stretch) | >= 74 dB | 71.4 | 71.9 | 71.1 | missed (gates nothing) |
 
-The project's own rows, from the same run, are listed next.
+### 3.2 The project's own rows
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| headroom: least Vds - Vdsat over every stage (op) | >= 50 mV | 91.9 mV | 82.1 mV | 96.1 mV |
-| bias replicas: worst group current over its design value | <= 3 % | 1.18 % | 1.51 % | 1.40 % |
-| output CM error, 30 mismatch samples, every sample | <= 10 mV | 4.38 mV | 4.38 mV | 4.58 mV |
-| gain error, 30 mismatch samples, every sample | <= 1 % | 0.41 % | - | - |
-| recovery from either rail, 1 us ramp | <= 10 mV | 0.92 mV | 0.85 mV | 1.11 mV |
-| power-up: VDD final to output CM within 10 mV | <= 12 us | 4.6 us | 11.2 us | 1.0 us |
-| start-up from a held-off core | >= 1 uA | 4.98 uA | 3.58 uA | 7.24 uA |
-| start-up injector once running | <= 0.01 uA | 5e-8 uA | 3e-11 uA | 2e-5 uA |
-| current into VOCM | <= 1 nA | 2e-9 nA | 2e-6 nA | 8e-10 nA |
-| one res_high_po unit's .noise over 4kTR | 0.95-1.05 | 1.000 | 1.000 | 1.000 |
+The project's own rows for the full setting, the recovery from overload and
+the mode pins' currents are listed next.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| least Vds - Vdsat over every stage (op) (headroom) | >= 50 mV | 91.9 | 82.4 | 95.8 | met |
+| worst group current over its design value (bias_replicas) | <= 3 % | 1.18 | 1.51 | 1.4 | met |
+| output CM error, 30 mismatch samples (output_cm_mismatch) | <= 10 mV | 4.38 | 4.46 | 4.54 | met |
+| gain error, 30 mismatch samples (gain_mismatch) | <= 1 % | 0.352 | - | - | met |
+| output CM 29 us after release from either rail (recover) | <= 10 mV | 1.21 | 1.22 | 1.39 | met |
+| release from a rail to CM within 10 mV, both settings (recover_time) | <= 2 us | 2.74 | 3.44 | 1.79 | missed, pending |
+| trim's rest inside its window, 30 samples, both settings (trim_window) | >= 0 % | 15.7 | 6.94 | 20.6 | met |
+| power-up, VDD final to output CM within 10 mV (power_up) | <= 12 us | 2.73 | 3.97 | 0.429 | met |
+| start-up from a held-off core (startup_held) | >= 1 uA | 4.98 | 3.58 | 7.24 | met |
+| start-up injector once running (startup_release) | <= 0.01 uA | 4.8e-08 | 3.3e-11 | 1.8e-05 | met |
+| DM phase margin at vicm 0 and 0.4 (pm_dm_vicm) | >= 55 deg | 69.1 | 71.9 | 64 | met |
+| CM phase margin at vicm 0 and 0.4 (pm_cm_vicm) | >= 45 deg | 59.9 | 61.4 | 55.5 | met |
+| open-loop DC gain at vicm 0 and 0.4 (dc_gain_vicm) | >= 78 dB | 100.2 | 102.3 | 94.9 | met |
+| current into VOCM (vocm_load) | <= 1 nA | 2.1e-04 | 2.7e-04 | 1.8e-04 | met |
+| current into LP (lp_load) | <= 1 nA | 7.8e-05 | 7.5e-05 | 2.6e-09 | met |
+| current into PD (pd_load) | <= 1 nA | 1.8e-13 | 2.2e-13 | 2.4e-11 | met |
+| one res_high_po unit's .noise over 4kTR (resistor_noise) | 0.95 to 1.05 | 1 | 1 | 1 | met |
+
+### 3.3 Lower-current setting
+
+With LP high the bias lines and the CM trim run on half their current; the
+rows below repeat the full setting's at `lp = 1`.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| supply current (supply_current_lp) | <= 0.6 mA | 0.567 | - | - | met |
+| THD, 1.6 Vppd, 20 kHz (thd_lp) | <= -75 dBc | -96.7 | -85.9 | -97.9 | met |
+| open-loop DC gain (dc_gain_lp) | >= 78 dB | 101.9 | 102.2 | 97 | met |
+| DM phase margin (pm_dm_lp) | >= 55 deg | 74.5 | 75.6 | 71.2 | met |
+| CM phase margin (pm_cm_lp) | >= 45 deg | 62.8 | 64 | 60.1 | met |
+| 0.1 % settling (settle_lp) | <= 400 ns | 228.5 | 317.1 | 128.3 | met |
+| dynamic range (dynamic_range_lp) | >= 68 dB | 69 | 69.5 | 68.7 | met |
+| offset sigma, 30 samples (offset_lp) | <= 3 mV | 1.4 | 1.46 | 1.3 | met |
+| bias start-up (startup_lp) | >= 1 uA | 4.98 | 3.58 | 7.24 | met |
+| output CM error while amplifying (output_cm_lp) | <= 10 mV | 1.64 | 1.64 | 1.87 | met |
+| least Vds - Vdsat (headroom_lp) | >= 50 mV | 142.8 | 106.6 | 92.1 | met |
+| worst group current over its design value (bias_replicas_lp) | <= 3 % | 1.05 | 1.68 | 1.3 | met |
+| power-up (power_up_lp) | <= 12 us | 4.99 | 7.56 | 2.93 | met |
+
+### 3.4 Change of setting, power-down and wake-up
+
+The mode_change bench toggles LP while amplifying 1.6 Vppd at 20 kHz, at a
+signal peak and at a zero crossing, in both directions. pd_current reads the
+supply 10 us after PD with G2 at rest or forced to either end; wakeup
+releases PD after 50 ns, 100 us and 2 ms in both settings, and with LP
+changed at release.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| peak output-CM excursion at a change of setting (mode_cm_peak) | <= 50 mV | 930.5 | 772.5 | 744.0 | missed, pending |
+| change of setting to CM within 10 mV and output within 0.1 % (mode_settle) | <= 5 us | 3.2 | 4.71 | 2.91 | met |
+| integrator state before against after (mode_g2_shift) | <= 10 mV | 0.761 | 1.57 | 4.06 | met |
+| least core current through the change (mode_core_current) | >= 1 uA | 4.79 | 3.42 | 7.06 | met |
+| supply current in power-down, G2 at rest or wound (pd_current) | <= 1 uA | 0.0141 | - | - | met |
+| wake-up to output CM within 10 mV (wake_time) | <= 10 us | 5.92 | 7.71 | 4.32 | met |
+| wake-up with LP changed at release (wake_time_lp_change) | <= 10 us | 5.93 | 7.68 | 4.32 | met |
+| least output during wake-up (wake_out_min) | >= -0.1 V | 0.0285 | 0.00944 | 0.0648 | met |
+| least output, LP changed at release (wake_out_min_lp_change) | >= -0.1 V | 0.0344 | 0.0505 | 0.0667 | met |
+| least core current during wake-up (wake_core_current) | >= 1 uA | 4.98 | 3.57 | 7.28 | met |
+| least core current, LP changed at release (wake_core_current_lp_change) | >= 1 uA | 4.98 | 3.57 | 7.28 | met |
+
+### 3.5 Model against the transistors
 
 The model's rows come from the benches `model` and `model_thd`, which fit the
-model at the corner and run it in Icarus beside the transistors (hailin_fc
-extracted).
+model at the corner and setting and run it in Icarus beside the transistors.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| model's own phase margin (model_pm) | >= 55 deg | 69.3 deg | 72.4 deg | 64.1 deg |
-| model's own 0.1 % settling (model_settle_time) | <= 400 ns | 115.3 ns | 119.3 ns | 112.5 ns |
-| model PM less stb_dm PM, absolute (model_loop_match) | <= 0.3 deg | 0.07 deg | 0.23 deg | 0.07 deg |
-| transistors' 0.9 and 1.1 mV settling apart (model_band_check) | <= 5 % | 2.1 % | 1.3 % | 4.2 % |
-| model less transistor THD, 2/20/100 kHz at 1.6 Vppd (thd_agreement) | <= 3 dB | 2.44 dB | 1.33 dB | 0.14 dB |
-| model less transistor THD, 1 MHz at 1.6 Vppd (thd_agreement_1mhz) | <= 3 dB | 1.11 dB | 1.58 dB | 0.00 dB |
-| model less transistor THD, 0.2 and 2.4 Vppd at 20 kHz (thd_agreement_amplitude) | <= 3 dB | 2.68 dB | 1.22 dB | 1.85 dB |
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| model's own phase margin (model_pm) | >= 55 deg | 69.3 | 72.4 | 64.1 | met |
+| model's own 0.1 % settling (model_settle_time) | <= 400 ns | 115.3 | 119.9 | 112.8 | met |
+| model PM less stb_dm PM, absolute (model_loop_match) | <= 0.3 deg | 0.069 | 0.229 | 0.0695 | met |
+| transistors' 0.9 and 1.1 mV settling apart (model_band_check) | <= 5 % | 2.08 | 1.39 | 3.92 | met |
+| model settling against transistors, lower setting (model_settle_lp) | <= 10 % | 3.51 | 0.586 | 6.51 | met |
+| model less transistor THD, 2/20/100 kHz (thd_agreement) | <= 3 dB | 2.51 | 1.33 | 0.458 | met |
+| model less transistor THD, 1 MHz (thd_agreement_1mhz) | <= 3 dB | 1.78 | 1.6 | 0.233 | met |
+| model less transistor THD, 0.2 to 2.4 Vppd (thd_agreement_amplitude) | <= 3 dB | 6.3 | 1.45 | 3.05 | missed, pending |
+| model less transistor kickback error (model_kickback) | <= 10 % | 7.4 | 9.4 | 3.58 | met |
+| model less transistor output swing (model_swing) | <= 3 % | 0.149 | 0.235 | 0.0793 | met |
+
+The datasheet's own rows (benches char_ac and char_vocm, and the model
+benches' transistor runs) are listed next.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| closed-loop -3 dB bandwidth (bandwidth) | >= 2 MHz | 10.5 | 7.82 | 14.8 | met |
+| differential input impedance (input_impedance) | >= 8 kohm | 10 | 11 | 9.1 | met |
+| output noise density (noise_density) | <= 150 nV/rtHz | 71.8 | 68.8 | 73 | met |
+| CMRR, 30 mismatch samples (cmrr) | >= 50 dB | 45.2 | - | - | missed, pending |
+| PSRR, 30 mismatch samples (psrr) | >= 50 dB | 74.2 | - | - | met |
+| lowest VOCM the output CM follows (vocm_low) | <= 0.6 V | 0.65 | 0.65 | 0.6 | missed, pending |
+| highest VOCM the output CM follows (vocm_high) | >= 1 V | 1.15 | 0.95 | 1.35 | missed, pending |
+| output swing (output_swing) | >= 2.4 Vppd | 3.42 | 3.1 | 3.7 | met |
+| slew rate, rising (slew_rise) | >= 10 V/us | 40.7 | 30.3 | 58.2 | met |
+| slew rate, falling (slew_fall) | >= 10 V/us | 40.7 | 30.3 | 58.2 | met |
+
+### 3.6 Planted faults, the drawn stage and CI
 
 The planted fault `cc_sense_size` (Cc drawn at 1.5 pF) takes the model's phase
-margin to 46.9 / 51.4 / 39.6 deg and is caught by model_pm at every corner,
-while model_settle still agrees within 1.5 %.
+margin to 46.9 / 51.5 / 39.5 deg at tt / ss_cold / ff_hot and is caught by
+model_pm at every corner. `cc_other_side` (Cc to the wrong side) takes pm_dm
+to -72.2 / -69.2 / -72.2 deg and is caught. `mode_half_left_on` (the VBN
+feed's cut half left connected in the lower setting) holds the outputs at a
+rail in that setting, so mode_settle reads the record's 10 us after the
+change, a lower bound, and catches it at every corner.
 
 The drawn stage's own run (`signoff run signoff/hailin_fc.toml`, same CI run)
 ends SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic, an LVS
 match, C extraction, the stage's transconductance 1.14 / 1.01 / 1.32 mS at
 tt / ss_cold / ff_hot (>= 1 mS), and the layout fault caught by LVS. The cell
-is 22,732 um^2 with 2,361 fF of wiring capacitance. The circuit fault
-(`cc_other_side`) takes pm_dm to -66 to -69 deg at the three corners and is
-caught. The crossings (`make crossings`, doc/crossings.md) meet every row at
-twelve corners except the 10 ms recovery with the outputs held at VDD at
-ss_cold (11.4 mV against 10 mV), which stays in `signoff/pending`. `.ci/run`
-took 17 min 54 s on 8 cores, most of it the model's fit and its THD runs.
+is 22,732 um^2 with 2,361 fF of wiring capacitance. The crossings
+(`make crossings`, doc/crossings.md) were last run in full before the modes;
+their 10 ms recovery row is in `signoff/pending`. The 300-sample offset run
+of `make crossings` was rerun on 2026-12-22: sigma 1.43 to 1.50 mV over
+vicm 0, 0.2 and 0.4 in the full setting and 1.63 to 1.69 mV in the lower one
+(limit 3 mV).
+
+`.ci/run` took 72 min on 8 cores in its run of 2026-12-22, with the
+300-sample offset run beside it for its first 35 min. The spec check takes
+about 32 min alone, led by model_thd (14 min a corner, its fit's decks two
+at a time), and the faults 16 to 24 min, led by the settings fault's
+mode-change runs at 3 to 5 min each, two at a time.
 
 ## 4. How to run
 

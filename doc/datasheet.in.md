@@ -11,7 +11,8 @@ hailin is a fully differential ADC driver for sky130A, built from 1.8 V devices
 only. It takes a low-side shunt signal whose common mode lies between 0 and
 0.4 V, amplifies it by +4 and drives the ADC's 2 pF sampling capacitors with
 1.6 Vppd around an output common mode of 0.8 V. The gain is set on chip by a
-res_high_po network. The offset is untrimmed and there is no logic.
+res_high_po network. The offset is untrimmed. The mode pins drive transistor
+inverters inside the blocks; there are no standard cells.
 
 The amplifier has five blocks: a beta-multiplier bias generator with start-up,
 a folded-cascode first stage with a PMOS input pair, a common-source second

@@ -25,13 +25,23 @@ network. The block diagram follows.
  hailin_bias (beta multiplier + start-up) ──► VBP VBPC VBPT VBN VBNC VBNT to the stages
 ```
 
-A real-number SystemVerilog model with the same pins (VDD as a real) stands in
-for the transistors in chip simulation. It holds the feedback network with the
-summing node's pole, stage 1 with its slew limits, stage 2 with its Miller
-capacitor, nulling resistor and odd terms of third, fifth and seventh order,
-the output swing limits and the
-common-mode loop, stepped at 0.1 ns. Its parameters are fitted from block
-benches at each corner, and its rows in section 4 are marked "model".
+A real-number SystemVerilog model (`model/hailin.sv`) with the pins of the top
+cell, each a real, stands in for the transistors in chip simulation. It holds
+the feedback network with the summing node's pole, stage 1 with its slew
+limits, stage 2 with its Miller capacitor, nulling resistor and odd terms of
+third, fifth and seventh order, each output's swing limits relative to VSS and
+the common-mode loop, stepped at 0.1 ns. Its parameters are fitted from block
+benches at each corner and setting, and one file for each is committed in
+`model/params/`, chosen per instance. In power-down, or with the supply below
+its power-on threshold, the outputs follow the feedback network and the
+model's states are reset; it wakes up in the fitted time. A load that draws
+charge (an ADC's sampling capacitor) drives the ports IOUTP and IOUTN, so the
+closed-loop output impedance acts on it. The model reads those currents one
+step late, so the load's own time constant (switch resistance times its
+capacitance) should span several 0.1 ns steps. The model warns when the supply,
+the input common mode, VOCM or a pin leaves its range, and holds the last
+finite value of an input that is not a number. Its rows in section 6 are
+marked "model".
 
 ## 2. Pins
 
@@ -44,10 +54,24 @@ The top cell is `hailin` in `ip/hailin.spice`. Its pins are listed below.
 | INP, INN | input | differential input; OUTP - OUTN = +4 (INP - INN) |
 | OUTP, OUTN | output | differential output, 0.4 to 1.2 V each, into 2 pF |
 | VOCM | input | output common-mode reference; a gate only, with no DC load |
+| LP | input | lower-current setting at VDD, full setting at VSS; a gate only |
+| PD | input | power-down at VDD; a gate only |
 
-## 3. Operating conditions
+## 3. Absolute maximum ratings
 
-The characteristics in section 4 hold over the conditions below. Every bench
+The ratings below are the edges of what was simulated. Beyond them nothing is
+claimed: no stress, breakdown or ageing figure of the kit was applied.
+
+| Rating | Minimum | Maximum | Reason |
+|---|---|---|---|
+| Supply VDD - VSS (V) | 0 | 1.98 | the highest supply of any corner |
+| INP, INN, VOCM, LP, PD (V) | VSS - 0.3 | VDD + 0.3 | junctions to the wells stay off; the model warns beyond it |
+| OUTP, OUTN, driven from outside (V) | VSS - 0.3 | VDD + 0.3 | the same junctions |
+| Junction temperature (C) | -40 | 125 | the corners' range |
+
+## 4. Recommended operating conditions
+
+The characteristics in section 6 hold over the conditions below. Every bench
 drives the inputs from 1 kohm per side, feeds VOCM through 1 kohm and loads
 each output with 2 pF to VSS.
 
@@ -68,56 +92,121 @@ The operating conditions follow from these corners and from the benches.
 | Input common mode (V) | 0 | 0.2 | 0.4 |
 | Load, each output to VSS (pF) | | 2 | |
 | Source resistance, each input (kohm) | | 1 | |
-| VOCM (V) | | 0.8 | |
+| VOCM (V) | 0.65 | 0.8 | 0.95 |
+| LP, PD (static CMOS levels) | VSS | | VDD |
 
-## 4. Characteristics
+The VOCM range is where the output common mode follows VOCM within 10 mV at
+every corner (rows vocm_low and vocm_high). A full-scale output also needs 0.4 V
+between VOCM and each output's limit (row output_swing).
 
-Every value below comes from the last `signoff run signoff/hailin.toml`. Typical is the worst value at
-tt over the row's conditions (input common mode 0 and 0.4 V, supply ramps, mismatch
-samples), and Worst is the worst value over every corner with the conditions where it
-occurs. Source "extracted" means that hailin_fc is simulated from its layout
+## 5. Modes
+
+The amplifier has three modes, set by two static CMOS pins. The current is the idle
+supply current at tt, and the time is the worst over the corners: the power-up time
+from the supply ramp in the two settings, and the wake-up time from PD released in
+power-down.
+
+| Mode | Pins | Supply current (tt) | Time to the output CM within 10 mV (worst) |
+|---|---|---|---|
+| Full setting | LP low, PD low | 1.093 mA (tt) | 3.971 us (ss_cold vicm=0.4) |
+| Lower setting | LP high, PD low | 0.5667 mA (tt lp=1 vicm=0.0) | 7.561 us (ss_cold lp=1 vicm=0.4) |
+| Power-down | PD high | 0.01405 uA (tt hold=-1 lp=1) | 7.71 us (ss_cold lp=1 tdown=100u) |
+
+## 6. Characteristics
+
+Every value below comes from the last `signoff run signoff/hailin.toml`. Min and Max are the lowest and
+highest values over every corner and condition (input common mode 0 and 0.4 V, supply
+ramps, settings, mismatch samples), each with the corner and condition where it occurs.
+Typical is the median at tt over the row's conditions. Source "extracted" means that
+hailin_fc is simulated from its layout
 (capacitance only) and the other four blocks as schematic, since hailin_fc is the only
-drawn block. Rows from `model` come from the real-number model. The rows of the
-specification come first, then the project's own rows.
+drawn block. Source "model" marks a figure of the real-number model; the model
+benches' transistor figures (slew, swing) carry their netlist's source. The rows of
+the specification come first, then the project's own rows.
 
-| Parameter | Limit | Typical (tt) | Worst (where) | Source | Status | Run |
-|---|---|---|---|---|---|---|
-| Whole amplifier from a supply ramp, 20 kHz 1.6 Vppd: \|gain/4 - 1\|, typical (`function_tt`) | <= 1 % | 0.009835 % | 0.009835 % (tt) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Whole amplifier from a supply ramp, 20 kHz 1.6 Vppd: \|gain/4 - 1\|, over input common mode (`function`) | <= 1 % | 0.009967 % | 0.0189 % (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Output common mode against the VOCM pin (0.8 V) while amplifying, \|error\| (`output_cm`) | <= 10 mV | 0.9152 mV | 1.114 mV (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Idle supply current, taken from a transient, typical (`supply_current`) | <= 1.2 mA | 1.017 mA | 1.017 mA (tt) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Closed-loop THD, 1.6 Vppd output, 20 kHz, extracted first stage (`thd`) | <= -75 dBc | -104.8 dBc | -91.52 dBc (ff_hot vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, thd |
-| Open-loop differential DC gain, with the feedback network's loading (`dc_gain`) | >= 78 dB | 100.3 dB | 95.12 dB (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, ol |
-| Phase margin of the differential loop, extracted first stage (`pm_dm`) | >= 55 deg | 69.26 deg | 64.16 deg (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, stb_dm |
-| Phase margin of the common-mode loop, extracted first stage (`pm_cm`) | >= 45 deg | 60.93 deg | 57.33 deg (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, stb_cm |
-| 1 V differential output step to 0.1%, extracted first stage (`settle`) | <= 400 ns | 113.5 ns | 123.2 ns (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, settle |
-| Full-scale sine rms over output noise from 100 Hz to 1 MHz (.noise, sources included) (`dynamic_range`) | >= 68 dB | 71.41 dB | 71.09 dB (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, noise |
-| Untrimmed input offset, sigma of fixed-seed mismatch samples (`offset`) | <= 3 mV | 1.504 mV | 1.564 mV (ss_cold, sigma of 30 samples) | extracted | met | `signoff run signoff/hailin.toml`, offset |
-| Bias generator reference current after a supply ramp from zero (a stuck generator carries nA) (`startup`) | >= 1 uA | 4.976 uA | 3.578 uA (ss_cold tramp=1u) | extracted | met | `signoff run signoff/hailin.toml`, startup |
-| Real-number model's 0.1% settling time against the transistors' at the same corner, \|error\| (`model_settle`) | <= 10 % | 1.888 % | 3.985 % (ff_hot) | model | met | `signoff run signoff/hailin.toml`, model |
-| Closed-loop THD, 1.6 Vppd, 20 kHz, typical (stretch) (`thd_stretch`) | <= -85 dBc | -105 dBc | -105 dBc (tt) | extracted | stretch, met | `signoff run signoff/hailin.toml`, thd |
-| Dynamic range, 100 Hz to 1 MHz (stretch) (`dynamic_range_stretch`) | >= 74 dB | 71.41 dB | 71.09 dB (ff_hot) | extracted | stretch, missed | `signoff run signoff/hailin.toml`, noise |
-| Least Vds - Vdsat over every stage's transistors, idle, from a transient (DR-10) (`headroom`) | >= 50 mV | 91.89 mV | 82.11 mV (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, op |
-| Output CM error 28 us after a forced overload to either rail during a 1 us supply ramp (DR-11) (`recover`) | <= 10 mV | 0.9152 mV | 1.114 mV (ff_hot rail=0 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, recover |
-| Start-up injector current once the core runs: it lets go (`startup_release`) | <= 0.01 uA | 4.779e-8 uA | 1.799e-5 uA (ff_hot tramp=1u) | extracted | met | `signoff run signoff/hailin.toml`, startup |
-| One res_high_po_1p41 unit's .noise density over sqrt(4kTR): poly resistors make noise in ngspice (`resistor_noise`) | >= 0.95 and <= 1.05 | 1 | 1 (tt) | schematic | met | `signoff run signoff/hailin.toml`, resnoise |
-| Current into the VOCM pin, idle: a gate only, no divider or DC load on the ADC's reference (`vocm_load`) | <= 1 nA | 1.669e-9 nA | 1.507e-6 nA (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Output CM error at idle under 30 fixed-seed mismatch samples, every sample (LR-1) (`output_cm_mismatch`) | <= 10 mV | 4.382 mV | 4.583 mV (ff_hot sample 30) | extracted | met | `signoff run signoff/hailin.toml`, cm_mismatch |
-| Worst \|current / design value - 1\| over the current-source groups, design value = finger ratio x replica current (LR-2) (`bias_replicas`) | <= 3 % | 1.177 % | 1.513 % (ss_cold vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, op |
-| Core current 50 us after the core, held off by initial conditions at full supply, is released (LR-5) (`startup_held`) | >= 1 uA | 4.976 uA | 3.578 uA (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, startup_hold |
-| Closed-loop DC gain at the pins, \|gain/4 - 1\|, every one of 30 fixed-seed mismatch samples (LR-4) (`gain_mismatch`) | <= 1 % | 0.4081 % | 0.4081 % (tt sample 17) | extracted | met | `signoff run signoff/hailin.toml`, gain |
-| VDD final to the output CM held within 10 mV of VOCM; 12 us leaves the internal nodes 7 us to finish before main reads its idle figures, 19 us after the supply (`power_up`) | <= 12 us | 4.582 us | 11.18 us (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Phase margin of the model's own loop from its fitted parameters, against the specification's pm_dm: an absolute figure of the model (PR-4) (`model_pm`) | >= 55 deg | 69.33 deg | 64.09 deg (ff_hot) | model | met | `signoff run signoff/hailin.toml`, model |
-| The model's own 0.1% settling time of the settle bench's 1 V step, against the specification's 400 ns (PR-4) (`model_settle_time`) | <= 400 ns | 115.3 ns | 119.3 ns (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
-| \|model PM - stb_dm PM\| at the same corner: the fitted poles reproduce the transistors' loop (PR-1) (`model_loop_match`) | <= 0.3 deg | 0.06897 deg | 0.2332 deg (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
-| Transistors' settling times to 0.9 and 1.1 mV differ by at most 5% of the 1 mV one, so model_settle is not read on a jump (PR-1) (`model_band_check`) | <= 5 % | 2.099 % | 4.186 % (ff_hot) | model | met | `signoff run signoff/hailin.toml`, model |
-| Worst \|model THD - transistor THD\| at 1.6 Vppd over 2, 20 and 100 kHz: bounds the sweep against frequency (R2-1, PR-2) (`thd_agreement`) | <= 3 dB | 2.437 dB | 2.437 dB (tt) | model | met | `signoff run signoff/hailin.toml`, model_thd |
-| \|model THD - transistor THD\| at 1.6 Vppd and 1 MHz: carries the sweep against frequency past 100 kHz, same tolerance (`thd_agreement_1mhz`) | <= 3 dB | 1.105 dB | 1.578 dB (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model_thd |
-| Worst \|model THD - transistor THD\| at 20 kHz, 0.2 and 2.4 Vppd: with the 1.6 Vppd point, bounds the sweep against amplitude, same tolerance (`thd_agreement_amplitude`) | <= 3 dB | 2.682 dB | 2.682 dB (tt) | model | met | `signoff run signoff/hailin.toml`, model_thd |
+| Parameter | Limit | Min (where) | Typical (tt) | Max (where) | Source | Status | Run |
+|---|---|---|---|---|---|---|---|
+| Whole amplifier from a supply ramp, 20 kHz 1.6 Vppd: \|gain/4 - 1\|, typical (`function_tt`) | <= 1 % | 0.009834 % (tt) | 0.009834 % | 0.009834 % (tt) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Whole amplifier from a supply ramp, 20 kHz 1.6 Vppd: \|gain/4 - 1\|, over input common mode (`function`) | <= 1 % | 0.007787 % (ss_cold vicm=0.4) | 0.00984 % | 0.01898 % (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Output common mode against the VOCM pin (0.8 V) while amplifying, \|error\| (`output_cm`) | <= 10 mV | 1.206 mV (ss_cold vicm=0.4) | 1.219 mV | 1.397 mV (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Idle supply current, taken from a transient, typical (`supply_current`) | <= 1.2 mA | 1.093 mA (tt) | 1.093 mA | 1.093 mA (tt) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Closed-loop THD, 1.6 Vppd output, 20 kHz, extracted first stage (`thd`) | <= -75 dBc | -107.9 dBc (ss_cold vicm=0.4) | -105 dBc | -91.44 dBc (ff_hot vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, thd |
+| Open-loop differential DC gain, with the feedback network's loading (`dc_gain`) | >= 78 dB | 95.09 dB (ff_hot) | 100.3 dB | 102.4 dB (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, ol |
+| Phase margin of the differential loop, extracted first stage (`pm_dm`) | >= 55 deg | 64.14 deg (ff_hot) | 69.26 deg | 72.21 deg (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, stb_dm |
+| Phase margin of the common-mode loop, extracted first stage (`pm_cm`) | >= 45 deg | 55.51 deg (ff_hot) | 59.93 deg | 62.03 deg (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, stb_cm |
+| 1 V differential output step to 0.1%, extracted first stage (`settle`) | <= 400 ns | 107.4 ns (ff_hot vicm=0.4) | 113 ns | 124.2 ns (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, settle |
+| Full-scale sine rms over output noise from 100 Hz to 1 MHz (.noise, sources included) (`dynamic_range`) | >= 68 dB | 71.09 dB (ff_hot) | 71.41 dB | 71.85 dB (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, noise |
+| Untrimmed input offset, sigma of fixed-seed mismatch samples (`offset`) | <= 3 mV | 1.151 mV (ff_hot, sigma of 30 samples) | 1.214 mV | 1.256 mV (ss_cold, sigma of 30 samples) | extracted | met | `signoff run signoff/hailin.toml`, offset |
+| Bias generator reference current after a supply ramp from zero (a stuck generator carries nA) (`startup`) | >= 1 uA | 3.578 uA (ss_cold tramp=1u) | 4.976 uA | 7.237 uA (ff_hot tramp=1u) | extracted | met | `signoff run signoff/hailin.toml`, startup |
+| Real-number model's 0.1% settling time against the transistors' at the same corner, \|error\| (`model_settle`) | <= 10 % | 0.0637 % (ss_cold) | 2.042 % | 4.095 % (ff_hot) | model | met | `signoff run signoff/hailin.toml`, model |
+| Closed-loop THD, 1.6 Vppd, 20 kHz, typical (stretch) (`thd_stretch`) | <= -85 dBc | -105 dBc (tt) | -105 dBc | -105 dBc (tt) | extracted | stretch, met | `signoff run signoff/hailin.toml`, thd |
+| Dynamic range, 100 Hz to 1 MHz (stretch) (`dynamic_range_stretch`) | >= 74 dB | 71.09 dB (ff_hot) | 71.41 dB | 71.85 dB (ss_cold) | extracted | stretch, missed | `signoff run signoff/hailin.toml`, noise |
+| Closed-loop THD, 1.6 Vppd output, 20 kHz, lower setting (`thd_lp`) | <= -75 dBc | -98.61 dBc (tt lp=1 vicm=0.4) | -97.68 dBc | -85.86 dBc (ss_cold lp=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, thd |
+| Open-loop differential DC gain, lower setting (`dc_gain_lp`) | >= 78 dB | 96.97 dB (ff_hot lp=1) | 101.9 dB | 102.2 dB (ss_cold lp=1) | extracted | met | `signoff run signoff/hailin.toml`, ol |
+| Phase margin of the differential loop, lower setting (`pm_dm_lp`) | >= 55 deg | 71.22 deg (ff_hot lp=1) | 74.48 deg | 75.61 deg (ss_cold lp=1) | extracted | met | `signoff run signoff/hailin.toml`, stb_dm |
+| Phase margin of the common-mode loop, lower setting (`pm_cm_lp`) | >= 45 deg | 60.1 deg (ff_hot lp=1) | 62.85 deg | 63.99 deg (ss_cold lp=1) | extracted | met | `signoff run signoff/hailin.toml`, stb_cm |
+| 1 V differential output step to 0.1%, lower setting (`settle_lp`) | <= 400 ns | 119.5 ns (ff_hot lp=1 vicm=0.0) | 223.8 ns | 317.1 ns (ss_cold lp=1 vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, settle |
+| Full-scale sine rms over output noise from 100 Hz to 1 MHz (.noise, sources included), lower setting (`dynamic_range_lp`) | >= 68 dB | 68.75 dB (ff_hot lp=1) | 68.96 dB | 69.49 dB (ss_cold lp=1) | extracted | met | `signoff run signoff/hailin.toml`, noise |
+| Untrimmed input offset, sigma of fixed-seed mismatch samples, lower setting (`offset_lp`) | <= 3 mV | 1.302 mV (ff_hot lp=1, sigma of 30 samples) | 1.405 mV | 1.462 mV (ss_cold lp=1, sigma of 30 samples) | extracted | met | `signoff run signoff/hailin.toml`, offset |
+| Bias generator reference current after a supply ramp from zero, lower setting (`startup_lp`) | >= 1 uA | 3.578 uA (ss_cold lp=1 tramp=1u) | 4.976 uA | 7.237 uA (ff_hot lp=1 tramp=1u) | extracted | met | `signoff run signoff/hailin.toml`, startup |
+| Output common mode against the VOCM pin while amplifying, \|error\|, lower setting (`output_cm_lp`) | <= 10 mV | 1.629 mV (ss_cold lp=1 vicm=0.4) | 1.64 mV | 1.871 mV (ff_hot lp=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Least Vds - Vdsat over every stage's transistors, idle, from a transient, lower setting (`headroom_lp`) | >= 50 mV | 92.08 mV (ff_hot lp=1 vicm=0.0) | 142.8 mV | 142.8 mV (tt lp=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, op |
+| Worst \|current / design value - 1\| over the current-source groups, lower setting (`bias_replicas_lp`) | <= 3 % | 0.9211 % (tt lp=1 vicm=0.4) | 0.9866 % | 1.684 % (ss_cold lp=1 vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, op |
+| VDD final to the output CM held within 10 mV of VOCM, lower setting (`power_up_lp`) | <= 12 us | 2.725 us (ff_hot lp=1 vicm=0.0) | 4.953 us | 7.561 us (ss_cold lp=1 vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Idle supply current in the lower setting, taken from a transient, typical (`supply_current_lp`) | <= 0.6 mA | 0.5663 mA (tt lp=1 vicm=0.4) | 0.5665 mA | 0.5667 mA (tt lp=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Peak output-CM excursion after a change of setting while amplifying 1.6 Vppd at 20 kHz (`mode_cm_peak`) | <= 50 mV | 420.7 mV (ff_hot lp_end=0 phase=90) | 679.1 mV | 930.5 mV (tt lp_end=0 phase=0) | extracted | pending | `signoff run signoff/hailin.toml`, mode_change |
+| Change of setting to the output CM within 10 mV of VOCM and the output within 0.1 % of its signal (last entry into the band) (`mode_settle`) | <= 5 us | 1.303 us (ff_hot lp_end=0 phase=90) | 2.548 us | 4.707 us (ss_cold lp_end=0 phase=0) | extracted | met | `signoff run signoff/hailin.toml`, mode_change |
+| Integrator state G2 after a change of setting against before (`mode_g2_shift`) | <= 10 mV | 0.7485 mV (tt lp_end=1 phase=90) | 0.7527 mV | 4.057 mV (ff_hot lp_end=1 phase=0) | extracted | met | `signoff run signoff/hailin.toml`, mode_change |
+| Least bias-core current through a change of setting (`mode_core_current`) | >= 1 uA | 3.42 uA (ss_cold lp_end=1 phase=0) | 4.886 uA | 7.275 uA (ff_hot lp_end=0 phase=0) | extracted | met | `signoff run signoff/hailin.toml`, mode_change |
+| Supply current 10 us after PD is asserted, G2 at rest or wound to either end, typical (`pd_current`) | <= 1 uA | 0.01063 uA (tt hold=1 lp=0) | 0.01309 uA | 0.01405 uA (tt hold=-1 lp=1) | extracted | met | `signoff run signoff/hailin.toml`, pd_current |
+| Supply current 10 us after PD is asserted, G2 at rest or wound to either end, every corner (printed) (`pd_current_corners`) | <= 1 uA | 0.004978 uA (ss_cold hold=1) | 0.01298 uA | 0.4971 uA (ff_hot hold=-1) | extracted | stretch, met | `signoff run signoff/hailin.toml`, pd_current |
+| PD released to the output CM within 10 mV of VOCM (last entry into the band), idle (`wake_time`) | <= 10 us | 1.734 us (ff_hot lp=0 tdown=50n) | 3.503 us | 7.71 us (ss_cold lp=1 tdown=100u) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
+| PD released to the output CM within 10 mV of VOCM, LP changed at the release (`wake_time_lp_change`) | <= 10 us | 2.829 us (ff_hot lp=0 lp_change=1 tdown=100u) | 4.717 us | 7.679 us (ss_cold lp=1 lp_change=1 tdown=100u) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
+| Least voltage of either output from PD asserted to 15 us after its release (`wake_out_min`) | >= -0.1 V | 0.009441 V (ss_cold lp=1 tdown=50n) | 0.03579 V | 0.2648 V (tt lp=1 tdown=50n) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
+| Least voltage of either output through power-down, LP changed at the release (`wake_out_min_lp_change`) | >= -0.1 V | 0.03438 V (tt lp=0 lp_change=1 tdown=100u) | 0.03578 V | 0.08308 V (ff_hot lp=1 lp_change=1 tdown=100u) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
+| Bias-core current 15 us after PD is released (`wake_core_current`) | >= 1 uA | 3.567 uA (ss_cold lp=0 tdown=50n) | 4.982 uA | 7.276 uA (ff_hot lp=0 tdown=50n) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
+| Bias-core current 15 us after PD is released, LP changed at the release (`wake_core_current_lp_change`) | >= 1 uA | 3.567 uA (ss_cold lp=0 lp_change=1 tdown=100u) | 4.982 uA | 7.276 uA (ff_hot lp=0 lp_change=1 tdown=100u) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
+| Output CM error 28 us after a forced overload to either rail during a 1 us supply ramp (DR-11) (`recover`) | <= 10 mV | 1.195 mV (ss_cold rail=1 vicm=0.4) | 1.208 mV | 1.388 mV (ff_hot rail=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, recover |
+| Release of an overload to either rail to the output CM within 10 mV and the output within 0.1 %, both settings (`recover_time`) | <= 2 us | 0.5117 us (tt lp=0 rail=0) | 1.502 us | 3.439 us (ss_cold lp=1 rail=1) | extracted | pending | `signoff run signoff/hailin.toml`, recover |
+| Output CM error at idle under 30 fixed-seed mismatch samples, every sample (LR-1) (`output_cm_mismatch`) | <= 10 mV | 0.07901 mV (ff_hot sample 23) | 1.458 mV | 4.543 mV (ff_hot sample 10) | extracted | met | `signoff run signoff/hailin.toml`, cm_mismatch |
+| Trim's rest point inside its clamp window, distance to the nearer end as a share of the window (current per finger, log scale), every one of 30 mismatch samples (LR-11) (`trim_window`) | >= 0 % | 6.944 % (ss_cold lp=1 sample 10) | 39.51 % | 49.94 % (ss_cold lp=0 sample 14) | extracted | met | `signoff run signoff/hailin.toml`, cm_mismatch |
+| Phase margin of the model's own loop from its fitted parameters, against the specification's pm_dm: an absolute figure of the model (PR-4) (`model_pm`) | >= 55 deg | 64.07 deg (ff_hot) | 69.33 deg | 72.44 deg (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
+| The model's own 0.1% settling time of the settle bench's 1 V step, against the specification's 400 ns (PR-4) (`model_settle_time`) | <= 400 ns | 112.8 ns (ff_hot) | 115.3 ns | 119.9 ns (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
+| \|model PM - stb_dm PM\| at the same corner: the fitted poles reproduce the transistors' loop (PR-1) (`model_loop_match`) | <= 0.3 deg | 0.06896 deg (tt) | 0.06896 deg | 0.2289 deg (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
+| Transistors' settling times to 0.9 and 1.1 mV differ by at most 5% of the 1 mV one, so model_settle is not read on a jump (PR-1) (`model_band_check`) | <= 5 % | 1.395 % (ss_cold) | 2.077 % | 3.925 % (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, model |
+| Worst \|model THD - transistor THD\| at 1.6 Vppd over 2, 20 and 100 kHz: bounds the sweep against frequency (R2-1, PR-2) (`thd_agreement`) | <= 3 dB | 0.458 dB (ff_hot) | 2.512 dB | 2.512 dB (tt) | model | met | `signoff run signoff/hailin.toml`, model_thd |
+| \|model THD - transistor THD\| at 1.6 Vppd and 1 MHz: carries the sweep against frequency past 100 kHz, same tolerance (`thd_agreement_1mhz`) | <= 3 dB | 0.2331 dB (ff_hot) | 1.785 dB | 1.785 dB (tt) | model | met | `signoff run signoff/hailin.toml`, model_thd |
+| Worst \|model THD - transistor THD\| at 20 kHz over every amplitude that the sweep publishes (0.2 to 2.4 Vppd, 1.6 Vppd in thd_agreement), same tolerance (MR-4) (`thd_agreement_amplitude`) | <= 3 dB | 1.451 dB (ss_cold) | 6.305 dB | 6.305 dB (tt) | model | pending | `signoff run signoff/hailin.toml`, model_thd |
+| The model's 0.1% settling time against the transistors', lower setting, \|error\| (`model_settle_lp`) | <= 10 % | 0.5863 % (ss_cold lp=1) | 3.51 % | 6.514 % (ff_hot lp=1) | model | met | `signoff run signoff/hailin.toml`, model |
+| Time to settle within 1 mV after 2 pF precharged to VOCM +/- 0.4 V is switched onto each output: model against transistors, \|error\| (MR-6) (`model_kickback`) | <= 10 % | 3.584 % (ff_hot) | 7.405 % | 9.4 % (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
+| Differential output with both pins at their limits (fit_swing's +/-1 V source): model against transistors, \|error\| (MR-7) (`model_swing`) | <= 3 % | 0.07928 % (ff_hot) | 0.1494 % | 0.2355 % (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
+| Closed-loop -3 dB bandwidth, differential, from 1 kohm sources into 2 pF (`bandwidth`) | >= 2 MHz | 7.819 MHz (ss_cold) | 10.49 MHz | 14.76 MHz (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
+| Differential input impedance between INP and INN at 20 kHz (`input_impedance`) | >= 8 kohm | 9.104 kohm (ff_hot) | 9.999 kohm | 10.98 kohm (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
+| Input-referred noise density at 20 kHz, differential, the 1 kohm sources included (`noise_density`) | <= 150 nV/rtHz | 68.78 nV/rtHz (ss_cold) | 71.82 nV/rtHz | 73.02 nV/rtHz (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
+| Input common mode to differential output at 20 kHz, against the differential gain, 30 mismatch samples (`cmrr`) | >= 50 dB | 45.23 dB (tt sample 22) | 55.83 dB | 95.58 dB (tt sample 10) | extracted | pending | `signoff run signoff/hailin.toml`, char_ac |
+| VDD to differential output at 20 kHz, against the differential gain, 30 mismatch samples (`psrr`) | >= 50 dB | 74.17 dB (tt sample 18) | 81.32 dB | 107.4 dB (tt sample 11) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
+| Lowest VOCM at which the output CM follows within 10 mV, idle, 50 mV grid (`vocm_low`) | <= 0.6 V | 0.6 V (ff_hot) | 0.65 V | 0.65 V (tt) | extracted | pending | `signoff run signoff/hailin.toml`, char_vocm |
+| Highest VOCM at which the output CM follows within 10 mV, idle, 50 mV grid (`vocm_high`) | >= 1 V | 0.95 V (ss_cold) | 1.15 V | 1.35 V (ff_hot) | extracted | pending | `signoff run signoff/hailin.toml`, char_vocm |
+| Differential output with both pins at their limits (fit_swing's +/-1 V source), transistors (`output_swing`) | >= 2.4 Vppd | 3.101 Vppd (ss_cold) | 3.421 Vppd | 3.696 Vppd (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, model |
+| Differential output slew rate, rising (fit_step's 2 V step), transistors (`slew_rise`) | >= 10 V/us | 30.3 V/us (ss_cold) | 40.71 V/us | 58.18 V/us (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, model |
+| Differential output slew rate, falling (fit_step's 2 V step), transistors (`slew_fall`) | >= 10 V/us | 30.3 V/us (ss_cold) | 40.7 V/us | 58.17 V/us (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, model |
+| Least Vds - Vdsat over every stage's transistors, idle, from a transient (DR-10) (`headroom`) | >= 50 mV | 82.37 mV (ss_cold vicm=0.0) | 91.9 mV | 95.82 mV (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, op |
+| Start-up injector current once the core runs: it lets go (`startup_release`) | <= 0.01 uA | 3.255e-11 uA (ss_cold tramp=1u) | 4.779e-8 uA | 1.799e-5 uA (ff_hot tramp=1u) | extracted | met | `signoff run signoff/hailin.toml`, startup |
+| One res_high_po_1p41 unit's .noise density over sqrt(4kTR): poly resistors make noise in ngspice (`resistor_noise`) | >= 0.95 and <= 1.05 | 1 (tt) | 1 | 1 (tt) | schematic | met | `signoff run signoff/hailin.toml`, resnoise |
+| Current into the VOCM pin, idle: a gate only, no divider or DC load on the ADC's reference (`vocm_load`) | <= 1 nA | 0.0001761 nA (ff_hot vicm=0.4) | 0.0002147 nA | 0.0002724 nA (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Current into the LP pin in either setting: a gate only (`lp_load`) | <= 1 nA | 9.474e-15 nA (ss_cold lp=0 vicm=0.0) | 3.893e-5 nA | 7.801e-5 nA (tt lp=1 vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Current into the PD pin, amplifier on: a gate only (`pd_load`) | <= 1 nA | 4.083e-14 nA (ss_cold vicm=0.0) | 1.39e-13 nA | 2.418e-11 nA (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Worst \|current / design value - 1\| over the current-source groups, design value = finger ratio x replica current (LR-2) (`bias_replicas`) | <= 3 % | 1.058 % (tt vicm=0.4) | 1.118 % | 1.513 % (ss_cold vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, op |
+| Core current 50 us after the core, held off by initial conditions at full supply, is released (LR-5) (`startup_held`) | >= 1 uA | 3.578 uA (ss_cold) | 4.976 uA | 7.237 uA (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, startup_hold |
+| Closed-loop DC gain at the pins, \|gain/4 - 1\|, every one of 30 fixed-seed mismatch samples (LR-4) (`gain_mismatch`) | <= 1 % | 0.0007812 % (tt sample 30) | 0.1158 % | 0.352 % (tt sample 6) | extracted | met | `signoff run signoff/hailin.toml`, gain |
+| VDD final to the output CM held within 10 mV of VOCM; 12 us leaves the internal nodes 7 us to finish before main reads its idle figures, 19 us after the supply (`power_up`) | <= 12 us | 0.07898 us (ff_hot vicm=0.0) | 2.725 us | 3.971 us (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Phase margin of the differential loop at the ends of the input common-mode range (`pm_dm_vicm`) | >= 55 deg | 64.02 deg (ff_hot vicm=0.0) | 69.26 deg | 72.49 deg (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, stb_dm |
+| Phase margin of the common-mode loop at the ends of the input common-mode range (`pm_cm_vicm`) | >= 45 deg | 55.46 deg (ff_hot vicm=0.0) | 59.92 deg | 62.13 deg (ss_cold vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, stb_cm |
+| Open-loop DC gain at the ends of the input common-mode range (`dc_gain_vicm`) | >= 78 dB | 94.93 dB (ff_hot vicm=0.0) | 100.3 dB | 102.6 dB (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, ol |
 
-## 5. Typical curves
+## 7. Typical curves
 
-### 5.1 Loop gain
+### 7.1 Loop gain
 
 The loop gain of the differential loop and of the common-mode loop is shown below,
 magnitude and phase, at the three corners. The phase is drawn in the range where the
@@ -132,7 +221,7 @@ From `signoff run signoff/hailin.toml`, bench stb_dm, input CM 0.2 V, at tt, ss_
 
 From `signoff run signoff/hailin.toml`, bench stb_cm, input CM 0.2 V, at tt, ss_cold, ff_hot; extracted netlist.
 
-### 5.2 Output noise
+### 7.2 Output noise
 
 The differential output noise density includes the source resistors.
 
@@ -140,7 +229,7 @@ The differential output noise density includes the source resistors.
 
 From `signoff run signoff/hailin.toml`, bench noise, input CM 0.2 V, at tt, ss_cold, ff_hot; extracted netlist.
 
-### 5.3 Step response
+### 7.3 Step response
 
 A differential input step takes OUTP - OUTN from -0.5 V to +0.5 V. The lower plot
 shows the error against the final value, with the 0.1 % band at 1 mV.
@@ -149,7 +238,7 @@ shows the error against the final value, with the 0.1 % band at 1 mV.
 
 From `signoff run signoff/hailin.toml`, bench settle, input CM 0 V, at tt, ss_cold, ff_hot; extracted netlist.
 
-### 5.4 Power-up
+### 7.4 Power-up
 
 The supply ramps from 0 over 5 us, and the output common mode settles to VOCM.
 
@@ -157,22 +246,22 @@ The supply ramps from 0 over 5 us, and the output common mode settles to VOCM.
 
 From `signoff run signoff/hailin.toml`, bench main, input CM 0 V, at tt, ss_cold, ff_hot; extracted netlist.
 
-### 5.5 Input offset
+### 7.5 Input offset
 
 The untrimmed input offset of 300 fixed-seed mismatch samples at tt is shown for each
 input common mode. Its sigma at each input common mode is listed next.
 
 | Input common mode | Samples | Sigma (mV) |
 |---|---|---|
-| 0.0 V | 300 | 1.517 |
-| 0.2 V | 300 | 1.528 |
-| 0.4 V | 300 | 1.597 |
+| 0.0 V | 300 | 1.434 |
+| 0.2 V | 300 | 1.436 |
+| 0.4 V | 300 | 1.502 |
 
 ![Offset histogram](offset_histogram.png)
 
 From `make crossings` (`signoff sim` on crossings/hailin.toml, bench offset, 300 samples at tt), folder build/crossings/offset; extracted netlist.
 
-### 5.6 THD against amplitude and frequency
+### 7.6 THD against amplitude and frequency
 
 THD against amplitude and against frequency is computed on the real-number model
 (`make sweeps`), and only over the range that points compared with the
@@ -188,10 +277,18 @@ transistors bound. The compared points follow, as model THD less transistor THD.
 
 ![THD against frequency](thd_frequency.png)
 
-From `make sweeps`; model. The tables are in the THD sweeps record, sections 2 and 3.
+Over the compared points the model reads -1.1 dB at tt, -0.8 dB at ss_cold, +0.2 dB at ff_hot against the transistors on average, so the sweeps carry that bias (negative: the model
+is the cleaner). Neither the model nor the transistor runs hold the feedback
+resistors' voltage coefficient: the combined res_high_po model that the benches load
+has it commented out. The kit's reference model of the same resistor, put in the
+network in place of it, moved THD by at most 1.4 dB at ss_cold and by 0.2 to 0.9 dB
+at tt with the drawn stage.
+
+From `make sweeps`; model, with the transistor points marked. The tables are in
+the THD sweeps record, sections 2 and 3.
 
 
-## 6. Layout
+## 8. Layout
 
 hailin_fc, the folded-cascode first stage, is drawn by `layout/hailin_fc.py` with klayout.db.
 The input pair is a common-centroid array with dummies at each end of each row. The
@@ -208,13 +305,13 @@ capacitance, from `signoff run signoff/hailin_fc.toml`. Its physical checks are 
 | LVS | pass | 13 devices and 12 ports match |
 | PEX | pass | 2361 fF and 0 resistors of wiring in build/signoff/hailin_fc/netlists/hailin_fc.spice |
 
-## 7. Verification
+## 9. Verification
 
 The verdict of each sign-off configuration, from its last run, is listed below.
 
 | Configuration | Command | Verdict |
 |---|---|---|
-| hailin | `signoff run signoff/hailin.toml` | SIGNOFF PASS |
+| hailin | `signoff run signoff/hailin.toml` | SIGNOFF FAIL |
 | hailin_fc | `signoff run signoff/hailin_fc.toml` | SIGNOFF PASS |
 
 SIGNOFF OPEN means that every check that failed stands in the pending list
@@ -227,10 +324,10 @@ SIGNOFF OPEN means that every check that failed stands in the pending list
 | hailin | liberty | n/a |
 | hailin | arcs | n/a |
 | hailin | reference | n/a |
-| hailin | spec | pass |
+| hailin | spec | open |
 | hailin | rebuilt | pass |
 | hailin | goals | n/a |
-| hailin | faults | pass |
+| hailin | faults | fail |
 | hailin_fc | lock | pass |
 | hailin_fc | drc | pass |
 | hailin_fc | lvs | pass |
@@ -245,5 +342,15 @@ The pending list holds every row not met and every part not built yet.
 
 | Item | Reason |
 |---|---|
-| `low-current-setting` | not built: the second, lower-current setting of the same amplifier (later work in the specification). |
-| `hailin-crossings:spec:recover_ramp_10ms` | missed at ss_cold with the outputs held at VDD through a 10 ms supply ramp: 11.37 mV at vicm 0 and 10.10 mV at vicm 0.4, 29 us after release (limit 10 mV; 0.83-1.11 mV in every other case), hailin_fc extracted, make crossings (crossings/hailin.toml, outside CI). The integrating OTA's PMOS mirror needs about 1.25 V at ss_cold, so SNS held near VDD is outside its input range and the trim winds the wrong way until the outputs are released. Three recorded attempts failed (doc/design-notes.md, section 10): twice the integrator tail (outputs latched high, 775 mV), wider mirror loads (162 mV), a current-mode large-error path into G2 (power-up failed at every corner). Out of reach for this circuit; the next step is an integrator whose input stage takes SNS up to VDD. |
+| `hailin:spec:mode_cm_peak` | missed at every corner: 420 to 930 mV peak output-CM excursion when the setting changes while amplifying (limit 50 mV; worst 930 mV at tt, to the full setting at a zero crossing), schematic with hailin_fc extracted, signoff run of 2026-12-22. The line switches cross at different gate voltages, so the fold sources, sinks, loads and trim are out of balance for 0.05 to 0.5 us, beyond the direct CM path. Four recorded attempts (doc/design-notes.md, section 12): one slow gate at four speeds, the VBP line at 4 I0, a separate gate for the PMOS lines, an RC on every switched line (179 to 583 mV at tt, not merged). Out of reach for switched halves; the next step moves the currents by steering pairs. |
+| `hailin:spec:recover_time` | missed in the lower setting: 3.44 us from VDD and 2.64 us from VSS at ss_cold, 2.74 us from VDD at tt (limit 2 us; 0.51 to 1.79 us in the other nine cases), schematic with hailin_fc extracted, signoff run of 2026-12-22. Releasing the 10 mA sources kicks VBP from 0.60 to 0.24 V and the half-current line takes 0.7 to 1.5 us to return; attempts on the CMFB side (boost at 2 and 4 times, a narrower window) did not move it (doc/design-notes.md, section 13). The fix lies in the VBP line. |
+| `hailin:spec:cmrr` | missed in 3 of 30 mismatch samples at tt: 45.2, 47.9 and 48.0 dB (the project's own limit 50 dB; the other 27 from 50.2 to 95.6 dB), schematic with hailin_fc extracted, signoff run of 2026-12-22. Not analysed yet; in a driver with resistive feedback the network's mismatch usually sets it. |
+| `hailin:spec:vocm_low` | missed: the output CM follows VOCM within 10 mV only from 0.65 V at tt and ss_cold (the project's own limit 0.6 V; 0.60 V at ff_hot), 50 mV grid, schematic with hailin_fc extracted, signoff run of 2026-12-22. At VOCM 0.60 V the output CM falls to 23 mV at ss_cold (a cliff, found sweeping either way): operating points at ss_cold show the slew boost's up comparator tripped (BU 0.02 V) with O1 at 1.52 V, while at 0.65 V BU has already fallen from 1.59 to 1.21 V, so the boost's threshold moves with the error pair's input CM. Not fixed yet; the datasheet gives the measured range. |
+| `hailin:spec:vocm_high` | missed at ss_cold: the output CM follows VOCM within 10 mV up to 0.95 V (the project's own limit 1.0 V; 1.15 V at tt, 1.35 V at ff_hot), 50 mV grid, schematic with hailin_fc extracted, signoff run of 2026-12-22. Not worked on yet; the datasheet gives the measured range. |
+| `hailin:spec:thd_agreement_amplitude` | missed at 1.2 Vppd: the model's THD 6.30 dB from the transistors' at tt and 3.05 dB at ff_hot (limit 3 dB; 1.45 dB at ss_cold), model against schematic with hailin_fc extracted, signoff run of 2026-12-22. The fitted third- and fifth-order terms cancel near that amplitude and the transistors' cancellation is shallower (doc/design-notes.md, section 14). One recorded attempt. |
+| `hailin-crossings:spec:recover_ramp_10ms` | not measured in full since the recovery clamps: 11 of 12 cases read 1.20 to 1.39 mV (limit 10 mV; the old miss at ss_cold with the outputs held at VDD now 1.21 and 1.20 mV at vicm 0 and 0.4), hailin_fc extracted, signoff sim crossings/hailin.toml recover_ramp at tt, ss_cold and ff_hot on 2026-12-22; the twelfth case (tt, outputs held at VDD, vicm 0.4) had not finished when signoff stopped it at 30 minutes. The rest of make crossings (doc/crossings.md) was not rerun. |
+| `cm-integrator-input-range` | not built: the integrating OTA's input stage taking SNS from VSS to VDD (architecture, CM loop recovery). Its PMOS mirror still needs about 1.25 V at ss_cold; the trim window and slew boost now bound the wind-up instead. |
+| `vcmfb-coupling-symmetry` | not built: VCMFB couples 8.8 fF to one fold node and 11.5 fF to the other in the extracted stage (review LR-14); the symmetric route and its P/N coupling test come with the other blocks' layout. |
+| `drawn-top-breaks` | not built: the drawn top as a core whose loop-break nets are pins inside a schematic wrapper (review PR-10); comes with the drawn top. |
+| `layout-other-blocks` | not built: hailin_bias, hailin_cs, hailin_cmfb and hailin_fb are simulated as schematic with estimated wire loads; only hailin_fc is drawn and extracted. |
+| `ci-time` | over the plan's 30 minutes: `.ci/run` took about 60 minutes on 8 cores (signoff run of 2026-12-22: spec 32 min, led by model_thd at 14 min a corner; faults 24 min, led by the settings fault's mode-change runs at 3 to 5 min each two at a time). |

@@ -549,6 +549,14 @@ setting's bias block merged.
   design, and a conducting switch sits in triode, so none of them is meant to
   be saturated. Fix: their tags say no-headroom, as the bias switches' do;
   every other device keeps 60 mV or more in both settings.
+- **The output CM stops following VOCM below 0.65 V** (char_vocm, vocm_low
+  0.65 V at tt and ss_cold, row 0.6 V). At ss_cold the output CM falls from
+  0.649 V at VOCM 0.65 V to 23 mV at 0.60 V, sweeping either way. Operating
+  points there show the boost's up comparator tripped (BU at 0.02 V), the
+  window's high edge low (VH 0.20 V) and O1 at 1.52 V, while at 0.65 V BU
+  has already fallen from 1.59 to 1.21 V: the boost's threshold, set against
+  a copy of the error pair's tail, moves with the pair's input CM. Not fixed
+  yet; the boost's threshold wants a reference that follows the pair.
 - **stb_cm's gain margin voided the run** once the trim was split and switched: the
   phase no longer crosses -180 deg inside the sweep. Fix: the gain margin is
   the largest loop gain from ten times the crossover to 1 GHz.
