@@ -212,11 +212,12 @@ of `make crossings` was rerun on 2026-12-22: sigma 1.43 to 1.50 mV over
 vicm 0, 0.2 and 0.4 in the full setting and 1.63 to 1.69 mV in the lower one
 (limit 3 mV).
 
-`.ci/run` took 72 min on 8 cores in its run of 2026-12-22, with the
-300-sample offset run beside it for its first 35 min. The spec check takes
-about 32 min alone, led by model_thd (14 min a corner, its fit's decks two
-at a time), and the faults 16 to 24 min, led by the settings fault's
-mode-change runs at 3 to 5 min each, two at a time.
+`.ci/run` took 43 min 23 s on 8 cores in its run of 2026-12-22 (commit
+c709605). The spec check took 27.7 min and the faults 15.0 min. The five
+benches with the most simulation time were cm_mismatch (270 runs, 35.6
+CPU-minutes), model_thd (3 runs, 35.4, the longest single run at 12.0 min
+and the last to finish), offset (180 runs, 24.3), model (6 runs, 22.8) and
+thd (13 runs, 11.0).
 
 ## 4. How to run
 
@@ -349,4 +350,4 @@ with its reason and best figure, and CI prints it. In short:
 - **Not built yet**: the integrator's rail-to-rail input stage, the
   symmetric VCMFB route (LR-14), the drawn top's loop breaks (PR-10), and
   the other four blocks' layout.
-- **CI time** is about twice the plan's 30 minutes.
+- **CI time** is 43 min against the plan's 30 minutes.

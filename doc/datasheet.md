@@ -7,7 +7,8 @@ hailin is a fully differential ADC driver for sky130A, built from 1.8 V devices
 only. It takes a low-side shunt signal whose common mode lies between 0 and
 0.4 V, amplifies it by +4 and drives the ADC's 2 pF sampling capacitors with
 1.6 Vppd around an output common mode of 0.8 V. The gain is set on chip by a
-res_high_po network. The offset is untrimmed and there is no logic.
+res_high_po network. The offset is untrimmed. The mode pins drive transistor
+inverters inside the blocks; there are no standard cells.
 
 The amplifier has five blocks: a beta-multiplier bias generator with start-up,
 a folded-cascode first stage with a PMOS input pair, a common-source second
@@ -311,7 +312,7 @@ The verdict of each sign-off configuration, from its last run, is listed below.
 
 | Configuration | Command | Verdict |
 |---|---|---|
-| hailin | `signoff run signoff/hailin.toml` | SIGNOFF FAIL |
+| hailin | `signoff run signoff/hailin.toml` | SIGNOFF OPEN |
 | hailin_fc | `signoff run signoff/hailin_fc.toml` | SIGNOFF PASS |
 
 SIGNOFF OPEN means that every check that failed stands in the pending list
@@ -327,7 +328,7 @@ SIGNOFF OPEN means that every check that failed stands in the pending list
 | hailin | spec | open |
 | hailin | rebuilt | pass |
 | hailin | goals | n/a |
-| hailin | faults | fail |
+| hailin | faults | pass |
 | hailin_fc | lock | pass |
 | hailin_fc | drc | pass |
 | hailin_fc | lvs | pass |
@@ -342,15 +343,15 @@ The pending list holds every row not met and every part not built yet.
 
 | Item | Reason |
 |---|---|
-| `hailin:spec:mode_cm_peak` | missed at every corner: 420 to 930 mV peak output-CM excursion when the setting changes while amplifying (limit 50 mV; worst 930 mV at tt, to the full setting at a zero crossing), schematic with hailin_fc extracted, signoff run of 2026-12-22. The line switches cross at different gate voltages, so the fold sources, sinks, loads and trim are out of balance for 0.05 to 0.5 us, beyond the direct CM path. Four recorded attempts (doc/design-notes.md, section 12): one slow gate at four speeds, the VBP line at 4 I0, a separate gate for the PMOS lines, an RC on every switched line (179 to 583 mV at tt, not merged). Out of reach for switched halves; the next step moves the currents by steering pairs. |
-| `hailin:spec:recover_time` | missed in the lower setting: 3.44 us from VDD and 2.64 us from VSS at ss_cold, 2.74 us from VDD at tt (limit 2 us; 0.51 to 1.79 us in the other nine cases), schematic with hailin_fc extracted, signoff run of 2026-12-22. Releasing the 10 mA sources kicks VBP from 0.60 to 0.24 V and the half-current line takes 0.7 to 1.5 us to return; attempts on the CMFB side (boost at 2 and 4 times, a narrower window) did not move it (doc/design-notes.md, section 13). The fix lies in the VBP line. |
+| `hailin:spec:mode_cm_peak` | missed at every corner: 420 to 930 mV peak output-CM excursion when the setting changes while amplifying (limit 50 mV; worst 930 mV at tt, to the full setting at a zero crossing), schematic with hailin_fc extracted, signoff run of 2026-12-22. The line switches cross at different gate voltages, so the fold sources, sinks, loads and trim are out of balance for 0.05 to 0.5 us, beyond the direct CM path. Four recorded attempts (design notes, section 12): one slow gate at four speeds, the VBP line at 4 I0, a separate gate for the PMOS lines, an RC on every switched line (179 to 583 mV at tt, not merged). Out of reach for switched halves; the next step moves the currents by steering pairs. |
+| `hailin:spec:recover_time` | missed in the lower setting: 3.44 us from VDD and 2.64 us from VSS at ss_cold, 2.74 us from VDD at tt (limit 2 us; 0.51 to 1.79 us in the other nine cases), schematic with hailin_fc extracted, signoff run of 2026-12-22. Releasing the 10 mA sources kicks VBP from 0.60 to 0.24 V and the half-current line takes 0.7 to 1.5 us to return; attempts on the CMFB side (boost at 2 and 4 times, a narrower window) did not move it (design notes, section 13). The fix lies in the VBP line. |
 | `hailin:spec:cmrr` | missed in 3 of 30 mismatch samples at tt: 45.2, 47.9 and 48.0 dB (the project's own limit 50 dB; the other 27 from 50.2 to 95.6 dB), schematic with hailin_fc extracted, signoff run of 2026-12-22. Not analysed yet; in a driver with resistive feedback the network's mismatch usually sets it. |
 | `hailin:spec:vocm_low` | missed: the output CM follows VOCM within 10 mV only from 0.65 V at tt and ss_cold (the project's own limit 0.6 V; 0.60 V at ff_hot), 50 mV grid, schematic with hailin_fc extracted, signoff run of 2026-12-22. At VOCM 0.60 V the output CM falls to 23 mV at ss_cold (a cliff, found sweeping either way): operating points at ss_cold show the slew boost's up comparator tripped (BU 0.02 V) with O1 at 1.52 V, while at 0.65 V BU has already fallen from 1.59 to 1.21 V, so the boost's threshold moves with the error pair's input CM. Not fixed yet; the datasheet gives the measured range. |
 | `hailin:spec:vocm_high` | missed at ss_cold: the output CM follows VOCM within 10 mV up to 0.95 V (the project's own limit 1.0 V; 1.15 V at tt, 1.35 V at ff_hot), 50 mV grid, schematic with hailin_fc extracted, signoff run of 2026-12-22. Not worked on yet; the datasheet gives the measured range. |
-| `hailin:spec:thd_agreement_amplitude` | missed at 1.2 Vppd: the model's THD 6.30 dB from the transistors' at tt and 3.05 dB at ff_hot (limit 3 dB; 1.45 dB at ss_cold), model against schematic with hailin_fc extracted, signoff run of 2026-12-22. The fitted third- and fifth-order terms cancel near that amplitude and the transistors' cancellation is shallower (doc/design-notes.md, section 14). One recorded attempt. |
-| `hailin-crossings:spec:recover_ramp_10ms` | not measured in full since the recovery clamps: 11 of 12 cases read 1.20 to 1.39 mV (limit 10 mV; the old miss at ss_cold with the outputs held at VDD now 1.21 and 1.20 mV at vicm 0 and 0.4), hailin_fc extracted, signoff sim crossings/hailin.toml recover_ramp at tt, ss_cold and ff_hot on 2026-12-22; the twelfth case (tt, outputs held at VDD, vicm 0.4) had not finished when signoff stopped it at 30 minutes. The rest of make crossings (doc/crossings.md) was not rerun. |
-| `cm-integrator-input-range` | not built: the integrating OTA's input stage taking SNS from VSS to VDD (architecture, CM loop recovery). Its PMOS mirror still needs about 1.25 V at ss_cold; the trim window and slew boost now bound the wind-up instead. |
+| `hailin:spec:thd_agreement_amplitude` | missed at 1.2 Vppd: the model's THD 6.30 dB from the transistors' at tt and 3.05 dB at ff_hot (limit 3 dB; 1.45 dB at ss_cold), model against schematic with hailin_fc extracted, signoff run of 2026-12-22. The fitted third- and fifth-order terms cancel near that amplitude and the transistors' cancellation is shallower (design notes, section 14). One recorded attempt. |
+| `hailin-crossings:spec:recover_ramp_10ms` | not measured in full since the recovery clamps: 11 of 12 cases read 1.20 to 1.39 mV (limit 10 mV; the old miss at ss_cold with the outputs held at VDD now 1.21 and 1.20 mV at vicm 0 and 0.4), hailin_fc extracted, signoff sim crossings/hailin.toml recover_ramp at tt, ss_cold and ff_hot on 2026-12-22; the twelfth case (tt, outputs held at VDD, vicm 0.4) had not finished when signoff stopped it at 30 minutes. The rest of make crossings was not rerun. |
+| `cm-integrator-input-range` | not built: the integrating OTA's input stage taking SNS from VSS to VDD. Its PMOS mirror still needs about 1.25 V at ss_cold; the trim window and slew boost now bound the wind-up instead. |
 | `vcmfb-coupling-symmetry` | not built: VCMFB couples 8.8 fF to one fold node and 11.5 fF to the other in the extracted stage (review LR-14); the symmetric route and its P/N coupling test come with the other blocks' layout. |
 | `drawn-top-breaks` | not built: the drawn top as a core whose loop-break nets are pins inside a schematic wrapper (review PR-10); comes with the drawn top. |
 | `layout-other-blocks` | not built: hailin_bias, hailin_cs, hailin_cmfb and hailin_fb are simulated as schematic with estimated wire loads; only hailin_fc is drawn and extracted. |
-| `ci-time` | over the plan's 30 minutes: `.ci/run` took about 60 minutes on 8 cores (signoff run of 2026-12-22: spec 32 min, led by model_thd at 14 min a corner; faults 24 min, led by the settings fault's mode-change runs at 3 to 5 min each two at a time). |
+| `ci-time` | over the plan's 30 minutes: `.ci/run` took 43 min 23 s on 8 cores (2026-12-22, commit c709605): spec 27.7 min, its tail model_thd at 12 min a corner, started 16 min in; faults 15.0 min, led by the settings fault's mode-change runs at 3 to 5 min each, two at a time. Starting the model benches first is the next step. |

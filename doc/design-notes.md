@@ -514,6 +514,14 @@ blocks schematic.
   The next step is to move the currents by a ramp rather than a switch: a
   slow current-steering pair in each feed half, so no line waits on a
   switch's threshold.
+- **The settings fault could not be caught.** mode_cm_peak, its first row,
+  fails without the fault. mode_settle passes without it, but with the VBN
+  half left on the lower setting holds the outputs at a rail, and the post
+  script stopped with "the twin's output carries no signal", which signoff
+  counts as no value rather than a failure (CI run of 2026-12-22). Fix: an
+  output that never settles, or a twin without signal, reads the record's
+  10 us after the change as a lower bound, so the row fails with a value
+  (10 us at tt under the fault, `signoff sim` on a patched copy).
 - **The outputs dipped to -0.285 V on wake-up at ss_cold** with LP high
   through power-down (wakeup, limit -0.1 V). Power-up had not finished when
   PD rose at 25 us, so O1 sat near 1.5 V; its clamp pulled it to VSS in
