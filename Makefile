@@ -12,8 +12,9 @@ BENCHES := main thd ol stb_dm stb_cm settle noise offset startup startup_hold op
 # ---- typical corner, one run a bench --------------------------------------------
 all: typ
 typ: layout
-	@for b in $(BENCHES); do signoff sim signoff/hailin.toml $$b --corner tt || exit 1; done
-	@$(PY) sizing/results.py build/signoff/hailin.sim.*/spec/values.csv
+	@failed=""; for b in $(BENCHES); do signoff sim signoff/hailin.toml $$b --corner tt || failed="$$failed $$b"; done; \
+	  $(PY) sizing/results.py build/signoff/hailin.sim.*/spec/values.csv; \
+	  if [ -n "$$failed" ]; then echo "make: signoff sim ended nonzero for:$$failed"; exit 1; fi
 
 # ---- CI -------------------------------------------------------------------------
 test: gmid pytest layout signoff

@@ -1,5 +1,7 @@
-* hailin ol: open-loop differential DC gain, loop closed at DC and open at AC,
-* the feedback network's loading kept.
+* ============================================================================
+* ol.sp
+* Open-loop differential DC gain, network loading kept
+* ============================================================================
 * The five leaves are instantiated directly. The feedback network's output ends
 * (FBP, FBN) are fed from OUTP/OUTN through 1 GH (DC path: loop closed, bias
 * and CM as in the amplifier) and driven in AC through 1 F. A second hailin_fb
