@@ -142,7 +142,7 @@ The second table holds the findings on the first circuit at its corners.
    * - LR-4
      - Offset and gain error come from single resistor units
      - medium
-     - Rg 2 series x 2, Rsh 3 series x 3 of the same unit
+     - Rg and Rsh 4 series x 4, Rf 8 series x 2 of the same unit
      - Rows ``offset`` and ``gain_mismatch`` (30 samples, every sample within 1 %) in CI
    * - LR-5
      - The start-up injector never acts at slow ramps; no case holds the core off

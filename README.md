@@ -51,7 +51,7 @@ The five blocks are listed below with their design currents at tt.
 | hailin_fc | `ip/hailin_fc.spice`, `layout/hailin_fc.py` | folded cascode, PMOS pair (gm/Id 16.5, body at its source), tail `hailin_fc/XMT` (140 uA), fold sources `hailin_fc/XMSP` (120 uA), fixed sinks `hailin_fc/XMFP` (100 uA) and CMFB sinks `hailin_fc/XMKP` (90 uA) a side | 380 uA |
 | hailin_cs | `ip/hailin_cs.spice` | NMOS common source, PMOS loads (gm/Id 10), 3 pF MIM Miller capacitor with a 1.2 kohm nulling resistor a side | 400 uA |
 | hailin_cmfb | `ip/hailin_cmfb.spice` | 120 kohm resistive sense, NMOS error pair in weak inversion against VOCM, direct path to the VCMFB diode, integrating trim, load diode | 190 uA |
-| hailin_fb | `ip/hailin_fb.spice` | res_high_po network: Rg 2 series x 2 units (5 kohm), Rf 4 units in series (20 kohm), Rsh 3 series x 3 units (5 kohm) | (in stage 2's) |
+| hailin_fb | `ip/hailin_fb.spice` | res_high_po network: Rg 4 series x 4 units (5 kohm), Rf 8 series x 2 units (20 kohm), Rsh 4 series x 4 units (5 kohm) | (in stage 2's) |
 
 ## 3. Results
 

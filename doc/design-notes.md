@@ -252,6 +252,16 @@ From `signoff sim` runs named in each note, schematic.
   -89.855 and -89.855 dBc at vicm 0, -89.1498 and -89.1499 dBc at vicm 0.4 on
   the first network; on the final design with the drawn stage, -92.196 and
   -92.196 dBc at vicm 0, -91.519 and -91.519 dBc at vicm 0.4.
+- **CMRR under mismatch was 45.2 dB at worst** (char_ac at tt, 30 samples,
+  signoff run of 2026-12-22; 3 samples under the project's 50 dB). With the
+  network replaced by ideal resistors, the worst sample read 101 dB, so the
+  network sets it. With the amplifier ideal, the input CM reaches the output
+  as (0.6 dGg - 0.4 dGf - 0.4 dGsh) / Gf, where dG is a group's P/N
+  difference; a unit's sigma is 0.43 % (0.38 % body, 0.24 % heads in the
+  kit's model), so Rg of 4 units and Rsh of 9 gave a sigma of 6.1e-3 V/V
+  (54.7 dB against the 3.33 V/V gain at 20 kHz). Fix: Rg and Rsh 4 series x 4,
+  Rf 8 series x 2, 16 units each, same values: 54.3 to 95.9 dB over the 30
+  samples (`signoff sim signoff/hailin.toml char_ac --corner tt`).
 - **`let x = (a > b) * a` failed in the gain deck**: `>` is read as output
   redirection in a control line. Fix: `gt` and `le`.
 - **The recover bench cannot run a 10 ms ramp**: it stops at 40 us. Fix: a
