@@ -88,18 +88,21 @@ XW9B  D9B  VDD  VBNT VSS sky130_fd_pr__nfet_01v8 W=4     L=0.5 nf=1  ad=1.16  as
 XRNT  VBNT VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=28.8327  L=4   nf=1  ad=8.361 as=8.361 pd=58.825 ps=58.825
 
 * ---- VBP: fold-source and stage-2 load replica, cascoded ----------------------------
-* [bias_half] share 0.0025, gm/Id 17.6 (lower 17.6), L 4.0: switched half of the NMOS copy of I0, XM6's density
-XM10A D10A NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=10    L=4   nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
-* [bias_half] share 0.0025, gm/Id 17.6 (lower 17.6), L 4.0: always-on half, matched to XM10A
-XM10B D10B NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=10    L=4   nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+* The replica is four fingers, not one. At the release of an output overload
+* the stage-2 loads kick VBP down by about 0.45 V; one finger in triode gave
+* only ~40 uA back and the line took 0.7-1.5 us to return.
+* [bias_half] share 0.01, gm/Id 17.6 (lower 17.6), L 4.0: switched half of the NMOS copy of 4 I0, XM6's density
+XM10A D10A NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=40    L=4   nf=4  ad=7.25  as=7.25  pd=51.45 ps=51.45
+* [bias_half] share 0.01, gm/Id 17.6 (lower 17.6), L 4.0: always-on half, matched to XM10A
+XM10B D10B NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=40    L=4   nf=4  ad=7.25  as=7.25  pd=51.45 ps=51.45
 * [bias_switch] share 0, gm/Id - (lower -), L 0.5: no-headroom, cuts XM10A in the lower setting
-XW10A VBP  SWON D10A VSS sky130_fd_pr__nfet_01v8 W=4     L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW10A VBP  SWON D10A VSS sky130_fd_pr__nfet_01v8 W=16    L=0.5 nf=1  ad=4.64  as=4.64  pd=32.58 ps=32.58
 * [bias_switch] share 0, gm/Id - (lower -), L 0.5: no-headroom, always on, XW10A's drop in XM10B
-XW10B VBP  VDD  D10B VSS sky130_fd_pr__nfet_01v8 W=4     L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW10B VBP  VDD  D10B VSS sky130_fd_pr__nfet_01v8 W=16    L=0.5 nf=1  ad=4.64  as=4.64  pd=32.58 ps=32.58
 * [bias_ref] share 0, gm/Id 17.2 (lower 17.4), L 0.75: cascode at a quarter of the PMOS cascodes' density, body at source: holds the replica at ~0.4 V, between the fold sources' 0.28 V and the stage-2 loads' ~1 V
-XRPK  VBP  VBPC PRP  PRP sky130_fd_pr__pfet_01v8 W=58.4  L=0.75 nf=8 ad=8.468 as=8.468 pd=63.4  ps=63.4
-* [fold_src] share 0, gm/Id 10 (lower 12.7), L 2: one fold-source finger (8.8376 um, 5 uA)
-XRP   PRP  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 W=8.8376 L=2 nf=1  ad=2.563 as=2.563 pd=18.835 ps=18.835
+XRPK  VBP  VBPC PRP  PRP sky130_fd_pr__pfet_01v8 W=233.6 L=0.75 nf=32 ad=34.93 as=34.93 pd=250.5 ps=250.5
+* [fold_src] share 0, gm/Id 10 (lower 12.7), L 2: four fold-source fingers (8.8376 um, 5 uA each), for the restore after a kick
+XRP   PRP  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 W=35.3504 L=2 nf=4  ad=6.407 as=6.407 pd=45.64  ps=45.64
 
 * ---- VBPC: PMOS cascode line, 4 I0 R below VDD ---------------------------------------
 * [bias_mirror] share 0.005, gm/Id 17.6 (lower 17.6), L 4.0: NMOS copy of I0, matched to XM6
