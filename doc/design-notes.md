@@ -560,6 +560,32 @@ setting's bias block merged.
   recovers (0.7 to 1.5 us). The CM stays railed whatever G2 does. Attempts on
   the CMFB side (boost at 2 and 4 times, a narrower window) did not move it;
   the fix lies in the VBP line (more current or a bypass to VDD).
+- **The VBP replica gave the line back too slowly after an overload**
+  (recover, lower setting: 2.74 us at tt, 3.44 us at ss_cold). The stage-2
+  loads kick VBP about 0.45 V down at the release; the one-finger replica
+  then sat in triode (Vsd 0.32 V) and gave only about 40 uA back, so the line
+  took 0.7 to 1.5 us to return, and the fold sources held O1 high all that
+  time. Fix: four replica fingers on a fourfold feed (20 uA full, 10 uA
+  lower), the cascode and switches scaled with them, for 15 uA more in the
+  full setting: 1.73 us at tt, 1.25 us at ff_hot, 3.07 us at ss_cold
+  (release from VDD, lower setting; `signoff sim signoff/hailin.toml recover`
+  at each corner). Wake-up and power-up got faster too (wake 2.47 us at tt,
+  5.53 us at ss_cold). At ss_cold the rest is the CM loop's: O1, wound to
+  1.52 V during the hold, falls at about 1 V/us, since in the lower setting
+  the loop can pull the sinks only a few uA above the fold sources, and the
+  boost's overshoot (+90 to +100 mV) then takes the integrator about 1 us.
+  Attempts in short decks of their own (16 us record, CM band only, ss_cold,
+  lower setting, release from VDD unless named), none merged:
+  1. A separate line for the stage-2 loads made inside hailin_cs: 2.11 us
+     (1.91 from VSS; 1.96 at tt), the best found; with the four-finger
+     replica as well, 2.25 us.
+  2. An ideal clamp on O1 with that line: 1.08 to 2.31 us for a clamp level
+     of 1.15 to 1.25 V, too sensitive to the level; transistor clamps
+     oscillated during the hold or were overrun while VBP was kicked
+     (2.26 to 2.95 us).
+  3. The replica at 2 or 8 fingers (2.84, 2.97 us), a 20 pF MIM from VBP to
+     VDD (2.72 us), the VBPC line at 4 I0 (2.87 us), a PMOS anti-windup from
+     O1 to VSS gated by the output (2.39 us).
 - **The headroom rows failed on the window and boost comparators** (op,
   signoff run of 2026-12-22: -160 to -174 mV at ff_hot in XWLS, with XWHR,
   XBU1 and XBD2 below zero at every corner, and the trim switches XSA and XSB
