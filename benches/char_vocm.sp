@@ -3,9 +3,9 @@
 * Range of VOCM over which the output common mode follows
 * ============================================================================
 * VOCM is swept at DC with the amplifier idle, on a 50 mV grid (each point
-* costs an operating point of the whole amplifier). vocm_min_v and
-* vocm_max_v are the ends of the range in which the output CM stays within
-* 10 mV of VOCM.
+* costs an operating point of the whole amplifier). benches/post_vocm.py
+* reads the ends of the range around 0.8 V in which the output CM stays
+* within 10 mV of VOCM.
 .param vicm = 0.2
 .param lp   = 0
 .param vdd  = 1.8
@@ -31,15 +31,12 @@ VPD  PD 0 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(OUTP) v(OUTN) v(VOCM) v(VDD)
 dc VOC 0.1 1.7 0.05
-let err   = abs((v(OUTP) + v(OUTN)) / 2 - v(VOCM))
-let good  = err lt 10m
-let vgood = v(VOCM) * good + 10 * (1 - good)
-let vlast = v(VOCM) * good
-let lo = vecmin(vgood)
-let hi = vecmax(vlast)
-echo "vocm_min_v = $&lo"
-echo "vocm_max_v = $&hi"
+let vocm   = v(VOCM)
+let cm_err = (v(OUTP) + v(OUTN)) / 2 - v(VOCM)
+wrdata char_vocm.dat vocm cm_err
 .endc
 .end
