@@ -33,7 +33,9 @@ FIT_BAND_HZ      = (1e3, 5e7)        # AC points that the capacitances are fitte
 LOW_HZ           = 10.0              # below every pole: gm and gain read here
 DISTORTION_HZ    = 20e3
 DISTORTION_VPPD  = (0.2, 0.4, 0.8, 1.2, 1.6, 2.0, 2.4)   # open-loop runs that the odd terms are fitted to
-NONLINEAR_ORDERS = (3, 5, 7)
+ODD_HARMONICS    = (3, 5, 7, 9)      # harmonics that the cubic and rail terms are fitted to
+RAIL_V_RANGE     = (0.02, 1.0)       # search range of the rail term's voltage scale, V
+WAVE_POINTS      = 256               # samples a period that the terms' harmonics are read on
 STEP_VSTEP       = 0.3               # fit_step: differential source step, V
 STEP_UP_S        = 1e-6
 STEP_DOWN_S      = 2e-6
@@ -293,38 +295,87 @@ def swing_limits(vdd, up, down):
     return headroom, floor, float(np.min(o1))
 
 
-def output_nonlinearity(records, p, f0, orders=NONLINEAR_ORDERS, periods=2):
-    """Coefficients g_n of the current -sum g_n vo^n that leaves the output node.
+def odd_current(vo, g3, rail_g, rail_v):
+    """Current that leaves the output node: g3 vo^3 + rail_g rail_v (sinh(vo / rail_v) - vo / rail_v)."""
+    vo = np.asarray(vo, dtype=float)
+    return g3 * vo ** 3 + rail_g * rail_v * (np.sinh(vo / rail_v) - vo / rail_v)
 
-    Each record is (t, vx, v1, vo) of an open-loop run at f0. At each harmonic
-    k above the first, the output node's balance with the fitted linear
-    elements leaves the nonlinear current
+
+def output_nonlinearity(records, p, f0, harmonics=ODD_HARMONICS, periods=2):
+    """(g3_s_per_v2, rail_g_s, rail_v) of the current odd_current() that leaves the output node.
+
+    Each record is (t, vx, v1, vo) of an open-loop run at f0. At each odd
+    harmonic k the output node's balance with the fitted linear elements
+    leaves the nonlinear current
         I_k = -[gm2 V1 + (Gf + G2 + j k w c2) Vo + Gf Vx - Ycc (V1 - Vo)],
-    and it is matched, in least squares over every record and harmonic, to
-    the harmonics of the measured vo^n. Each record's equations are divided
-    by the cube of its output amplitude, so a small swing, where the third
-    order alone acts, weighs as much as a large one. Returns {n: g_n}.
+    and it is matched, in least squares, to the harmonics of each term on one
+    period of vo rebuilt from its measured harmonics. Every harmonic is weighted by the model's closed-loop output
+    impedance at its frequency, which carries it to the output, and each
+    record by the size of its own weighted harmonics: every amplitude then
+    counts by its relative error, as the THD compares it in dB, and a false
+    null between the terms costs as much as a doubling. At a given rail_v the
+    two conductances are linear; rail_v is searched on a log grid over
+    RAIL_V_RANGE and refined by golden section. A rail term that comes out
+    negative is left out (rail_g = 0).
     """
     lin = Linear(p, SOURCE_OHM, LOAD_F)
-    rows, rhs = [], []
+    z = np.abs(lin.output_impedance(np.array(harmonics) * f0))
+    measured, waves = [], []
     for t, vx, v1, vo in records:
-        nh = max(orders)
+        nh = max(harmonics)
         ph = {name: measure.phasors(t, v, f0, periods, nh) for name, v in (("vx", vx), ("v1", v1), ("vo", vo))}
-        powers = {n: measure.phasors(t, np.asarray(vo) ** n, f0, periods, nh) for n in orders}
-        weight = 1.0 / abs(ph["vo"][0]) ** 3
-        for k in range(3, nh + 1, 2):
+        i_k = []
+        for k in harmonics:
             s = 2j * np.pi * k * f0
             y_cc = 1.0 / (p["rz_ohm"] + 1.0 / (s * p["cc_f"]))
             v1k, vok, vxk = ph["v1"][k - 1], ph["vo"][k - 1], ph["vx"][k - 1]
-            i_k = -(p["gm2_s"] * v1k + (lin.g_f + lin.g2 + s * lin.c2_total) * vok + lin.g_f * vxk
-                    - y_cc * (v1k - vok))
-            basis = [powers[n][k - 1] for n in orders]
-            rows += [[weight * b.real for b in basis], [weight * b.imag for b in basis]]
-            rhs += [weight * i_k.real, weight * i_k.imag]
-    g, *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
-    if not np.all(np.isfinite(g)):
-        raise FitError("the output nonlinearity fit gave a non-finite coefficient")
-    return dict(zip(orders, (float(x) for x in g)))
+            i_k.append(-(p["gm2_s"] * v1k + (lin.g_f + lin.g2 + s * lin.c2_total) * vok + lin.g_f * vxk
+                         - y_cc * (v1k - vok)))
+        i_k = z * np.array(i_k)
+        size = np.linalg.norm(i_k)
+        # below 1e-12 of the swing a record holds only rounding
+        if not size > 1e-12 * abs(ph["vo"][0]):
+            raise FitError("an open-loop run carries no odd harmonic current")
+        measured.append(i_k / size)
+        # one period of vo from its own harmonics, so each term is read on a steady wave
+        theta = 2 * np.pi * np.arange(WAVE_POINTS) / WAVE_POINTS
+        wave = sum((ph["vo"][k - 1] * np.exp(1j * k * theta)).real for k in range(1, nh + 1))
+        waves.append((wave, size))
+
+    def basis(wave, rail_v):
+        vo, size = wave
+        cols = []
+        for term in (vo ** 3, odd_current(vo, 0.0, 1.0, rail_v)):
+            h = 2 * np.fft.rfft(term) / WAVE_POINTS
+            cols.append(z * np.array([h[k] for k in harmonics]) / size)
+        return np.array(cols).T
+
+    def solve(rail_v):
+        """(g3, rail_g, sum of squares) at this rail_v."""
+        a = np.vstack([basis(w, rail_v) for w in waves])
+        b = np.concatenate(measured)
+        a, b = np.vstack([a.real, a.imag]), np.concatenate([b.real, b.imag])
+        g = np.linalg.lstsq(a, b, rcond=None)[0]
+        if not g[1] > 0:
+            g = np.array([np.linalg.lstsq(a[:, :1], b, rcond=None)[0][0], 0.0])
+        return float(g[0]), float(g[1]), float(np.sum((a @ g - b) ** 2))
+
+    # log grid, then golden section between the best point's neighbours
+    grid = np.geomspace(*RAIL_V_RANGE, 41)
+    k = int(np.argmin([solve(v)[2] for v in grid]))
+    lo, hi = math.log(grid[max(k - 1, 0)]), math.log(grid[min(k + 1, grid.size - 1)])
+    gold = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        a, b = hi - gold * (hi - lo), lo + gold * (hi - lo)
+        if solve(math.exp(a))[2] < solve(math.exp(b))[2]:
+            hi = b
+        else:
+            lo = a
+    rail_v = math.exp((lo + hi) / 2)
+    g3, rail_g, _ = solve(rail_v)
+    if not all(math.isfinite(x) for x in (g3, rail_g, rail_v)):
+        raise FitError("the output nonlinearity fit gave a non-finite term")
+    return g3, rail_g, rail_v
 
 
 def cm_bandwidth(f, h):
@@ -490,10 +541,10 @@ def fit(decks, vdd, distortion=True, extra=()):
             job.result()
             rec = measure.read_wrdata(work / folder / "distortion.dat")
             records.append((measure.scale(rec),) + tuple(measure.column(rec, n) for n in ("vx", "v1", "vo")))
-        g = output_nonlinearity(records, p, DISTORTION_HZ)
-        p["g3_s_per_v2"], p["g5_s_per_v4"], p["g7_s_per_v6"] = g[3], g[5], g[7]
+        p["g3_s_per_v2"], p["rail_g_s"], p["rail_v"] = output_nonlinearity(records, p, DISTORTION_HZ)
     else:
-        p["g3_s_per_v2"] = p["g5_s_per_v4"] = p["g7_s_per_v6"] = 0.0
+        # not fitted: both terms off, rail_v a placeholder
+        p["g3_s_per_v2"], p["rail_g_s"], p["rail_v"] = 0.0, 0.0, 1.0
 
     # wake-up from power-down
     wake.result()
@@ -534,8 +585,8 @@ def write_parameters(p, work, corner, lp, what):
     path = Path(work) / "hailin.params"
     lines = [f"hailin model parameters at corner {corner}, {setting} setting",
              f"written by model/fit.py ({what}) from its block benches"]
-    if not any(p[k] for k in ("g3_s_per_v2", "g5_s_per_v4", "g7_s_per_v6")):
-        lines.append("fitted for settling only: the odd terms are not fitted and stand at zero")
+    if not (p["g3_s_per_v2"] or p["rail_g_s"]):
+        lines.append("fitted for settling only: the cubic and rail terms are not fitted and stand at zero")
     run_model.write_params(path, p, lines)
     return path
 

@@ -4,7 +4,7 @@
 // ============================================================================
 // All node equations are differential (P minus N), per side capacitance and
 // conductance. The linear part advances by its exact zero-order-hold
-// discretisation; the tanh and odd-order residues are held over each step.
+// discretisation; the tanh, cubic and rail residues are held over each step.
 // While every input holds still and the states have settled, the model
 // sleeps until an input moves and then advances by the whole interval at
 // once, through powers of the one-step matrices.
@@ -43,6 +43,7 @@ module hailin #(
   localparam real PIN_MARGIN_V   = 0.3;      // beyond a rail by more is a warning
   localparam real SWING_V        = 0.4;      // full scale, each output about VOCM
   localparam real SETTLED_V      = 1.0e-9;   // largest state change a step for sleeping
+  localparam real RAIL_VO_MAX_V  = 1.25;     // rail term held beyond: the fit's largest swing is 1.2 V
   localparam int  POWERS         = 16;
   localparam int  LONGEST        = (1 << POWERS) - 1;   // steps in the longest jump
 
@@ -84,10 +85,10 @@ module hailin #(
     return i == n;
   endfunction
 
-  // 0: must be > 0, 1: any sign (odd terms), 2: >= 0 (a time that may vanish)
+  // 0: must be > 0, 1: any sign (cubic), 2: >= 0 (a time or a term that may vanish)
   function automatic int kind_of(input string name);
-    if (name == "g3_s_per_v2" || name == "g5_s_per_v4" || name == "g7_s_per_v6") return 1;
-    if (name == "wake_us") return 2;
+    if (name == "g3_s_per_v2") return 1;
+    if (name == "rail_g_s" || name == "wake_us") return 2;
     return 0;
   endfunction
 
@@ -156,7 +157,7 @@ module hailin #(
   // ---- the working set ---------------------------------------------------------
   real rg_ohm, rf_ohm, rsh_ohm, cx_f;
   real gm1_s, r1_ohm, c1_f, i1_rise_a, i1_fall_a;
-  real gm2_s, r2_ohm, c2_f, g3_s_per_v2, g5_s_per_v4, g7_s_per_v6, cc_f, rz_ohm;
+  real gm2_s, r2_ohm, c2_f, g3_s_per_v2, rail_g_s, rail_v, cc_f, rz_ohm;
   real out_headroom_v, out_floor_v, o1_limit_v, cm_bw_hz, wake_us;
 
   task automatic use_values(input bit setting);
@@ -173,8 +174,8 @@ module hailin #(
     r2_ohm         = sets[setting][10];
     c2_f           = sets[setting][11];
     g3_s_per_v2    = sets[setting][12];
-    g5_s_per_v4    = sets[setting][13];
-    g7_s_per_v6    = sets[setting][14];
+    rail_g_s       = sets[setting][13];
+    rail_v         = sets[setting][14];
     cc_f           = sets[setting][15];
     rz_ohm         = sets[setting][16];
     out_headroom_v = sets[setting][17];
@@ -188,7 +189,10 @@ module hailin #(
   // Linear system x' = A x + B u
   // ==========================================================================
   // x = (vx, v1, vo, vc), u = (vi, i1(vx) - gm1 vx, i_out), where i_out is
-  // -(g3 vo^3 + g5 vo^5 + g7 vo^7) less the load's differential current.
+  // -(g3 vo^3 + rail_g rail_v (sinh(vo / rail_v) - vo / rail_v)) less the
+  // load's differential current. The rail term is stage 2's conduction rising
+  // toward both rails; every term of its series has one sign, so it cannot
+  // cancel itself.
   real h_s;        // step in seconds
   real rin_ohm;    // input resistor plus source
   real co_f;       // output node: c2 plus load
@@ -343,7 +347,8 @@ module hailin #(
   real cm_pull;                 // 1 - exp(-2 pi cm_bw h)
   real cm_tau_s;                // 1 / (2 pi cm_bw)
   real u_vi, u_i1, u_nl;        // inputs held over the step
-  real vo2;
+  real rail_x;                  // rail term's argument, vo / rail_v
+  real rail_x_max;              // its bound, below one step's overshoot
   real vx_next, v1_next, vo_next, vc_next, vcm_next;
   real i1_max;
   real out_high, out_low, pin_p, pin_n;
@@ -450,6 +455,14 @@ module hailin #(
     co_f     = c2_f + LOAD_F;
     cm_pull  = 1.0 - $exp(-2.0 * 3.14159265358979323846 * cm_bw_hz * h_s);
     cm_tau_s = 1.0 / (2.0 * 3.14159265358979323846 * cm_bw_hz);
+    // The rail term's argument stops just beyond the largest swing it was
+    // fitted to, where an exponential no longer stands for the circuit and
+    // would hold the outputs off their swing limits; and, being held over a
+    // step, before its slope rail_g cosh(x) passes co / h, where a step
+    // would overshoot.
+    rail_x_max = RAIL_VO_MAX_V / rail_v;
+    if (rail_g_s > 0.0 && co_f / (h_s * rail_g_s) < $cosh(rail_x_max))
+      rail_x_max = (co_f / (h_s * rail_g_s) > 1.0) ? $acosh(co_f / (h_s * rail_g_s)) : 0.0;
   endtask
 
   task automatic reset_states();
@@ -535,7 +548,7 @@ module hailin #(
     where = $sformatf("%m");
     names = '{"rg_ohm", "rf_ohm", "rsh_ohm", "cx_f",
               "gm1_s", "r1_ohm", "c1_f", "i1_rise_a", "i1_fall_a",
-              "gm2_s", "r2_ohm", "c2_f", "g3_s_per_v2", "g5_s_per_v4", "g7_s_per_v6",
+              "gm2_s", "r2_ohm", "c2_f", "g3_s_per_v2", "rail_g_s", "rail_v",
               "cc_f", "rz_ohm", "out_headroom_v", "out_floor_v", "o1_limit_v", "cm_bw_hz",
               "wake_us"};
     read_params(0, PARAMS_FULL);
@@ -655,9 +668,11 @@ module hailin #(
         // ---- stage 1: i1(vx) = I tanh(gm1 vx / I), I by direction --------------
         i1_max    = (vx >= 0.0) ? i1_rise_a : i1_fall_a;
         u_i1      = i1_max * $tanh(gm1_s * vx / i1_max) - gm1_s * vx;
-        // ---- stage 2: odd output nonlinearity, less the load's current -----------
-        vo2       = vo * vo;
-        u_nl      = -vo * vo2 * (g3_s_per_v2 + vo2 * (g5_s_per_v4 + vo2 * g7_s_per_v6)) - iout_d;
+        // ---- stage 2: cubic and rail terms, less the load's current ---------------
+        rail_x    = vo / rail_v;
+        if (rail_x >  rail_x_max) rail_x =  rail_x_max;
+        if (rail_x < -rail_x_max) rail_x = -rail_x_max;
+        u_nl      = -g3_s_per_v2 * vo * vo * vo - rail_g_s * rail_v * ($sinh(rail_x) - rail_x) - iout_d;
         // ---- common-mode loop: first order toward VOCM, the load's share on co --
         cm_target = vocm_in - 0.5 * iout_c * cm_tau_s / co_f;
         if (steps_still >= 2 && change < SETTLED_V * SETTLED_V) begin

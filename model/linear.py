@@ -71,6 +71,13 @@ class Linear:
         v = self._solve(y, rhs, [X, O1, Z, OUT])
         return -v[:, X]
 
+    def output_impedance(self, f):
+        """vo per unit of current into the output node, loop closed, source at zero."""
+        y = self.matrix(f)
+        rhs = np.zeros((y.shape[0], 4), dtype=complex)
+        rhs[:, OUT] = 1.0
+        return self._solve(y, rhs, [X, O1, Z, OUT])[:, OUT]
+
     # ---- fit_stage2: v1 driven, network on the output -----------------------------
     def stage2(self, f):
         """vo / v1 with v1 driven, the summing node free."""

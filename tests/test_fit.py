@@ -162,16 +162,17 @@ def test_swing_limits_fail_when_out_of_range():
         fit.swing_limits(1.8, up, mirrored(up))
 
 
-def synthetic_open_loop(p, g, vo_peak, f0=20e3, n=4000):
+def synthetic_open_loop(p, terms, vo_peak, f0=20e3, n=4000):
     """(t, vx, v1, vo) over 2 periods that satisfy the output node's balance
-    with the nonlinear current sum g_n vo^n leaving it: vo is a cosine with
-    small odd harmonics, vx = -0.12 vo, and v1 is solved harmonic by harmonic."""
+    with the current fit.odd_current(vo, *terms) leaving it: vo is a cosine
+    with small odd harmonics, vx = -0.12 vo, and v1 is solved harmonic by
+    harmonic."""
     lin = Linear(p)
     t = np.arange(n) * (2 / f0) / n
     w = 2 * math.pi * f0
     vo = vo_peak * (np.cos(w * t) + 3e-3 * np.cos(3 * w * t + 0.7) + 1e-3 * np.cos(5 * w * t - 0.4))
     vx = -0.12 * vo
-    inl = sum(gn * vo ** n for n, gn in g.items())
+    inl = fit.odd_current(vo, *terms)
     spec = {name: np.fft.rfft(x) for name, x in (("vo", vo), ("vx", vx), ("inl", inl))}
     v1_spec = np.zeros_like(spec["vo"])
     for k in range(1, spec["vo"].size):
@@ -185,22 +186,30 @@ def synthetic_open_loop(p, g, vo_peak, f0=20e3, n=4000):
     return t_closed, close(vx), close(v1), close(vo)
 
 
-@pytest.mark.parametrize("g", [{3: 3e-6, 5: -1e-6, 7: 2e-6}, {3: -3e-6, 5: 2e-6, 7: -1e-6}])
-def test_output_nonlinearity_recovers_each_term_with_its_sign(g):
-    records = [synthetic_open_loop(NOMINAL, g, a) for a in (0.8, 1.2)]
+@pytest.mark.parametrize("terms", [(2e-6, 3e-9, 0.1), (-2e-6, 1e-8, 0.15)])
+def test_output_nonlinearity_recovers_both_terms(terms):
+    records = [synthetic_open_loop(NOMINAL, terms, a) for a in (0.2, 0.8, 1.2)]
     got = fit.output_nonlinearity(records, NOMINAL, 20e3)
-    for n in (3, 5, 7):
-        assert got[n] == pytest.approx(g[n], rel=1e-3, abs=1e-9), n
+    for value, expect in zip(got, terms):
+        assert value == pytest.approx(expect, rel=1e-3)
 
 
-def test_output_nonlinearity_of_a_linear_stage_is_zero():
-    records = [synthetic_open_loop(NOMINAL, {3: 0.0}, 1.2)]
-    got = fit.output_nonlinearity(records, NOMINAL, 20e3)
-    assert all(abs(v) < 1e-12 for v in got.values())
+def test_output_nonlinearity_of_a_cubic_leaves_the_rail_term_out():
+    records = [synthetic_open_loop(NOMINAL, (3e-6, 0.0, 1.0), a) for a in (0.4, 1.2)]
+    g3, rail_g, _ = fit.output_nonlinearity(records, NOMINAL, 20e3)
+    assert g3 == pytest.approx(3e-6, rel=1e-3) and rail_g < 1e-6 * g3
 
 
-def test_output_nonlinearity_fails_on_a_short_record():
-    t, vx, v1, vo = synthetic_open_loop(NOMINAL, {3: 1e-6}, 1.2)
+def test_the_rail_term_does_not_cancel_itself():
+    vo = np.linspace(-1.2, 1.2, 241)
+    current = fit.odd_current(vo, 0.0, 3e-9, 0.1)
+    assert np.all(np.diff(current) > 0) and np.all(current * vo >= 0)
+
+
+def test_output_nonlinearity_fails_on_a_linear_stage_and_a_short_record():
+    with pytest.raises(fit.FitError):
+        fit.output_nonlinearity([synthetic_open_loop(NOMINAL, (0.0, 0.0, 1.0), 1.2)], NOMINAL, 20e3)
+    t, vx, v1, vo = synthetic_open_loop(NOMINAL, (1e-6, 0.0, 1.0), 1.2)
     half = t < t[-1] / 2
     with pytest.raises(measure.MeasureError):
         fit.output_nonlinearity([(t[half], vx[half], v1[half], vo[half])], NOMINAL, 20e3)
@@ -310,7 +319,7 @@ def test_thd_points_cover_every_published_amplitude():
     import sweeps
     compared = {a for _, f0, a, _, _ in fit.THD_POINTS if f0 == sweeps.SWEEP_HZ}
     assert set(sweeps.AMPLITUDES_VPPD) <= compared
-    assert len(fit.DISTORTION_VPPD) > len(fit.NONLINEAR_ORDERS)
+    assert len(fit.DISTORTION_VPPD) > 3     # the cubic and rail terms' three values
 
 
 def test_a_failed_fit_stops_the_decks_still_running(tmp_path):

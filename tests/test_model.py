@@ -216,30 +216,45 @@ def test_cubic_third_harmonic(build, tmp_path):
     assert signs[1] < 0 < signs[-1]
 
 
-def test_quintic_and_seventh_harmonics(build, tmp_path):
-    """g3 = 0 and one higher term at a time: i = g5 v^5 puts g5 V^5 / 16 of
-    current on the fifth harmonic and five times that on the third; i = g7 v^7
-    puts g7 V^7 / 64 on the seventh and 7 and 21 times that on the fifth and
-    third (first order in the term). Each harmonic's current meets the loop's
-    output impedance at its own frequency, |Z(k f0)|, from the model's A and B."""
+def test_rail_term_harmonics(build, tmp_path):
+    """g3 = 0 and the rail term alone: i = rail_g rail_v (sinh(vo / rail_v) -
+    vo / rail_v) puts on each odd harmonic the current that its series reads
+    on a cosine of the output's peak (first order in the term). Each
+    harmonic's current meets the loop's output impedance at its own
+    frequency, |Z(k f0)|, from the model's A and B; the harmonics fall in
+    turn and none vanishes."""
     folder, vvp = build
     p = rm.read_params(CASES / "hd3.params")
-    f0, periods = 1e6, 2
+    f0, periods, v_peak, rail_v = 1e6, 2, 0.8, 0.2
     _, gcl = hd3_formula(p, 1.0)
     a, b = system(p)
     z = {k: abs(np.linalg.solve(2j * np.pi * k * f0 * np.eye(4) - a, b[:, 2])[2]) for k in (3, 5, 7)}
-    cases = (("g5_s_per_v4", 4, {3: 5, 5: 1}, 16), ("g7_s_per_v6", 6, {3: 21, 5: 7, 7: 1}, 64))
-    for name, power, shares, base in cases:
-        g = 1e-5 * gcl * base / 0.8 ** power     # -100 dB on the highest harmonic
-        q = dict(p, g3_s_per_v2=0.0, **{name: g})
-        path = rm.write_params(tmp_path / f"{name}.params", q)
-        t, outp, outn = rm.run_sine(vvp, path, tmp_path, vsrc_pk=0.2827, freq_hz=f0,
-                                    periods=periods, per_period=256, settle_ns=200.0)
-        vo = vo_of(t, outp, outn)
-        h1, amps = measure.harmonics(t, vo, f0, periods, nharm=7)
-        for k, share in shares.items():
-            expect = share * g * h1 ** power / base * z[k]
-            assert 20 * math.log10(amps[k - 1] / h1) == pytest.approx(20 * math.log10(expect), abs=0.5), (name, k)
+    theta = 2 * np.pi * np.arange(256) / 256
+    x = v_peak * np.cos(theta) / rail_v
+    share = 2 * np.abs(np.fft.rfft(rail_v * (np.sinh(x) - x))) / 256
+    rail_g = 1e-5 * v_peak * gcl / share[3]     # -100 dB on the third harmonic
+    q = dict(p, g3_s_per_v2=0.0, rail_g_s=rail_g, rail_v=rail_v)
+    path = rm.write_params(tmp_path / "rail.params", q)
+    t, outp, outn = rm.run_sine(vvp, path, tmp_path, vsrc_pk=0.2827, freq_hz=f0,
+                                periods=periods, per_period=256, settle_ns=200.0)
+    vo = vo_of(t, outp, outn)
+    h1, amps = measure.harmonics(t, vo, f0, periods, nharm=7)
+    assert h1 == pytest.approx(v_peak, rel=0.01)
+    for k in (3, 5, 7):
+        expect = rail_g * share[k] * z[k]
+        assert 20 * math.log10(amps[k - 1] / h1) == pytest.approx(20 * math.log10(expect / h1), abs=0.5), k
+    assert amps[2] > amps[4] > amps[6] > 0
+
+
+def test_rail_term_stays_bounded_at_the_swing_limits(build, tmp_path):
+    """A rail term steep enough that the held current would overshoot in one
+    step: its argument stops there, and the clipped outputs hold still."""
+    folder, vvp = build
+    p = dict(rm.read_params(CASES / "nominal.params"), rail_g_s=1e-6, rail_v=0.02)
+    path = rm.write_params(tmp_path / "steep.params", p)
+    vd, outp, outn = rm.run_levels(vvp, path, tmp_path, vstart=0.0, vstop=1.0, levels=5)
+    vo = np.asarray(outp) - np.asarray(outn)
+    assert np.all(np.isfinite(vo)) and np.all(np.diff(vo) >= -1e-6)
 
 
 # ---------------------------------------------------------------------------
