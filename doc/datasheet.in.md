@@ -27,8 +27,9 @@ network. The block diagram follows.
 A real-number SystemVerilog model (`model/hailin.sv`) with the pins of the top
 cell, each a real, stands in for the transistors in chip simulation. It holds
 the feedback network with the summing node's pole, stage 1 with its slew
-limits, stage 2 with its Miller capacitor, nulling resistor and odd terms of
-third, fifth and seventh order, each output's swing limits relative to VSS and
+limits, stage 2 with its Miller capacitor, nulling resistor and an odd
+output term (a cubic and a term that rises toward the rails), each output's
+swing limits relative to VSS and
 the common-mode loop, stepped at 0.1 ns. Its parameters are fitted from block
 benches at each corner and setting, and one file for each is committed in
 `model/params/`, chosen per instance. In power-down, or with the supply below

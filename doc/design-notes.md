@@ -394,7 +394,7 @@ The model (`model/hailin.sv`) holds the loop as node equations in
 differential form: the summing node with the network's resistances and the
 pair's capacitance, stage 1 as gm1 into R1 and C1 with a tanh that saturates
 at its current limit in each direction, stage 2 as gm2 into R2 and C2 with an
-odd output nonlinearity (third, fifth and seventh order), and Cc with Rz
+odd output nonlinearity (a cubic and a rail term, section 14), and Cc with Rz
 between them. The linear part
 advances by its exact matrix exponential at 0.1 ns. The output common mode is
 a first-order loop to VOCM, and each pin is clipped at its swing limits.
@@ -636,7 +636,26 @@ model's own benches.
   way; every model row is met at ss_cold and tt in both settings
   (`signoff sim signoff/hailin.toml model --corner ss_cold,tt`).
 - **char_vocm took 6 minutes at tt** on a 10 mV grid. Fix: a 50 mV grid.
-- **The model's THD against amplitude misses at 1.2 Vppd** (6.27 dB at tt,
-  3.06 dB at ff_hot, limit 3 dB) after the fit moved to seven amplitudes: the
-  fitted third and fifth order terms cancel near that amplitude, and the
-  transistors' cancellation is shallower. One attempt recorded.
+- **The model's THD against amplitude missed at 1.2 Vppd** (6.30 dB at tt,
+  3.05 dB at ff_hot, limit 3 dB; 3.51 dB at 0.2 Vppd at tt) after the fit
+  moved to seven amplitudes. The open-loop runs held the right harmonic
+  currents (their effective cubic, 4 I3 / A^3, within 1 dB of what the
+  closed loop needs up to 2.0 Vppd), but terms of third, fifth and seventh
+  order cannot follow a curve that is flat to 0.8 Vppd and then rises like
+  A^8: the least squares set g5 against g3 and g7 and dug a null near
+  1.2 Vppd that the transistors do not have (their H3 grows steadily, its
+  phase fixed at -98 deg). Attempts: 1. the fit over seven amplitudes
+  (above); 2. a cubic and a rail term, rail_g rail_v (sinh(vo / rail_v) -
+  vo / rail_v), whose series has one sign, fitted with each harmonic weighted
+  by the model's output impedance at its frequency and each run by its own
+  size. Fix: attempt 2, worst 0.81 / 0.74 / 1.39 dB at tt / ss_cold / ff_hot
+  (`signoff sim signoff/hailin.toml model_thd` at each corner); thd_agreement
+  0.95 / 0.94 / 0.31 dB, thd_agreement_1mhz 2.18 / 1.86 / 0.21 dB. On the
+  recorded tt data, the free three-term polynomial, the same with
+  non-negative terms, and one with a ninth-order term all missed at
+  2.4 Vppd (-4.3, -5.7 and -3.4 dB).
+- **The rail term held the outputs off their swing limits**: fitted up to
+  1.2 V of differential peak, the exponential reached about 2 mA at the
+  limits (make model-edge: "OUTP at its upper limit" failed at 1.67 V). Fix:
+  its argument is held at 1.25 V of vo, and where its held slope would
+  overshoot in one 0.1 ns step.
