@@ -197,7 +197,7 @@ The third table holds the findings on the plan for the later work.
    * - PR-3
      - An integrator on the 3 pF lag capacitor is unstable at natural current scale
      - high
-     - Integrator tail `hailin_cmfb/XIT` (0.8 uA) into 8 pF, its zero far below the CM crossover; trim current bounded by its mirror
+     - Integrator tails `hailin_cmfb/XIT` (0.65 uA) and `hailin_cmfb/XJT` (0.17 uA) into 8 pF, its zero far below the CM crossover; trim current bounded by its mirror
      - Rows ``pm_cm``, ``output_cm_mismatch``, ``recover``, ``power_up`` in CI
    * - PR-4
      - Neither circuit fault is sure to be caught

@@ -3,10 +3,10 @@
 * Common-mode feedback: direct error path plus integrating trim
 * ============================================================================
 * The VCMFB diode XD, copied 1:1 into the stage-1 CMFB sinks, and a load
-* diode XDL take three feeds: the direct path (0.8 I(E2), the only one that
-* carries the signal at the crossover), a bulk current with no signal, and a
-* trim set by the integrator on G2, which drives the CM error to the
-* integrator's own offset at DC. Its zero sits about a thirtieth of the CM
+* diode XDL take three feeds: the direct path (0.8 I(E2) in, 0.2 I(E1) out,
+* the only one that carries the signal at the crossover), a bulk current with
+* no signal, and a trim set by the integrator on G2, which drives the CM error
+* to the integrator's own offset at DC. Its zero sits about a thirtieth of the CM
 * crossover down. After an overload G2 can stand only inside a window made
 * from trim replicas, and a boost moves it while the error pair is saturated.
 .subckt hailin_cmfb VDD VSS OUTP OUTN VOCM VCMFB VBP VBPC VBPT VBN VBNC VBNT LP PD
@@ -41,6 +41,16 @@ XP2   D2   D2   VDD  VDD sky130_fd_pr__pfet_01v8 W=54.1845  L=1 nf=5  ad=9.428  
 * ---- paths into the VCMFB diode ----------------------------------------------------
 * [cm_mirror] share 0.016, gm/Id 14.1 (lower 15.9), L 1: direct path, 0.8 I(E2); sets the CM crossover
 XP2A  VCMFB D2  VDD  VDD sky130_fd_pr__pfet_01v8 W=43.3476  L=1 nf=4  ad=7.857  as=7.857  pd=57.084  ps=57.084
+* Below VOCM 0.65 V at ss_cold the error pair's tail leaves saturation (CT
+* near VSS): E2's current is then set by its gate alone and carries no CM
+* signal, and the loop rang rail to rail at VOCM 0.6 V. A fifth of E1's
+* current, taken out of the node, keeps a direct path there.
+* [cm_e1_path] share 0.004, gm/Id 14.2 (lower 15.9), L 1: one XP1 finger, a fifth of E1's current
+XSK1  SKD  D1   VDD  VDD sky130_fd_pr__pfet_01v8 W=10.8369 L=1  nf=1  ad=3.143  as=3.143  pd=22.25  ps=22.25
+* [cm_e1_path] share 0.004, gm/Id 13.5 (lower 16.4), L 1: its NMOS diode
+XSK2  SKD  SKD  VSS  VSS sky130_fd_pr__nfet_01v8 W=2      L=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* [cm_e1_path] share 0.004, gm/Id 13.5 (lower 16.4), L 1: takes it out of VCMFB, matched to XSK2
+XSK3  VCMFB SKD VSS  VSS sky130_fd_pr__nfet_01v8 W=2      L=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 * [cm_bulk] share 0.005, gm/Id 19 (lower 21.2), L 4: one CMFB-tail finger on VBNT, 5 uA into BP for the error-pair tail line
 XBN   BP   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=28.8327 L=4   nf=1  ad=8.361  as=8.361  pd=58.825 ps=58.825
 * [cm_bulk] share 0.005, gm/Id 13.4 (lower 15.4), L 0.75: BP diode, 5 uA; carries no CM signal
@@ -81,8 +91,8 @@ XDC   VCMFB VBNC XDX VSS sky130_fd_pr__nfet_01v8 W=47.84  L=0.75 nf=8  ad=7.805 
 * 1.5.
 * [cm_dload] share 0.045, gm/Id 10.5 (lower 14), L 4: 10 sink fingers (4.1772 um) as a diode, a third of the node current; mirrors into nothing
 XDL   VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 W=41.772  L=4    nf=10 ad=6.662  as=6.662  pd=52.329 ps=52.329
-* [cm_dload] share 0.0135, gm/Id 13.7 (lower 15.7), L 0.75: more bulk, 3 fingers on BQ (13.5 uA)
-XPL   VCMFB BQ  VDD  VDD sky130_fd_pr__pfet_01v8 W=24.63  L=0.75 nf=3  ad=4.762  as=4.762  pd=34.1   ps=34.1
+* [cm_dload] share 0.018, gm/Id 13.9 (lower 15.7), L 0.75: more bulk, 4 fingers on BQ (18 uA), one of them for the E1 path's 4 uA
+XPL   VCMFB BQ  VDD  VDD sky130_fd_pr__pfet_01v8 W=32.84  L=0.75 nf=4  ad=6.35   as=6.35   pd=45.5   ps=45.5
 
 * ---- VTL: the error-pair tail line, replica at CT ------------------------------------
 * A tail finger at VBNT's 0.6 V carried 4-7 % more than the tail at CT's 0.14-0.24 V;
@@ -95,16 +105,39 @@ XEC   VTL  VOCM CTR  VSS sky130_fd_pr__nfet_01v8 W=25.6596  L=1 nf=2  ad=5.581  
 XTL   CTR  VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=28.8327   L=4    nf=1  ad=8.361  as=8.361  pd=58.825  ps=58.825
 
 * ---- integrator ---------------------------------------------------------------------
-* [cm_int_tail] share 0.0008, gm/Id 19 (lower 21.1), L 4: 0.8 uA on VBNT (0.16 of a tail finger), sets the integrator's gm
-XIT   CI   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=4.613  L=4    nf=1  ad=1.338  as=1.338  pd=10.39  ps=10.39
-* [cm_int_pair] share 0.0004, gm/Id 23 (lower 23.6), L 2: 0.4 uA, deep weak inversion; small gate on SNS, its offset is the loop's
+* Two pairs in parallel take SNS from VSS to VDD, the NMOS pair down to VSS,
+* the PMOS pair up to VDD, each into G2 with the same sign: SNS above VOCM
+* charges G2, which lowers the output CM. The NMOS pair folds both halves
+* through diodes, so its source may rise past G2 (0.33 V at ss_cold): with
+* XI2's drain on G2 the output CM stopped following VOCM above 0.95 V there.
+* [cm_int_tail] share 0.00065, gm/Id 19.2 (lower 21.3), L 4: 0.65 uA on VBNT (0.146 of a tail finger), most of the integrator's gm
+XIT   CI   VBNT VSS  VSS sky130_fd_pr__nfet_01v8 W=4.2    L=4    nf=1  ad=1.218  as=1.218  pd=9.58   ps=9.58
+* [cm_int_pair] share 0.00032, gm/Id 23.7 (lower 24.4), L 2: deep weak inversion; small gate on SNS, its offset is the loop's
 XI1   NI   SNS  CI   VSS sky130_fd_pr__nfet_01v8 W=8      L=2    nf=2  ad=1.16   as=1.16   pd=10.9   ps=10.9
-* [cm_int_pair] share 0.0004, gm/Id 23 (lower 23.6), L 2: matched to XI1, gate on VOCM only
-XI2   G2   VOCM CI   VSS sky130_fd_pr__nfet_01v8 W=8      L=2    nf=2  ad=1.16   as=1.16   pd=10.9   ps=10.9
-* [cm_int_load] share 0.0004, gm/Id 14.4 (lower 16.2), L 4: mirror diode, 2 fingers of 2.35 um, low gm/Id for offset
+* [cm_int_pair] share 0.00032, gm/Id 23.7 (lower 24.4), L 2: matched to XI1, gate on VOCM only
+XI2   NK   VOCM CI   VSS sky130_fd_pr__nfet_01v8 W=8      L=2    nf=2  ad=1.16   as=1.16   pd=10.9   ps=10.9
+* [cm_int_load] share 0.00032, gm/Id 14.8 (lower 16.2), L 4: diode of XI1, 2 fingers of 2.35 um, low gm/Id for offset
 XIL1  NI   NI   VDD  VDD sky130_fd_pr__pfet_01v8 W=4.7    L=4    nf=2  ad=0.682  as=0.682  pd=6.13   ps=6.13
-* [cm_int_load] share 0.0004, gm/Id 14.4 (lower 16.2), L 4: mirror output onto G2, matched to XIL1
+* [cm_int_load] share 0.00032, gm/Id 14.8 (lower 16.2), L 4: pushes XI1's current into G2, matched to XIL1
 XIL2  G2   NI   VDD  VDD sky130_fd_pr__pfet_01v8 W=4.7    L=4    nf=2  ad=0.682  as=0.682  pd=6.13   ps=6.13
+* [cm_int_load] share 0.00032, gm/Id 14.8 (lower 16.2), L 4: diode of XI2, matched to XIL1
+XIK1  NK   NK   VDD  VDD sky130_fd_pr__pfet_01v8 W=4.7    L=4    nf=2  ad=0.682  as=0.682  pd=6.13   ps=6.13
+* [cm_int_load] share 0.00032, gm/Id 14.8 (lower 16.2), L 4: copies XI2's current into NM, matched to XIL1
+XIK2  NM   NK   VDD  VDD sky130_fd_pr__pfet_01v8 W=4.7    L=4    nf=2  ad=0.682  as=0.682  pd=6.13   ps=6.13
+* [cm_int_load] share 0.00032, gm/Id 15.6 (lower 18.4), L 4: NMOS diode of that copy, long for offset
+XIM1  NM   NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=1      L=4    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* [cm_int_load] share 0.00032, gm/Id 15.6 (lower 18.4), L 4: pulls XI2's current from G2, matched to XIM1
+XIM2  G2   NM   VSS  VSS sky130_fd_pr__nfet_01v8 W=1      L=4    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* [cm_int_tail] share 0.00017, gm/Id 7.8 (lower 10.6), L 4: no-headroom, in triode at VOCM 0.8 V (its pair needs about 0.9 V of Vsg), 0.17 uA on VBPT once SNS falls; a stage-1 tail finger's width over 12.5 at twice its L
+XJT   CJ   VBPT VDD  VDD sky130_fd_pr__pfet_01v8 W=1.0114 L=4    nf=1  ad=0.293  as=0.293  pd=2.86   ps=2.86
+* [cm_int_pair] share 0.00008, gm/Id 17.5 (lower 17.5), L 2: weak inversion, body at its source for headroom; gate on SNS
+XJ1   NJ   SNS  CJ   CJ  sky130_fd_pr__pfet_01v8 W=8      L=2    nf=2  ad=1.16   as=1.16   pd=10.9   ps=10.9
+* [cm_int_pair] share 0.00008, gm/Id 17.5 (lower 17.5), L 2: matched to XJ1, gate on VOCM only, drain straight onto G2
+XJ2   G2   VOCM CJ   CJ  sky130_fd_pr__pfet_01v8 W=8      L=2    nf=2  ad=1.16   as=1.16   pd=10.9   ps=10.9
+* [cm_int_load] share 0.00008, gm/Id 20.5 (lower 21.2), L 4: NMOS diode of XJ1, XIM1's size at a quarter of its current
+XJM1  NJ   NJ   VSS  VSS sky130_fd_pr__nfet_01v8 W=1      L=4    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* [cm_int_load] share 0.00008, gm/Id 20.5 (lower 21.2), L 4: pulls XJ1's current from G2, matched to XJM1
+XJM2  G2   NJ   VSS  VSS sky130_fd_pr__nfet_01v8 W=1      L=4    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 * [cm_trim] share 0.03, gm/Id 8.5 (lower: cut), L 4: trim half A, 30 fingers, 30 uA at rest; cut in the lower setting and in power-down
 XTRA  TDA   G2  VDD  VDD sky130_fd_pr__pfet_01v8 W=70.5   L=4    nf=30 ad=10.904 as=10.904 pd=84.48  ps=84.48
 * [cm_trim] share 0.03, gm/Id 8.5 (lower 8.5), L 4: trim half B, matched to XTRA, 30 uA in both settings; cut in power-down
@@ -152,25 +185,32 @@ XWHD  WHD   WHD  VSS  VSS sky130_fd_pr__nfet_01v8 W=1      L=1    nf=1  ad=0.29 
 XWHO  G2    WHD  VSS  VSS sky130_fd_pr__nfet_01v8 W=4      L=1    nf=2  ad=0.87  as=0.87  pd=6.58   ps=6.58
 
 * ---- slew boost: acts while the error pair is saturated --------------------------------
-* Copies of a tenth of E2's current against thresholds on VTL at a quarter
-* and three quarters of the tail. Inside that range (about +-40 mV of CM
-* error) both are off; beyond it the excess, times 4, moves G2.
-* [boost_sense] share 0.002, gm/Id 14.1 (lower 15.9), L 1: no-headroom, a comparator resting at a rail, a tenth of E2's current, for the upward boost
-XBU1  BU    D2   VDD  VDD sky130_fd_pr__pfet_01v8 W=5.4184 L=1    nf=1  ad=1.571 as=1.571 pd=11.417 ps=11.417
-* [boost_sense] share 0.001, gm/Id 19 (lower 21.2), L 4: no-headroom, a comparator resting at a rail, threshold, a fifth of a tail finger (E2 at a quarter of the tail)
-XBU2  BU    VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=5.7665 L=4    nf=1  ad=1.672 as=1.672 pd=12.113 ps=12.113
+* Each comparator weighs a copy of E2's current against a copy of E1's, so
+* its threshold is a share of whatever the tail carries: at a low VOCM the
+* tail starves and a threshold on VTL tripped the boost at balance. The up
+* side trips once E2 falls below a quarter of the pair (3 I2 < I1), the down
+* side once it passes three quarters (I2 > 3 I1), about +-40 mV of CM error;
+* beyond that the excess, a tenth of the tail at most, moves G2.
+* [boost_sense] share 0.002, gm/Id 13.8 (lower 15.6), L 1: a tenth of E1's current, the reference of both sides
+XBS1  BS    D1   VDD  VDD sky130_fd_pr__pfet_01v8 W=5.4184 L=1    nf=1  ad=1.571 as=1.571 pd=11.417 ps=11.417
+* [boost_ref] share 0.002, gm/Id 13.2 (lower 16.3), L 2: diode of the E1 copy
+XBS2  BS    BS   VSS  VSS sky130_fd_pr__nfet_01v8 W=2      L=2    nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+* [boost_sense] share 0.002, gm/Id 9.7 (lower 11.6), L 1: no-headroom, a comparator resting at a rail, three tenths of E2's current, for the upward boost
+XBU1  BU    D2   VDD  VDD sky130_fd_pr__pfet_01v8 W=16.2552 L=1   nf=3  ad=3.143 as=3.143 pd=22.834 ps=22.834
+* [boost_ref] share 0.002, gm/Id 12.9 (lower 15.9), L 2: no-headroom, a comparator resting at a rail, sinks the E1 copy from BU, matched to XBS2
+XBU2  BU    BS   VSS  VSS sky130_fd_pr__nfet_01v8 W=2      L=2    nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 * [boost_out] share 0, gm/Id -, L 2: supplies the deficit once E2 falls below a quarter
 XBU3  BU    BU   VDD  VDD sky130_fd_pr__pfet_01v8 W=2      L=2    nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-* [boost_out] share 0, gm/Id -, L 2: 4 times XBU3 into G2
-XBU4  G2    BU   VDD  VDD sky130_fd_pr__pfet_01v8 W=8      L=2    nf=4  ad=1.45  as=1.45  pd=11.2   ps=11.2
-* [boost_sense] share 0.002, gm/Id 14.1 (lower 15.9), L 1: no-headroom, a comparator resting at a rail, a tenth of E2's current, for the downward boost
+* [boost_out] share 0, gm/Id -, L 2: copies XBU3 into G2
+XBU4  G2    BU   VDD  VDD sky130_fd_pr__pfet_01v8 W=2      L=2    nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+* [boost_sense] share 0.002, gm/Id 13.7 (lower 15.6), L 1: no-headroom, a comparator resting at a rail, a tenth of E2's current, for the downward boost
 XBD1  BD    D2   VDD  VDD sky130_fd_pr__pfet_01v8 W=5.4184 L=1    nf=1  ad=1.571 as=1.571 pd=11.417 ps=11.417
-* [boost_sense] share 0.003, gm/Id 19 (lower 21.2), L 4: no-headroom, a comparator resting at a rail, threshold, three fifths of a tail finger (E2 at three quarters)
-XBD2  BD    VTL  VSS  VSS sky130_fd_pr__nfet_01v8 W=17.2996 L=4   nf=1  ad=5.017 as=5.017 pd=35.18  ps=35.18
+* [boost_ref] share 0.002, gm/Id 9 (lower 11.7), L 2: no-headroom, a comparator resting at a rail, sinks up to three times the E1 copy from BD, 3 of XBS2
+XBD2  BD    BS   VSS  VSS sky130_fd_pr__nfet_01v8 W=6      L=2    nf=3  ad=0.58  as=0.58  pd=4.58   ps=4.58
 * [boost_out] share 0, gm/Id -, L 2: takes the excess once E2 passes three quarters
 XBD3  BD    BD   VSS  VSS sky130_fd_pr__nfet_01v8 W=2      L=2    nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-* [boost_out] share 0, gm/Id -, L 2: 4 times XBD3 out of G2
-XBD4  G2    BD   VSS  VSS sky130_fd_pr__nfet_01v8 W=8      L=2    nf=4  ad=1.45  as=1.45  pd=11.2   ps=11.2
+* [boost_out] share 0, gm/Id -, L 2: copies XBD3 out of G2
+XBD4  G2    BD   VSS  VSS sky130_fd_pr__nfet_01v8 W=2      L=2    nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ---- modes: switch gates ----------------------------------------------------------
 * The trim switch gates ramp through a slow inverter into 1 pF (about 2 us),
@@ -251,6 +291,10 @@ CWTL  VTL  VSS 5f
 CWCR  CTR  VSS 5f
 CWCI  CI   VSS 5f
 CWNI  NI   VSS 5f
+CWCJ  CJ   VSS 5f
+CWNJ  NJ   VSS 5f
+CWNK  NK   VSS 5f
+CWNM  NM   VSS 5f
 CWG   G2   VSS 10f
 CWTA  TDA  VSS 5f
 CWVL  VL   VSS 5f
@@ -258,5 +302,7 @@ CWVH  VH   VSS 5f
 CWHD  WHD  VSS 5f
 CWBU  BU   VSS 5f
 CWBD  BD   VSS 5f
+CWBS  BS   VSS 5f
+CWSK  SKD  VSS 5f
 CWTB  TDB  VSS 5f
 .ends hailin_cmfb
