@@ -601,6 +601,45 @@ setting's bias block merged.
   has already fallen from 1.59 to 1.21 V: the boost's threshold, set against
   a copy of the error pair's tail, moves with the pair's input CM. Not fixed
   yet; the boost's threshold wants a reference that follows the pair.
+- **The output CM stopped following VOCM above 0.95 V at ss_cold**
+  (char_vocm, row 1.0 V). XI2, the integrator pair's VOCM side, had its
+  drain on G2, which rests at 0.335 V at ss_cold (the trim's Vsg is 1.29 V
+  there), while its source CI sits at VOCM - 0.63 V: at VOCM 1.0 V 18 mV was
+  left across it, the integrator lost its gain and the output CM settled
+  19.8 mV low. Fix: the integrator's input stage from VSS to VDD. The NMOS
+  pair folds both halves through PMOS diodes (XI2's through an NMOS mirror
+  that pulls from G2), so its source may rise past G2, and a PMOS pair on
+  VBPT (0.17 uA) works beside it for SNS near VSS. The current into G2 has
+  the right sign at every SNS from 0 to VDD at the three corners (a DC
+  sweep with G2 held at rest: -876 to +797 nA at tt); its gm at SNS = VOCM
+  is 8.95 / 6.2 / 11.4 uA/V at tt / ss_cold / ff_hot against 8.5 / 6.9 /
+  10.1 before. The old stage had the right sign too; what it lacked was the
+  VOCM range. The PMOS pair's tail sits in triode at VOCM 0.8 V and is
+  tagged no-headroom. VOCM 1.0 V now settles 1.06 mV low at ss_cold.
+- **The output CM stopped following VOCM below 0.65 V** (above). Three
+  attempts, each with the input stage:
+  1. The boost's comparators weigh copies of E2's current against copies of
+     E1's, so the threshold is a share of what the tail carries: the false
+     trip at VOCM 0.6 V went, but the range did not move. Below 0.65 V at
+     ss_cold the error pair's tail leaves saturation (E pair Vgs 0.657 V at
+     20 uA), E2's current is set by its gate alone, the direct path carries
+     no CM signal, and a transient at VOCM 0.6 V rang from -520 to +90 mV.
+  2. A wider low window edge: still rang at 0.6 V (-480 to +220 mV). Undone.
+  3. Attempt 1 and a fifth of E1's current taken out of VCMFB, with one
+     more bulk finger to give the trim back its 4 uA, so the direct path
+     keeps the CM signal when the tail starves: VOCM 0.6 V settles 1.24 mV
+     low at ss_cold. Kept: pm_cm moved -0.4 / +0.9 / -1.1 deg, the supply
+     rose 8 uA, and the worst mismatch sample's CM error rose from 4.4 to
+     6.1 mV at tt (a wider NMOS mirror brings it back but slowed the full
+     setting's recovery at ss_cold to 2.04 us).
+- **char_vocm read a range wider than a power-up reaches.** Its low end was
+  the least good point, so good points below a gap counted (0.1 V at
+  ss_cold after attempt 3), and even an unbroken DC sweep held the output
+  CM at VOCM 0.45 to 0.55 V at ss_cold, where a power-up settles 12 to
+  31 mV low: each operating point follows its branch from the point before.
+  Fix: each grid point is a power-up with VOCM held, read 18 to 20 us in,
+  and the range is the unbroken run around 0.8 V (benches/post_vocm.py,
+  tested).
 - **stb_cm's gain margin voided the run** once the trim was split and switched: the
   phase no longer crosses -180 deg inside the sweep. Fix: the gain margin is
   the largest loop gain from ten times the crossover to 1 GHz.
