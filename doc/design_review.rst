@@ -228,8 +228,8 @@ the model fitted (LR-10 to LR-14, MR-1 to MR-7).
    * - LR-10
      - Outputs held at a rail by 10 mA: the trim winds up and after release the output CM swings to the other rail, 3.6 to 21 us to return
      - high
-     - G2 clamped between two trim-replica comparators on I0 (`hailin_cmfb/XWLR`, `hailin_cmfb/XWHR`), a slew boost from copies of the error pair current beyond a quarter and three quarters of its tail (`hailin_cmfb/XBU4`, `hailin_cmfb/XBD4`)
-     - Row ``recover_time`` (recover bench, release to the output CM within 10 mV and the output within 0.1 %), both rails, both settings, three corners, in CI; the bench prints G2 at release and the CM peak. Met in the full setting; the lower setting misses at tt and ss_cold (up to 3.4 us, pending)
+     - G2 clamped between two trim-replica comparators on I0 (`hailin_cmfb/XWLR`, `hailin_cmfb/XWHR`), a slew boost that weighs copies of E2's current against copies of E1's beyond a quarter and three quarters of the pair (`hailin_cmfb/XBU4`, `hailin_cmfb/XBD4`), the integrator's input from VSS to VDD (`hailin_cmfb/XI1`, `hailin_cmfb/XJ1`), the VBP line's replica at four fingers (`hailin_bias/XRP`)
+     - Row ``recover_time`` (recover bench, release to the output CM within 10 mV and the output within 0.1 %), both rails, both settings, three corners, in CI; the bench prints G2 at release and the CM peak. Met in eleven cases of twelve; the lower setting at ss_cold from VDD misses (pending)
    * - LR-11
      - The trim carries a third to a half of the CMFB current at rest, and at ss_cold G2 sits 40 mV above its floor
      - medium
@@ -268,13 +268,13 @@ the model fitted (LR-10 to LR-14, MR-1 to MR-7).
    * - MR-4
      - The odd polynomial is fitted through exactly three amplitudes; between them the model's HD3 leaves the 3 dB band
      - medium
-     - Odd terms fitted over seven amplitudes; model and transistors compared at every amplitude that the sweep publishes
-     - Row ``thd_agreement_amplitude`` at the three corners in CI (missed at 1.2 Vppd, pending)
+     - Stage 2's odd term as a cubic and a rail term whose series has one sign, fitted to the harmonic currents of seven amplitudes; model and transistors compared at every amplitude that the sweep publishes
+     - Row ``thd_agreement_amplitude`` at the three corners in CI
    * - MR-5
      - The datasheet has no ratings, input impedance, bandwidth, slew rate, VOCM range, PSRR, CMRR, noise density or swing, and "typical" is a worst value
      - medium
      - Min, typical and max columns over the corners; ratings, recommended conditions, the modes, bandwidth, input impedance, noise density, CMRR, PSRR, VOCM range, swing and slew from benches ``char_ac`` and ``char_vocm``
-     - ``tests/test_datasheet.py`` tests the tables' readings; rows ``bandwidth``, ``input_impedance``, ``noise_density``, ``cmrr``, ``psrr``, ``vocm_low``, ``vocm_high``, ``output_swing``, ``slew_rise`` and ``slew_fall`` in CI (CMRR and the VOCM range missed, pending)
+     - ``tests/test_datasheet.py`` tests the tables' readings; rows ``bandwidth``, ``input_impedance``, ``noise_density``, ``cmrr``, ``psrr``, ``vocm_low``, ``vocm_high``, ``output_swing``, ``slew_rise`` and ``slew_fall`` in CI; CMRR from a network of 16 units a group, the VOCM range from a power-up at each grid point
    * - MR-6
      - The model's output is an ideal voltage, so an ADC's sampling kickback cannot be simulated
      - medium

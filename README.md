@@ -47,10 +47,10 @@ The five blocks are listed below with their design currents at tt.
 
 | block | file | what it is | tt current |
 |---|---|---|---|
-| hailin_bias | `ip/hailin_bias.spice` | beta multiplier with its core in weak inversion (I0 from the core resistor `hailin_bias/XR1` (5 uA), I0 R about n Vt ln 8), start-up injector, six lines from unit-finger replicas of their consumers under cascodes | 45 uA |
+| hailin_bias | `ip/hailin_bias.spice` | beta multiplier with its core in weak inversion (I0 from the core resistor `hailin_bias/XR1` (5 uA), I0 R about n Vt ln 8), start-up injector, six lines from unit-finger replicas of their consumers under cascodes, the VBP line's from four | 60 uA |
 | hailin_fc | `ip/hailin_fc.spice`, `layout/hailin_fc.py` | folded cascode, PMOS pair (gm/Id 16.5, body at its source), tail `hailin_fc/XMT` (140 uA), fold sources `hailin_fc/XMSP` (120 uA), fixed sinks `hailin_fc/XMFP` (100 uA) and CMFB sinks `hailin_fc/XMKP` (90 uA) a side | 380 uA |
 | hailin_cs | `ip/hailin_cs.spice` | NMOS common source, PMOS loads (gm/Id 10), 3 pF MIM Miller capacitor with a 1.2 kohm nulling resistor a side | 400 uA |
-| hailin_cmfb | `ip/hailin_cmfb.spice` | 120 kohm resistive sense, NMOS error pair in weak inversion against VOCM, direct path to the VCMFB diode, integrating trim, load diode | 190 uA |
+| hailin_cmfb | `ip/hailin_cmfb.spice` | 120 kohm resistive sense, NMOS error pair in weak inversion against VOCM, direct path to the VCMFB diode (E2 in, a fifth of E1 out), integrator with NMOS and PMOS pairs taking SNS from VSS to VDD, integrating trim in a clamp window, slew boost, load diode | 200 uA |
 | hailin_fb | `ip/hailin_fb.spice` | res_high_po network: Rg 4 series x 4 units (5 kohm), Rf 8 series x 2 units (20 kohm), Rsh 4 series x 4 units (5 kohm) | (in stage 2's) |
 
 ## 3. Results
@@ -339,15 +339,12 @@ with its reason and best figure, and CI prints it. In short:
 
 - **Change of setting while amplifying**: the output CM jumps 0.42 to
   0.93 V (limit 50 mV) at every corner; four attempts recorded.
-- **Recovery in the lower setting**: 2.6 to 3.4 us from a rail at tt and
-  ss_cold (limit 2 us); the VBP line's kick at release sets it.
-- **CMRR under mismatch** (3 of 30 samples at 45 to 48 dB, limit 50 dB) and
-  **the VOCM range** (0.65 to 0.95 V at the worst corners, rows 0.6 and
-  1.0 V), the project's own datasheet rows.
-- **The model's THD at 1.2 Vppd**, 6.3 dB from the transistors' (limit 3 dB).
-- **The 10 ms recovery crossing**: 11 of 12 cases met; the last one did not
-  finish in 30 minutes, and `make crossings` was not rerun in full.
-- **Not built yet**: the integrator's rail-to-rail input stage, the
-  symmetric VCMFB route (LR-14), the drawn top's loop breaks (PR-10), and
-  the other four blocks' layout.
-- **CI time** is 43 min against the plan's 30 minutes.
+- **Recovery in the lower setting**: 2.21 us at ss_cold released from VDD
+  (limit 2 us), the one case of twelve that misses; the CM loop's pull on
+  the sinks in the lower setting sets what is left.
+- **The 10 ms recovery crossing**: 11 of 12 cases met before the CM loop's
+  new input stage; the last one did not finish in 30 minutes, and
+  `make crossings` was not rerun in full.
+- **Not built yet**: the symmetric VCMFB route (LR-14), the drawn top's loop
+  breaks (PR-10), and the other four blocks' layout.
+- **CI time** is over the plan's 30 minutes (section 3.6).
