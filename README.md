@@ -56,16 +56,22 @@ The five blocks are listed below with their design currents at tt.
 ## 3. Results
 
 The figures below are from `signoff run signoff/hailin.toml` as `.ci/run`
-ran it (`make test`) on 2026-12-22, at the three corners of the locked limits:
-tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff,
-1.98 V, 125 C, R and C low). Every row simulates hailin_fc **extracted** from
-its layout (capacitance only) and the other four blocks as **schematic**, except
-resistor_noise (a lone resistor). signoff's table words every row "on the
-schematic" for this mixed netlist; its notes name the four blocks without a
-layout, and each run's `cells.spice` holds the extracted stage. Each figure is
-the worst at its corner over the row's conditions (vicm 0 and 0.4, both rails,
-the mismatch samples, where the row names them). The run ends SIGNOFF OPEN:
-every row that fails is in `signoff/pending` (section 10).
+ran it (`make test`) on 2026-12-23 on commit e377046, at the three corners
+of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C
+high) and ff_hot (ff, 1.98 V, 125 C, R and C low). Every row simulates
+hailin_fc **extracted** from its layout (capacitance only) and the other
+four blocks as **schematic**, except resistor_noise (a lone resistor).
+signoff's table words every row "on the schematic" for this mixed netlist;
+its notes name the four blocks without a layout, and each run's
+`cells.spice` holds the extracted stage. Each figure is the worst at its
+corner over the row's conditions (vicm 0 and 0.4, both rails, the mismatch
+samples, where the row names them). That run ended SIGNOFF ERROR: the
+model_thd bench was stopped by its 20-minute time-out at every corner, so
+its three rows gave no value; their figures below are from `signoff sim
+signoff/hailin.toml model_thd` at each corner on 2026-12-23, on the model's
+branch before the bias, network and CM-loop changes were merged. The bench
+now has 60 minutes, not yet run through CI. Every other row that fails is in
+`signoff/pending` (section 10).
 
 ### 3.1 Rows of the specification
 
@@ -74,20 +80,20 @@ them in the full setting (LP low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain error, 20 kHz, 1.6 Vppd (function) | <= 1 % | 0.00997 | 0.008 | 0.019 | met |
-| output CM error while amplifying (output_cm) | <= 10 mV | 1.22 | 1.22 | 1.4 | met |
-| supply current, idle, from a transient (supply_current) | <= 1.2 mA | 1.09 | - | - | met |
-| THD, 1.6 Vppd, 20 kHz (thd) | <= -75 dBc | -104.8 | -107.8 | -91.4 | met |
+| gain error, 20 kHz, 1.6 Vppd (function) | <= 1 % | 0.00995 | 0.00802 | 0.0189 | met |
+| output CM error while amplifying (output_cm) | <= 10 mV | 0.183 | 1.08 | 0.849 | met |
+| supply current, idle, from a transient (supply_current) | <= 1.2 mA | 1.12 | - | - | met |
+| THD, 1.6 Vppd, 20 kHz (thd) | <= -75 dBc | -104.8 | -107.8 | -91.8 | met |
 | open-loop DC gain (dc_gain) | >= 78 dB | 100.3 | 102.4 | 95.1 | met |
-| DM phase margin (pm_dm) | >= 55 deg | 69.3 | 72.2 | 64.1 | met |
-| CM phase margin (pm_cm) | >= 45 deg | 59.9 | 62 | 55.5 | met |
-| 0.1 % settling, 1 V differential step (settle) | <= 400 ns | 113.3 | 124.2 | 109.2 | met |
-| dynamic range, 100 Hz-1 MHz (.noise) (dynamic_range) | >= 68 dB | 71.4 | 71.9 | 71.1 | met |
-| offset sigma, 30 fixed-seed samples (offset) | <= 3 mV | 1.21 | 1.26 | 1.15 | met |
+| DM phase margin (pm_dm) | >= 55 deg | 68.7 | 71.6 | 63.6 | met |
+| CM phase margin (pm_cm) | >= 45 deg | 59.7 | 63.3 | 54.4 | met |
+| 0.1 % settling, 1 V differential step (settle) | <= 400 ns | 114.0 | 117.7 | 112.0 | met |
+| dynamic range, 100 Hz-1 MHz (.noise) (dynamic_range) | >= 68 dB | 71.4 | 71.8 | 71.1 | met |
+| offset sigma, 30 fixed-seed samples (offset) | <= 3 mV | 1.25 | 1.28 | 1.21 | met |
 | bias start-up, ramps 1 us / 100 us / 10 ms (startup) | >= 1 uA | 4.98 | 3.58 | 7.24 | met |
-| model settling against transistors (model_settle) | <= 10 % | 2.04 | 0.0637 | 4.09 | met |
+| model settling against transistors (model_settle) | <= 10 % | 2.35 | 0.474 | 3.79 | met |
 | stretch: THD at tt (thd_stretch) | <= -85 dBc | -105.0 | - | - | met (gates nothing) |
-| stretch: dynamic range (dynamic_range_stretch) | >= 74 dB | 71.4 | 71.9 | 71.1 | missed (gates nothing) |
+| stretch: dynamic range (dynamic_range_stretch) | >= 74 dB | 71.4 | 71.8 | 71.1 | missed (gates nothing) |
 
 ### 3.2 The project's own rows
 
@@ -96,22 +102,22 @@ the mode pins' currents are listed next.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| least Vds - Vdsat over every stage (op) (headroom) | >= 50 mV | 91.9 | 82.4 | 95.8 | met |
-| worst group current over its design value (bias_replicas) | <= 3 % | 1.18 | 1.51 | 1.4 | met |
-| output CM error, 30 mismatch samples (output_cm_mismatch) | <= 10 mV | 4.38 | 4.46 | 4.54 | met |
-| gain error, 30 mismatch samples (gain_mismatch) | <= 1 % | 0.352 | - | - | met |
-| output CM 29 us after release from either rail (recover) | <= 10 mV | 1.21 | 1.22 | 1.39 | met |
-| release from a rail to CM within 10 mV, both settings (recover_time) | <= 2 us | 2.74 | 3.44 | 1.79 | missed, pending |
-| trim's rest inside its window, 30 samples, both settings (trim_window) | >= 0 % | 15.7 | 6.94 | 20.6 | met |
-| power-up, VDD final to output CM within 10 mV (power_up) | <= 12 us | 2.73 | 3.97 | 0.429 | met |
+| least Vds - Vdsat over every stage (op) (headroom) | >= 50 mV | 91.9 | 82.0 | 95.8 | met |
+| worst group current over its design value (bias_replicas) | <= 3 % | 1.18 | 1.49 | 1.4 | met |
+| output CM error, 30 mismatch samples (output_cm_mismatch) | <= 10 mV | 6.41 | 7.42 | 6.97 | met |
+| gain error, 30 mismatch samples (gain_mismatch) | <= 1 % | 0.179 | - | - | met |
+| output CM 29 us after release from either rail (recover) | <= 10 mV | 0.173 | 1.07 | 0.856 | met |
+| release from a rail to CM within 10 mV, both settings (recover_time) | <= 2 us | 1.62 | 2.21 | 1.41 | missed, pending |
+| trim's rest inside its window, 30 samples, both settings (trim_window) | >= 0 % | 21.8 | 13.0 | 23.2 | met |
+| power-up, VDD final to output CM within 10 mV (power_up) | <= 12 us | 1.44 | 3.83 | 0.578 | met |
 | start-up from a held-off core (startup_held) | >= 1 uA | 4.98 | 3.58 | 7.24 | met |
 | start-up injector once running (startup_release) | <= 0.01 uA | 4.8e-08 | 3.3e-11 | 1.8e-05 | met |
-| DM phase margin at vicm 0 and 0.4 (pm_dm_vicm) | >= 55 deg | 69.1 | 71.9 | 64 | met |
-| CM phase margin at vicm 0 and 0.4 (pm_cm_vicm) | >= 45 deg | 59.9 | 61.4 | 55.5 | met |
-| open-loop DC gain at vicm 0 and 0.4 (dc_gain_vicm) | >= 78 dB | 100.2 | 102.3 | 94.9 | met |
-| current into VOCM (vocm_load) | <= 1 nA | 2.1e-04 | 2.7e-04 | 1.8e-04 | met |
+| DM phase margin at vicm 0 and 0.4 (pm_dm_vicm) | >= 55 deg | 68.5 | 71.4 | 63.4 | met |
+| CM phase margin at vicm 0 and 0.4 (pm_cm_vicm) | >= 45 deg | 59.6 | 62.8 | 54.4 | met |
+| open-loop DC gain at vicm 0 and 0.4 (dc_gain_vicm) | >= 78 dB | 100.2 | 102.3 | 95.0 | met |
+| current into VOCM (vocm_load) | <= 1 nA | 2.0e-04 | 3.0e-04 | 1.8e-04 | met |
 | current into LP (lp_load) | <= 1 nA | 7.8e-05 | 7.5e-05 | 2.6e-09 | met |
-| current into PD (pd_load) | <= 1 nA | 1.8e-13 | 2.2e-13 | 2.4e-11 | met |
+| current into PD (pd_load) | <= 1 nA | 2.2e-13 | 3.0e-13 | 2.4e-11 | met |
 | one res_high_po unit's .noise over 4kTR (resistor_noise) | 0.95 to 1.05 | 1 | 1 | 1 | met |
 
 ### 3.3 Lower-current setting
@@ -121,19 +127,19 @@ rows below repeat the full setting's at `lp = 1`.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| supply current (supply_current_lp) | <= 0.6 mA | 0.567 | - | - | met |
-| THD, 1.6 Vppd, 20 kHz (thd_lp) | <= -75 dBc | -96.7 | -85.9 | -97.9 | met |
-| open-loop DC gain (dc_gain_lp) | >= 78 dB | 101.9 | 102.2 | 97 | met |
-| DM phase margin (pm_dm_lp) | >= 55 deg | 74.5 | 75.6 | 71.2 | met |
-| CM phase margin (pm_cm_lp) | >= 45 deg | 62.8 | 64 | 60.1 | met |
-| 0.1 % settling (settle_lp) | <= 400 ns | 228.5 | 317.1 | 128.3 | met |
-| dynamic range (dynamic_range_lp) | >= 68 dB | 69 | 69.5 | 68.7 | met |
-| offset sigma, 30 samples (offset_lp) | <= 3 mV | 1.4 | 1.46 | 1.3 | met |
+| supply current (supply_current_lp) | <= 0.6 mA | 0.581 | - | - | met |
+| THD, 1.6 Vppd, 20 kHz (thd_lp) | <= -75 dBc | -96.7 | -86.0 | -98.1 | met |
+| open-loop DC gain (dc_gain_lp) | >= 78 dB | 101.9 | 102.2 | 97.0 | met |
+| DM phase margin (pm_dm_lp) | >= 55 deg | 74.1 | 75.3 | 70.9 | met |
+| CM phase margin (pm_cm_lp) | >= 45 deg | 62.5 | 65.2 | 59.2 | met |
+| 0.1 % settling (settle_lp) | <= 400 ns | 225.6 | 314.9 | 123.1 | met |
+| dynamic range (dynamic_range_lp) | >= 68 dB | 69.0 | 69.5 | 68.8 | met |
+| offset sigma, 30 samples (offset_lp) | <= 3 mV | 1.4 | 1.44 | 1.33 | met |
 | bias start-up (startup_lp) | >= 1 uA | 4.98 | 3.58 | 7.24 | met |
-| output CM error while amplifying (output_cm_lp) | <= 10 mV | 1.64 | 1.64 | 1.87 | met |
-| least Vds - Vdsat (headroom_lp) | >= 50 mV | 142.8 | 106.6 | 92.1 | met |
+| output CM error while amplifying (output_cm_lp) | <= 10 mV | 0.0711 | 1.15 | 1.19 | met |
+| least Vds - Vdsat (headroom_lp) | >= 50 mV | 142.8 | 116.1 | 91.8 | met |
 | worst group current over its design value (bias_replicas_lp) | <= 3 % | 1.05 | 1.68 | 1.3 | met |
-| power-up (power_up_lp) | <= 12 us | 4.99 | 7.56 | 2.93 | met |
+| power-up (power_up_lp) | <= 12 us | 1.97 | 3.98 | 1.7 | met |
 
 ### 3.4 Change of setting, power-down and wake-up
 
@@ -145,15 +151,15 @@ changed at release.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| peak output-CM excursion at a change of setting (mode_cm_peak) | <= 50 mV | 930.5 | 772.5 | 744.0 | missed, pending |
-| change of setting to CM within 10 mV and output within 0.1 % (mode_settle) | <= 5 us | 3.2 | 4.71 | 2.91 | met |
-| integrator state before against after (mode_g2_shift) | <= 10 mV | 0.761 | 1.57 | 4.06 | met |
-| least core current through the change (mode_core_current) | >= 1 uA | 4.79 | 3.42 | 7.06 | met |
-| supply current in power-down, G2 at rest or wound (pd_current) | <= 1 uA | 0.0141 | - | - | met |
-| wake-up to output CM within 10 mV (wake_time) | <= 10 us | 5.92 | 7.71 | 4.32 | met |
-| wake-up with LP changed at release (wake_time_lp_change) | <= 10 us | 5.93 | 7.68 | 4.32 | met |
-| least output during wake-up (wake_out_min) | >= -0.1 V | 0.0285 | 0.00944 | 0.0648 | met |
-| least output, LP changed at release (wake_out_min_lp_change) | >= -0.1 V | 0.0344 | 0.0505 | 0.0667 | met |
+| peak output-CM excursion at a change of setting (mode_cm_peak) | <= 50 mV | 758.5 | 771.6 | 708.4 | missed, pending |
+| change of setting to CM within 10 mV and output within 0.1 % (mode_settle) | <= 5 us | 2.38 | 4.62 | 2.54 | met |
+| integrator state before against after (mode_g2_shift) | <= 10 mV | 0.612 | 1.57 | 3.6 | met |
+| least core current through the change (mode_core_current) | >= 1 uA | 4.8 | 3.42 | 7.06 | met |
+| supply current in power-down, G2 at rest or wound (pd_current) | <= 1 uA | 0.0171 | - | - | met |
+| wake-up to output CM within 10 mV (wake_time) | <= 10 us | 3.66 | 4.17 | 2.51 | met |
+| wake-up with LP changed at release (wake_time_lp_change) | <= 10 us | 3.62 | 4.06 | 2.17 | met |
+| least output during wake-up (wake_out_min) | >= -0.1 V | 0.0409 | 0.0104 | 0.0414 | met |
+| least output, LP changed at release (wake_out_min_lp_change) | >= -0.1 V | 0.0772 | 0.0795 | 0.0414 | met |
 | least core current during wake-up (wake_core_current) | >= 1 uA | 4.98 | 3.57 | 7.28 | met |
 | least core current, LP changed at release (wake_core_current_lp_change) | >= 1 uA | 4.98 | 3.57 | 7.28 | met |
 
@@ -164,32 +170,32 @@ model at the corner and setting and run it in Icarus beside the transistors.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| model's own phase margin (model_pm) | >= 55 deg | 69.3 | 72.4 | 64.1 | met |
-| model's own 0.1 % settling (model_settle_time) | <= 400 ns | 115.3 | 119.9 | 112.8 | met |
-| model PM less stb_dm PM, absolute (model_loop_match) | <= 0.3 deg | 0.069 | 0.229 | 0.0695 | met |
-| transistors' 0.9 and 1.1 mV settling apart (model_band_check) | <= 5 % | 2.08 | 1.39 | 3.92 | met |
-| model settling against transistors, lower setting (model_settle_lp) | <= 10 % | 3.51 | 0.586 | 6.51 | met |
-| model less transistor THD, 2/20/100 kHz (thd_agreement) | <= 3 dB | 2.51 | 1.33 | 0.458 | met |
-| model less transistor THD, 1 MHz (thd_agreement_1mhz) | <= 3 dB | 1.78 | 1.6 | 0.233 | met |
-| model less transistor THD, 0.2 to 2.4 Vppd (thd_agreement_amplitude) | <= 3 dB | 6.3 | 1.45 | 3.05 | missed, pending |
-| model less transistor kickback error (model_kickback) | <= 10 % | 7.4 | 9.4 | 3.58 | met |
-| model less transistor output swing (model_swing) | <= 3 % | 0.149 | 0.235 | 0.0793 | met |
+| model's own phase margin (model_pm) | >= 55 deg | 68.8 | 71.9 | 63.5 | met |
+| model's own 0.1 % settling (model_settle_time) | <= 400 ns | 116.5 | 112.9 | 115.6 | met |
+| model PM less stb_dm PM, absolute (model_loop_match) | <= 0.3 deg | 0.106 | 0.263 | 0.0227 | met |
+| transistors' 0.9 and 1.1 mV settling apart (model_band_check) | <= 5 % | 1.82 | 1.06 | 2.72 | met |
+| model settling against transistors, lower setting (model_settle_lp) | <= 10 % | 4.09 | 1.39 | 6.13 | met |
+| model less transistor THD, 2/20/100 kHz (thd_agreement) | <= 3 dB | 0.95 | 0.94 | 0.31 | met in signoff sim; no value in CI (time-out) |
+| model less transistor THD, 1 MHz (thd_agreement_1mhz) | <= 3 dB | 2.18 | 1.86 | 0.21 | met in signoff sim; no value in CI (time-out) |
+| model less transistor THD, 0.2 to 2.4 Vppd (thd_agreement_amplitude) | <= 3 dB | 0.81 | 0.74 | 1.39 | met in signoff sim; no value in CI (time-out) |
+| model less transistor kickback error (model_kickback) | <= 10 % | 6.77 | 12.8 | 3.69 | missed, pending |
+| model less transistor output swing (model_swing) | <= 3 % | 0.149 | 0.234 | 0.0728 | met |
 
 The datasheet's own rows (benches char_ac and char_vocm, and the model
 benches' transistor runs) are listed next.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth (bandwidth) | >= 2 MHz | 10.5 | 7.82 | 14.8 | met |
-| differential input impedance (input_impedance) | >= 8 kohm | 10 | 11 | 9.1 | met |
-| output noise density (noise_density) | <= 150 nV/rtHz | 71.8 | 68.8 | 73 | met |
-| CMRR, 30 mismatch samples (cmrr) | >= 50 dB | 45.2 | - | - | missed, pending |
-| PSRR, 30 mismatch samples (psrr) | >= 50 dB | 74.2 | - | - | met |
-| lowest VOCM the output CM follows (vocm_low) | <= 0.6 V | 0.65 | 0.65 | 0.6 | missed, pending |
-| highest VOCM the output CM follows (vocm_high) | >= 1 V | 1.15 | 0.95 | 1.35 | missed, pending |
+| closed-loop -3 dB bandwidth (bandwidth) | >= 2 MHz | 10.6 | 7.93 | 14.9 | met |
+| differential input impedance (input_impedance) | >= 8 kohm | 10 | 11.0 | 9.1 | met |
+| output noise density (noise_density) | <= 150 nV/rtHz | 71.8 | 68.9 | 73.0 | met |
+| CMRR, 30 mismatch samples (cmrr) | >= 50 dB | 54.3 | - | - | met |
+| PSRR, 30 mismatch samples (psrr) | >= 50 dB | 76.3 | - | - | met |
+| lowest VOCM the output CM follows (vocm_low) | <= 0.6 V | 0.5 | 0.6 | 0.45 | met |
+| highest VOCM the output CM follows (vocm_high) | >= 1 V | 1.45 | 1.15 | 1.45 | met |
 | output swing (output_swing) | >= 2.4 Vppd | 3.42 | 3.1 | 3.7 | met |
-| slew rate, rising (slew_rise) | >= 10 V/us | 40.7 | 30.3 | 58.2 | met |
-| slew rate, falling (slew_fall) | >= 10 V/us | 40.7 | 30.3 | 58.2 | met |
+| slew rate, rising (slew_rise) | >= 10 V/us | 40.6 | 30.2 | 58.1 | met |
+| slew rate, falling (slew_fall) | >= 10 V/us | 40.6 | 30.2 | 58.1 | met |
 
 ### 3.6 Planted faults, the drawn stage and CI
 
@@ -208,16 +214,17 @@ tt / ss_cold / ff_hot (>= 1 mS), and the layout fault caught by LVS. The cell
 is 22,732 um^2 with 2,361 fF of wiring capacitance. The crossings
 (`make crossings`, doc/crossings.md) were last run in full before the modes;
 their 10 ms recovery row is in `signoff/pending`. The 300-sample offset run
-of `make crossings` was rerun on 2026-12-22: sigma 1.43 to 1.50 mV over
+of `make crossings` was rerun on 2026-12-22, before the network's 16-unit groups: sigma 1.43 to 1.50 mV over
 vicm 0, 0.2 and 0.4 in the full setting and 1.63 to 1.69 mV in the lower one
 (limit 3 mV).
 
-`.ci/run` took 43 min 23 s on 8 cores in its run of 2026-12-22 (commit
-c709605). The spec check took 27.7 min and the faults 15.0 min. The five
-benches with the most simulation time were cm_mismatch (270 runs, 35.6
-CPU-minutes), model_thd (3 runs, 35.4, the longest single run at 12.0 min
-and the last to finish), offset (180 runs, 24.3), model (6 runs, 22.8) and
-thd (13 runs, 11.0).
+`.ci/run` on a clean clone of commit e377046 (2026-12-23) took 54 min for
+the spec check alone, which ended SIGNOFF ERROR on the model_thd time-out
+(section 3). The five benches with the most simulation time were
+cm_mismatch (270 runs, 78.8 CPU-minutes), model (6 runs, 66.0, the longest
+at 13.0 min), model_thd (3 runs, 56.8, each stopped at 19.5 min), offset
+(180 runs, 44.3) and char_ac (33 runs, 24.8). The run of 2026-12-22 (commit
+c709605) took 43 min 23 s in all and passed.
 
 ## 4. How to run
 

@@ -698,3 +698,18 @@ model's own benches.
   limits (make model-edge: "OUTP at its upper limit" failed at 1.67 V). Fix:
   its argument is held at 1.25 V of vo, and where its held slope would
   overshoot in one 0.1 ns step.
+- **model_thd gave no value in CI** (CI run of 2026-12-23 on commit 037882d):
+  its fit and comparison decks run one after another, and on a machine busy
+  with the other benches the tt run had not finished when signoff stopped it
+  at 30 minutes (its decks from 04:07 to 04:37; 15 minutes in the CI run of
+  2026-12-22, before the network's 16-unit groups and the CM loop's new
+  devices). A first fix, `minutes = 20`, stopped the fit at 19.5 minutes in
+  the CI run on commit e377046: an explicit time-out is the whole of it, the
+  tool's patience does not multiply it. Fix: `minutes = 60`, not yet run
+  through CI; running the fit's independent decks side by side is the next
+  step for the CI time.
+- **model_kickback rose to 12.8 % at ss_cold** (same CI run; 9.40 % before
+  the bias line's replica, the network and the CM loop's changes were
+  merged; 6.77 % at tt). The model settles in 133.2 ns against the
+  transistors' 118.1 ns, and the transistor bench's switch reads 10.1 kohm
+  on at ss_cold (399 ohm at tt). Not analysed yet; pending.
