@@ -67,10 +67,11 @@ its notes name the four blocks without a layout, and each run's
 corner over the row's conditions (vicm 0 and 0.4, both rails, the mismatch
 samples, where the row names them). That run ended SIGNOFF ERROR: the
 model_thd bench was stopped by its 20-minute time-out at every corner, so
-its three rows gave no value; their figures below are from `signoff sim
-signoff/hailin.toml model_thd` at each corner on 2026-12-23, on the model's
-branch before the bias, network and CM-loop changes were merged. The bench
-now has 60 minutes, not yet run through CI. Every other row that fails is in
+its three rows gave no value. Their tt figures below are from `signoff sim
+signoff/hailin.toml model_thd --corner tt` on commit dde291b (the same
+circuit, 22 minutes beside the CI run); those at ss_cold and ff_hot are from
+the same bench on the model's branch before the bias, network and CM-loop
+changes were merged. The bench now has 60 minutes, not yet run through CI. Every other row that fails is in
 `signoff/pending` (section 10).
 
 ### 3.1 Rows of the specification
@@ -175,9 +176,9 @@ model at the corner and setting and run it in Icarus beside the transistors.
 | model PM less stb_dm PM, absolute (model_loop_match) | <= 0.3 deg | 0.106 | 0.263 | 0.0227 | met |
 | transistors' 0.9 and 1.1 mV settling apart (model_band_check) | <= 5 % | 1.82 | 1.06 | 2.72 | met |
 | model settling against transistors, lower setting (model_settle_lp) | <= 10 % | 4.09 | 1.39 | 6.13 | met |
-| model less transistor THD, 2/20/100 kHz (thd_agreement) | <= 3 dB | 0.95 | 0.94 | 0.31 | met in signoff sim; no value in CI (time-out) |
-| model less transistor THD, 1 MHz (thd_agreement_1mhz) | <= 3 dB | 2.18 | 1.86 | 0.21 | met in signoff sim; no value in CI (time-out) |
-| model less transistor THD, 0.2 to 2.4 Vppd (thd_agreement_amplitude) | <= 3 dB | 0.81 | 0.74 | 1.39 | met in signoff sim; no value in CI (time-out) |
+| model less transistor THD, 2/20/100 kHz (thd_agreement) | <= 3 dB | 0.949 | 0.94 | 0.31 | met in signoff sim; no value in CI (time-out) |
+| model less transistor THD, 1 MHz (thd_agreement_1mhz) | <= 3 dB | 2.15 | 1.86 | 0.21 | met in signoff sim; no value in CI (time-out) |
+| model less transistor THD, 0.2 to 2.4 Vppd (thd_agreement_amplitude) | <= 3 dB | 0.803 | 0.74 | 1.39 | met in signoff sim; no value in CI (time-out) |
 | model less transistor kickback error (model_kickback) | <= 10 % | 6.77 | 12.8 | 3.69 | missed, pending |
 | model less transistor output swing (model_swing) | <= 3 % | 0.149 | 0.234 | 0.0728 | met |
 
