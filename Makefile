@@ -5,7 +5,7 @@
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := main thd ol stb_dm stb_cm settle noise offset startup startup_hold op gain recover resnoise \
-           cm_mismatch mode_change pd_current wakeup
+           mode_change pd_current wakeup
 
 .PHONY: all typ test pytest gmid split layout signoff crossings sweeps datasheet clean model-params model-edge model-speed
 
@@ -61,11 +61,11 @@ crossings: layout
 	  doc/crossings.md
 
 # ---- THD sweeps on the model, outside CI -------------------------------------------
-# model_thd fits the model and compares it with the transistors at each corner;
+# The model bench fits the model and compares it with the transistors at each corner;
 # the sweeps run only on that fit, and only if every compared point holds.
 SWEEP_RUNS := build/sweeps/fit
 sweeps: layout
-	-signoff sim signoff/hailin.toml model_thd --corner tt,ss_cold,ff_hot -j 3 --out $(SWEEP_RUNS)
+	-signoff sim signoff/hailin.toml model --corner tt,ss_cold,ff_hot -j 6 --out $(SWEEP_RUNS)
 	$(PY) model/sweeps.py $(SWEEP_RUNS) doc --command "make sweeps"
 
 # ---- datasheet, outside CI ------------------------------------------------------
@@ -76,7 +76,7 @@ datasheet:
 
 # ---- model ---------------------------------------------------------------------
 # One parameter file a corner and setting for integrators, from the model
-# benches of a sign-off run (model_thd: full setting, model at lp 1: lower).
+# model bench of a sign-off run (the full setting, and lp 1 for the lower).
 MODEL_RUN      ?= build/signoff/hailin
 MODEL_RUN_MADE ?= signoff run signoff/hailin.toml
 model-params:

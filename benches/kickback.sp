@@ -4,9 +4,9 @@
 * ============================================================================
 * An ADC's 2 pF sampling capacitor on each output, precharged to VOCM + 0.4 V
 * (OUTP's) and VOCM - 0.4 V (OUTN's), is switched onto the outputs at tkick
-* by a kit transmission gate with real gate edges. kick_ns is the last time
+* by a bootstrapped kit NMOS with a real gate edge. kick_ns is the last time
 * OUTP - OUTN leaves the 1 mV band about its final value, from the gates'
-* 50 % point; ron_ohm is one gate's on-resistance at 0.8 V, for the model's
+* 50 % point; ron_ohm is one switch's on-resistance at 0.8 V, for the model's
 * bench.
 .param vicm  = 0.2
 .param lp    = 0
@@ -42,7 +42,6 @@ VPD  PD 0 0
 VGP  GP  0 PWL(0 {vdd} {tpre} {vdd} {tpre+tedge} 0)
 VGPB GPB 0 PWL(0 0 {tpre} 0 {tpre+tedge} {vdd})
 VGS  GS  0 PWL(0 0 {tkick} 0 {tkick+tedge} {vdd})
-VGSB GSB 0 PWL(0 {vdd} {tkick} {vdd} {tkick+tedge} 0)
 VPRP PRP 0 {0.8+vkick}
 VPRN PRN 0 {0.8-vkick}
 CSP  CSP 0 2p
@@ -52,19 +51,22 @@ XPPN PRP GP  CSP VSS sky130_fd_pr__nfet_01v8 W=8  L=0.15 nf=1 ad=2.32 as=2.32 pd
 XPPP PRP GPB CSP VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPNN PRN GP  CSN VSS sky130_fd_pr__nfet_01v8 W=8  L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPNP PRN GPB CSN VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSPN CSP GS  OUTP VSS sky130_fd_pr__nfet_01v8 W=8  L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSPP CSP GSB OUTP VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSNN CSN GS  OUTN VSS sky130_fd_pr__nfet_01v8 W=8  L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSNP CSN GSB OUTN VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Sampling switches bootstrapped, as an ADC's sampler at this supply: a kit
+* transmission gate reads 10 kohm at 0.8 V at ss_cold, where neither device
+* has overdrive, and its resistance then moves several times over the kick,
+* which a linear switch cannot follow. Each gate sits VDD above its output.
+BGSP GSP 0 V = v(GS) / {vdd} * (v(OUTP) + {vdd})
+BGSN GSN 0 V = v(GS) / {vdd} * (v(OUTN) + {vdd})
+XSPN CSP GSP OUTP VSS sky130_fd_pr__nfet_01v8 W=8  L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSNN CSN GSN OUTN VSS sky130_fd_pr__nfet_01v8 W=8  L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------------------
-* One more gate, on, with 1 mV across it at 0.8 V
+* One more switch, on, with 1 mV across it at 0.8 V
 * ---------------------------------------------------------------------------
 VRA  RA  0 0.8
 VRB  RB  0 0.799
-VON  ON  0 {vdd}
+VON  ON  0 {0.799+vdd}
 XRN  RA ON  RB VSS sky130_fd_pr__nfet_01v8 W=8  L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRP  RA VSS RB VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .control
 set num_threads=1

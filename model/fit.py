@@ -3,10 +3,10 @@
 # fit.py
 # Model parameters from block benches, and model against transistors
 # ============================================================================
-# The command benches `model` (settling) and `model_thd` (distortion) run
-# this at one corner: every deck is simulated through $SIGNOFF_HEADER and
-# $SIGNOFF_NETLIST in its own folder under $SIGNOFF_DIR, the parameter file
-# is written there, and the model runs in Icarus beside it.
+# The command bench `model` runs this at one corner and setting: every deck
+# is simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own folder
+# under $SIGNOFF_DIR, the parameter file is written there, and the model runs
+# in Icarus beside it. The full setting also fits and compares distortion.
 import argparse
 import math
 import os
@@ -51,9 +51,9 @@ KICK_F           = 2e-12
 KICK_END_S       = 1.5e-6
 WAKE_RELEASE_S   = 12e-6 + 5e-9      # fit_wake: PD's falling edge, 50 % point
 WAKE_BAND_V      = 10e-3
-SWING_SOURCE_V   = 1.0               # fit_swing: each sweep's end, 0.05 V apart
-SWING_LEVELS     = 21
-JOBS             = int(os.environ.get("HAILIN_FIT_JOBS", "2"))   # decks side by side
+SWING_SOURCE_V   = 1.0               # fit_swing: each sweep's end, 0.1 V apart
+SWING_LEVELS     = 11
+JOBS             = int(os.environ.get("HAILIN_FIT_JOBS", "3"))   # decks side by side
 # THD compared with the transistors: (tag, f0, output Vppd, tmax, figure), 2500
 # steps a period (1000 at 1 MHz). Each figure is the worst |difference| of its
 # group, and each group bounds one stretch of the model's sweeps: frequency at
@@ -724,35 +724,34 @@ def environment():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="fit.py")
-    parser.add_argument("what", choices=("settle", "thd"))
-    args = parser.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="fit.py", description="The model's fit at the corner and "
+                                     "setting that signoff gives, and the model against transistors")
+    parser.parse_args(argv)
     work, header, netlist, vdd, corner, lp = environment()
 
-    # The settling bench fits every term but the odd ones, which only the THD
-    # bench needs; both compare the settling, so each file carries its figure.
-    extra = [("settle", "benches/settle.sp", {"needs": ("t_settle_ns",), "files": ("settle.dat",)})]
-    if args.what == "settle":
-        extra.append(("kick", "benches/kickback.sp",
-                      {"needs": ("kick_ns", "ron_ohm"), "files": ("kickback.dat",)}))
-    else:
+    # Only the full setting has THD rows, so only it fits the odd terms; the
+    # lower setting's file leaves them at zero.
+    distortion = lp == 0
+    extra = [("settle", "benches/settle.sp", {"needs": ("t_settle_ns",), "files": ("settle.dat",)}),
+             ("kick", "benches/kickback.sp",
+              {"needs": ("kick_ns", "ron_ohm"), "files": ("kickback.dat",)})]
+    if distortion:
         extra += thd_benches()
     decks = Decks(work, header, netlist, lp)
     try:
-        p, checks, figures = fit(decks, vdd, distortion=args.what == "thd", extra=extra)
+        p, checks, figures = fit(decks, vdd, distortion=distortion, extra=extra)
     except BaseException:
         decks.close(failed=True)
         raise
     decks.close()
     build = run_model.compile_model(work / "icarus", source_ohm=SOURCE_OHM, load_f=LOAD_F)
-    p_path = write_parameters(p, work, corner, lp, f"bench model{'_thd' if args.what == 'thd' else ''}")
+    p_path = write_parameters(p, work, corner, lp, "bench model")
     rise, fall = model_slopes(p_path, work, build, lp)
     checks["slew_rise_vus"], checks["slew_fall_vus"] = rise / 1e6, fall / 1e6
     checks.update(compare_settling(p_path, decks, build, figures["settle"]))
-    if args.what == "settle":
-        checks.update(compare_kick(p_path, decks, build, figures["kick"]))
-        checks.update(compare_swing(p_path, decks, build, vdd))
-    else:
+    checks.update(compare_kick(p_path, decks, build, figures["kick"]))
+    checks.update(compare_swing(p_path, decks, build, vdd))
+    if distortion:
         checks.update(compare_thd(p, p_path, decks, build))
 
     for name, value in list(p.items()) + list(checks.items()):

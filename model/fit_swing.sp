@@ -53,10 +53,10 @@ let vcmfb = v(VCMFB)
 echo "o1_cm_v = $&o1_cm"
 echo "vx_cm_v = $&vx_cm"
 echo "vcmfb_v = $&vcmfb"
-dc VSD 0 1.0 0.05
+dc VSD 0 1.0 0.1
 let v1 = v(O1P) - v(O1N)
 wrdata swing_up.dat v(OUTP) v(OUTN) v1
-dc VSD 0 -1.0 -0.05
+dc VSD 0 -1.0 -0.1
 let v1 = v(O1P) - v(O1N)
 wrdata swing_down.dat v(OUTP) v(OUTN) v1
 .endc

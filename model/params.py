@@ -17,7 +17,7 @@ import run_model  # noqa: E402
 # ---------------------------------------------------------------------------
 CORNERS  = ("tt", "ss_cold", "ff_hot")
 # setting: (bench, folder suffix after the corner)
-SETTINGS = {"full": ("model_thd", ""), "lower": ("model", "_lp_1")}
+SETTINGS = {"full": ("model", ""), "lower": ("model", "_lp_1")}
 # the run's figures that a file carries, for a bare run to be checked against
 CARRIED  = ("settle_ns", "transistor_settle_ns", "settle_err_pct")
 

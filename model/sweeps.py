@@ -3,7 +3,7 @@
 # sweeps.py
 # THD against amplitude and frequency, on the model
 # ============================================================================
-# Reads the parameter files and the THD agreement that the model_thd bench
+# Reads the parameter files and the THD agreement that the model bench
 # left at each corner, refuses to publish while any compared point misses
 # its tolerance, runs the model over both sweeps and writes the record and
 # its two plots.
@@ -41,13 +41,13 @@ class SweepError(RuntimeError):
 
 
 # ---------------------------------------------------------------------------
-# Inputs from the model_thd runs
+# Inputs from the model runs
 # ---------------------------------------------------------------------------
 def read_figures(runs):
-    """{corner: {figure: value}} from each corner's command.log of bench model_thd."""
+    """{corner: {figure: value}} from each corner's command.log of bench model."""
     out = {}
     for corner in CORNERS:
-        path = Path(runs) / "spec" / "model_thd" / corner / "command.log"
+        path = Path(runs) / "spec" / "model" / corner / "command.log"
         try:
             text = path.read_text()
         except OSError as exc:
@@ -67,7 +67,7 @@ def compared_points(figures):
         for tag, f0, vppd, _, group in fit.THD_POINTS:
             name = f"thd_diff_{tag}_db"
             if name not in figures.get(corner, {}):
-                raise SweepError(f"{corner}: model_thd printed no {name}")
+                raise SweepError(f"{corner}: model printed no {name}")
             pts.append((tag, f0, vppd, figures[corner][name], group))
         out[corner] = pts
     return out
@@ -81,7 +81,7 @@ def transistor_points(figures):
         for tag, f0, vppd, _, _ in fit.THD_POINTS:
             name = f"transistor_thd_{tag}_dbc"
             if name not in figures.get(corner, {}):
-                raise SweepError(f"{corner}: model_thd printed no {name}")
+                raise SweepError(f"{corner}: model printed no {name}")
             pts.append((f0, vppd, figures[corner][name]))
         out[corner] = pts
     return out
@@ -142,13 +142,13 @@ def write_record(path, command, amp, freq, points):
         "## 1. Conditions",
         "",
         "Every THD figure in sections 2 and 3 comes from the real-number model "
-        "(model/hailin.sv) in Icarus, with the parameters that the model_thd bench fitted at each "
+        "(model/hailin.sv) in Icarus, with the parameters that the model bench fitted at each "
         "corner (hailin_fc extracted, the other blocks schematic); none is a transistor figure. "
         f"The command was `{command}`. Each sweep covers only the range that the points compared "
         "with the transistors bound.",
         "",
         "The compared points are listed first, as model THD less transistor THD, from the same "
-        "model_thd runs (tolerance "
+        "model runs (tolerance "
         f"{TOLERANCE_DB:g} dB).",
         "",
         "| corner | " + " | ".join(f"{f / 1e3:g} kHz, {a:g} Vppd" for _, f, a, _, _ in head) + " |",
@@ -216,7 +216,7 @@ def plot(path, x, series, xlabel, title, logx, marks=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sweeps.py")
-    parser.add_argument("runs", help="the --out folder of signoff sim ... model_thd")
+    parser.add_argument("runs", help="the --out folder of signoff sim ... model")
     parser.add_argument("doc", help="folder for thd_sweeps.md and the plots")
     parser.add_argument("--command", default="make sweeps")
     parser.add_argument("--jobs", type=int, default=6)
@@ -235,7 +235,7 @@ def main(argv=None):
             (doc / name).unlink(missing_ok=True)
         raise SweepError(f"model and transistor THD differ by more than {TOLERANCE_DB:g} dB at a "
                          "point of each kind: no sweep is published (recorded in thd_sweeps.md)")
-    params = {c: runs / "spec" / "model_thd" / c / "hailin.params" for c in CORNERS}
+    params = {c: runs / "spec" / "model" / c / "hailin.params" for c in CORNERS}
     for path in params.values():
         run_model.read_params(path)
     work = Path("build") / "sweeps" / "model"

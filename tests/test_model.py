@@ -469,7 +469,7 @@ def test_params_written_with_their_run_and_figures(tmp_path):
 
 def test_params_from_a_run_without_a_corner_or_a_figure_fail(tmp_path):
     run = fake_run(tmp_path / "run")
-    (run / "spec" / "model_thd" / "tt" / "hailin.params").unlink()
+    (run / "spec" / "model" / "tt" / "hailin.params").unlink()
     with pytest.raises(committed.ParamsError, match="hailin.params: missing"):
         committed.write(run, tmp_path / "out", "tt", "full", "run")
     (run / "spec" / "model" / "tt_lp_1" / "command.log").write_text("settle_ns = 1\n")

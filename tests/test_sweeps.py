@@ -42,7 +42,7 @@ def test_misses_of_both_kinds_stop_every_sweep():
 
 
 def write_log(folder, corner, text):
-    path = folder / "spec" / "model_thd" / corner / "command.log"
+    path = folder / "spec" / "model" / corner / "command.log"
     path.parent.mkdir(parents=True)
     path.write_text(text)
 

@@ -699,17 +699,40 @@ model's own benches.
   its argument is held at 1.25 V of vo, and where its held slope would
   overshoot in one 0.1 ns step.
 - **model_thd gave no value in CI** (CI run of 2026-12-23 on commit 037882d):
-  its fit and comparison decks run one after another, and on a machine busy
-  with the other benches the tt run had not finished when signoff stopped it
-  at 30 minutes (its decks from 04:07 to 04:37; 15 minutes in the CI run of
+  its fit and comparison decks ran two at a time, and on a machine busy with
+  the other benches the tt run had not finished when signoff stopped it at
+  30 minutes (its decks from 04:07 to 04:37; 15 minutes in the CI run of
   2026-12-22, before the network's 16-unit groups and the CM loop's new
   devices). A first fix, `minutes = 20`, stopped the fit at 19.5 minutes in
   the CI run on commit e377046: an explicit time-out is the whole of it, the
-  tool's patience does not multiply it. Fix: `minutes = 60`, not yet run
-  through CI; running the fit's independent decks side by side is the next
-  step for the CI time.
+  tool's patience does not multiply it. Fix: one bench, `model`, fits the
+  full setting with its distortion and the lower setting without it, three
+  decks at a time, with `minutes = 60`. The full setting's fit had run twice,
+  once in each bench, at every corner.
+- **fit_swing took 9 minutes of each fit** under CI load (170 s alone at
+  tt): each of its 42 DC points needed gmin stepping. Fix: 11 levels a
+  sweep, 0.1 V apart, in 79 s alone; on the run of e377046 at tt the levels
+  that both grids share agree to 0.2 uV.
 - **model_kickback rose to 12.8 % at ss_cold** (same CI run; 9.40 % before
   the bias line's replica, the network and the CM loop's changes were
-  merged; 6.77 % at tt). The model settles in 133.2 ns against the
-  transistors' 118.1 ns, and the transistor bench's switch reads 10.1 kohm
-  on at ss_cold (399 ohm at tt). Not analysed yet; pending.
+  merged; 6.77 % at tt). The model settled in 133.2 ns against the
+  transistors' 118.1 ns. The bench's sampling switch, a kit transmission
+  gate, reads 10.1 kohm on at 0.8 V at ss_cold (399 ohm at tt): with 1.62 V
+  at -40 C neither device has overdrive at mid-supply, and over the kick its
+  resistance moves several times, which the model's linear switch cannot
+  follow. Attempt 1, analysis on that run's ss_cold folder: with the same
+  linear switch on both sides the transistors settle in 129.4 ns against
+  the model's 133.2 ns (2.9 %) at 10.1 kohm, and in 88.6 against 90.5 ns
+  (2.1 %) at 200 ohm, so the model's output was not the cause. Attempt 2,
+  the fix: the bench's sampling switches are bootstrapped NMOS, each gate
+  VDD above its output, as an ADC's sampler at this supply is; they read 93,
+  105 and 131 ohm at ss_cold, tt and ff_hot, and the model is 6.6, 7.7 and
+  2.7 % slower than the transistors (84.5 / 101.7 / 96.1 ns) on the same
+  run's folders, raw ngspice and the model in Icarus.
+- **cm_mismatch ran the idle point twice over**: its output-CM row had no
+  setting, its trim row both, so every sample ran at the default and again
+  at lp 0 (270 runs, 78.8 CPU-minutes in the run of e377046), and the offset
+  bench ran the same 30 us power-up at the same samples. Fix: the offset
+  bench reads the CM error and the trim's rest point too, and each CM row
+  has a lower-setting twin (`output_cm_mismatch_lp`, `trim_window_lp`); the
+  output-CM row in the lower setting is new.
