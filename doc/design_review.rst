@@ -103,7 +103,7 @@ The first table holds the findings on the plan.
      - The model's distortion is not tied to the transistors
      - medium
      - The cubic term in the modelled second stage inside the loop; THD compared with the transistors before sweeps
-     - Rows ``thd_agreement`` (2, 20, 100 kHz), ``thd_agreement_1mhz`` and ``thd_agreement_amplitude`` (0.2 and 2.4 Vppd) on bench ``model_thd`` in CI; ``make sweeps`` publishes only what they bound
+     - Rows ``thd_agreement`` (2, 20, 100 kHz), ``thd_agreement_1mhz`` and ``thd_agreement_amplitude`` (0.2 and 2.4 Vppd) on bench ``model`` (full setting) in CI; ``make sweeps`` publishes only what they bound
    * - R2-2
      - A divided-down CMFB would load VOCM
      - medium
@@ -207,7 +207,7 @@ The third table holds the findings on the plan for the later work.
    * - PR-5
      - Mismatch rows on the main bench would double CI
      - low
-     - Mismatch rows on short benches (cm_mismatch, gain)
+     - Mismatch rows on short benches (offset, gain)
      - ``.ci/run`` time in the closing record
 
 5. Review of the drawn stage and the model
@@ -234,7 +234,7 @@ the model fitted (LR-10 to LR-14, MR-1 to MR-7).
      - The trim carries a third to a half of the CMFB current at rest, and at ss_cold G2 sits 40 mV above its floor
      - medium
      - The bulk from replicas of the fold sources, tail and sinks (`hailin_cmfb/XQF`, `hailin_cmfb/XQT`, `hailin_cmfb/XQS`), so the trim rests near the middle of its window at every corner
-     - Row ``trim_window`` (cm_mismatch, 30 samples, both settings, three corners) in CI
+     - Rows ``trim_window`` and ``trim_window_lp`` (offset bench, 30 samples, three corners) in CI
    * - LR-12
      - Documents quote sizes and currents that the netlists do not hold
      - medium
@@ -279,7 +279,7 @@ the model fitted (LR-10 to LR-14, MR-1 to MR-7).
      - The model's output is an ideal voltage, so an ADC's sampling kickback cannot be simulated
      - medium
      - The load currents enter the model's output and CM nodes, so the fitted closed loop is the output impedance
-     - Row ``model_kickback`` (2 pF at VOCM +/- 0.4 V switched onto each output by a transmission gate) at the three corners in CI
+     - Row ``model_kickback`` (2 pF at VOCM +/- 0.4 V switched onto each output by a bootstrapped NMOS, since a transmission gate at 1.62 V and -40 C reads 10 kohm at mid-supply and its resistance moves over the kick) at the three corners in CI
    * - MR-7
      - A 1 V differential input gives 1.566 Vppd in the model and 1.711 Vppd on the transistors
      - low
@@ -310,7 +310,7 @@ drawing of every block and the top (PR-6 to PR-10).
      - The CMFB's own cascode line follows the switched VBNT and halves in the lower setting, so the VCMFB diode's drain falls below the sinks'
      - medium
      - ``hailin_cmfb`` takes VBNC as a pin; the local rebuild is gone
-     - Rows ``headroom_lp``, ``trim_window`` and ``output_cm_mismatch`` in the lower setting in CI
+     - Rows ``headroom_lp``, ``trim_window_lp`` and ``output_cm_mismatch_lp`` in the lower setting in CI
    * - PR-8
      - Each change of setting throws the outputs to a rail for 0.7 to 1.4 us, because the trim follows G2 on its 8 pF
      - high

@@ -56,7 +56,7 @@ The five blocks are listed below with their design currents at tt.
 ## 3. Results
 
 The figures below are from `signoff run signoff/hailin.toml` as `.ci/run`
-ran it (`make test`) on 2026-12-23 on commit e377046, at the three corners
+ran it (`make test`) on 2026-12-23 on commit fb92e12, at the three corners
 of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C
 high) and ff_hot (ff, 1.98 V, 125 C, R and C low). Every row simulates
 hailin_fc **extracted** from its layout (capacitance only) and the other
@@ -65,14 +65,8 @@ signoff's table words every row "on the schematic" for this mixed netlist;
 its notes name the four blocks without a layout, and each run's
 `cells.spice` holds the extracted stage. Each figure is the worst at its
 corner over the row's conditions (vicm 0 and 0.4, both rails, the mismatch
-samples, where the row names them). That run ended SIGNOFF ERROR: the
-model_thd bench was stopped by its 20-minute time-out at every corner, so
-its three rows gave no value. Their tt figures below are from `signoff sim
-signoff/hailin.toml model_thd --corner tt` on commit dde291b (the same
-circuit, 22 minutes beside the CI run); those at ss_cold and ff_hot are from
-the same bench on the model's branch before the bias, network and CM-loop
-changes were merged. The bench now has 60 minutes, not yet run through CI. Every other row that fails is in
-`signoff/pending` (section 10).
+samples, where the row names them). That run ended SIGNOFF OPEN: the two
+rows that fail are in `signoff/pending` (section 10).
 
 ### 3.1 Rows of the specification
 
@@ -92,7 +86,7 @@ them in the full setting (LP low).
 | dynamic range, 100 Hz-1 MHz (.noise) (dynamic_range) | >= 68 dB | 71.4 | 71.8 | 71.1 | met |
 | offset sigma, 30 fixed-seed samples (offset) | <= 3 mV | 1.25 | 1.28 | 1.21 | met |
 | bias start-up, ramps 1 us / 100 us / 10 ms (startup) | >= 1 uA | 4.98 | 3.58 | 7.24 | met |
-| model settling against transistors (model_settle) | <= 10 % | 2.35 | 0.474 | 3.79 | met |
+| model settling against transistors (model_settle) | <= 10 % | 2.41 | 0.196 | 3.53 | met |
 | stretch: THD at tt (thd_stretch) | <= -85 dBc | -105.0 | - | - | met (gates nothing) |
 | stretch: dynamic range (dynamic_range_stretch) | >= 74 dB | 71.4 | 71.8 | 71.1 | missed (gates nothing) |
 
@@ -109,7 +103,7 @@ the mode pins' currents are listed next.
 | gain error, 30 mismatch samples (gain_mismatch) | <= 1 % | 0.179 | - | - | met |
 | output CM 29 us after release from either rail (recover) | <= 10 mV | 0.173 | 1.07 | 0.856 | met |
 | release from a rail to CM within 10 mV, both settings (recover_time) | <= 2 us | 1.62 | 2.21 | 1.41 | missed, pending |
-| trim's rest inside its window, 30 samples, both settings (trim_window) | >= 0 % | 21.8 | 13.0 | 23.2 | met |
+| trim's rest inside its window, 30 samples (trim_window) | >= 0 % | 23.6 | 13.0 | 29.7 | met |
 | power-up, VDD final to output CM within 10 mV (power_up) | <= 12 us | 1.44 | 3.83 | 0.578 | met |
 | start-up from a held-off core (startup_held) | >= 1 uA | 4.98 | 3.58 | 7.24 | met |
 | start-up injector once running (startup_release) | <= 0.01 uA | 4.8e-08 | 3.3e-11 | 1.8e-05 | met |
@@ -117,7 +111,7 @@ the mode pins' currents are listed next.
 | CM phase margin at vicm 0 and 0.4 (pm_cm_vicm) | >= 45 deg | 59.6 | 62.8 | 54.4 | met |
 | open-loop DC gain at vicm 0 and 0.4 (dc_gain_vicm) | >= 78 dB | 100.2 | 102.3 | 95.0 | met |
 | current into VOCM (vocm_load) | <= 1 nA | 2.0e-04 | 3.0e-04 | 1.8e-04 | met |
-| current into LP (lp_load) | <= 1 nA | 7.8e-05 | 7.5e-05 | 2.6e-09 | met |
+| current into LP, LP low (lp_load) | <= 1 nA | 6.9e-15 | 8.3e-14 | 2.6e-14 | met |
 | current into PD (pd_load) | <= 1 nA | 2.2e-13 | 3.0e-13 | 2.4e-11 | met |
 | one res_high_po unit's .noise over 4kTR (resistor_noise) | 0.95 to 1.05 | 1 | 1 | 1 | met |
 
@@ -141,6 +135,9 @@ rows below repeat the full setting's at `lp = 1`.
 | least Vds - Vdsat (headroom_lp) | >= 50 mV | 142.8 | 116.1 | 91.8 | met |
 | worst group current over its design value (bias_replicas_lp) | <= 3 % | 1.05 | 1.68 | 1.3 | met |
 | power-up (power_up_lp) | <= 12 us | 1.97 | 3.98 | 1.7 | met |
+| output CM error, 30 mismatch samples (output_cm_mismatch_lp) | <= 10 mV | 6.68 | 8.14 | 7.96 | met |
+| trim's rest inside its window, 30 samples (trim_window_lp) | >= 0 % | 21.8 | 16.6 | 23.2 | met |
+| current into LP, LP high (lp_load_lp) | <= 1 nA | 7.8e-05 | 7.5e-05 | 2.6e-09 | met |
 
 ### 3.4 Change of setting, power-down and wake-up
 
@@ -156,7 +153,8 @@ changed at release.
 | change of setting to CM within 10 mV and output within 0.1 % (mode_settle) | <= 5 us | 2.38 | 4.62 | 2.54 | met |
 | integrator state before against after (mode_g2_shift) | <= 10 mV | 0.612 | 1.57 | 3.6 | met |
 | least core current through the change (mode_core_current) | >= 1 uA | 4.8 | 3.42 | 7.06 | met |
-| supply current in power-down, G2 at rest or wound (pd_current) | <= 1 uA | 0.0171 | - | - | met |
+| supply current in power-down, G2 at rest or wound (pd_current) | <= 1 uA | 0.0161 | - | - | met |
+| the same with LP high (pd_current_lp) | <= 1 uA | 0.0171 | - | - | met |
 | wake-up to output CM within 10 mV (wake_time) | <= 10 us | 3.66 | 4.17 | 2.51 | met |
 | wake-up with LP changed at release (wake_time_lp_change) | <= 10 us | 3.62 | 4.06 | 2.17 | met |
 | least output during wake-up (wake_out_min) | >= -0.1 V | 0.0409 | 0.0104 | 0.0414 | met |
@@ -166,21 +164,22 @@ changed at release.
 
 ### 3.5 Model against the transistors
 
-The model's rows come from the benches `model` and `model_thd`, which fit the
-model at the corner and setting and run it in Icarus beside the transistors.
+The model's rows come from the bench `model`, which fits the model at the
+corner and setting (the distortion in the full setting only) and runs it in
+Icarus beside the transistors.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | model's own phase margin (model_pm) | >= 55 deg | 68.8 | 71.9 | 63.5 | met |
-| model's own 0.1 % settling (model_settle_time) | <= 400 ns | 116.5 | 112.9 | 115.6 | met |
+| model's own 0.1 % settling (model_settle_time) | <= 400 ns | 116.6 | 113.2 | 115.3 | met |
 | model PM less stb_dm PM, absolute (model_loop_match) | <= 0.3 deg | 0.106 | 0.263 | 0.0227 | met |
 | transistors' 0.9 and 1.1 mV settling apart (model_band_check) | <= 5 % | 1.82 | 1.06 | 2.72 | met |
 | model settling against transistors, lower setting (model_settle_lp) | <= 10 % | 4.09 | 1.39 | 6.13 | met |
-| model less transistor THD, 2/20/100 kHz (thd_agreement) | <= 3 dB | 0.949 | 0.94 | 0.31 | met in signoff sim; no value in CI (time-out) |
-| model less transistor THD, 1 MHz (thd_agreement_1mhz) | <= 3 dB | 2.15 | 1.86 | 0.21 | met in signoff sim; no value in CI (time-out) |
-| model less transistor THD, 0.2 to 2.4 Vppd (thd_agreement_amplitude) | <= 3 dB | 0.803 | 0.74 | 1.39 | met in signoff sim; no value in CI (time-out) |
-| model less transistor kickback error (model_kickback) | <= 10 % | 6.77 | 12.8 | 3.69 | missed, pending |
-| model less transistor output swing (model_swing) | <= 3 % | 0.149 | 0.234 | 0.0728 | met |
+| model less transistor THD, 2/20/100 kHz (thd_agreement) | <= 3 dB | 0.949 | 0.935 | 0.312 | met |
+| model less transistor THD, 1 MHz (thd_agreement_1mhz) | <= 3 dB | 2.15 | 1.92 | 0.254 | met |
+| model less transistor THD, 0.2 to 2.4 Vppd (thd_agreement_amplitude) | <= 3 dB | 0.803 | 0.736 | 1.34 | met |
+| model less transistor kickback error (model_kickback) | <= 10 % | 7.72 | 1.94 | 4.15 | met |
+| model less transistor output swing (model_swing) | <= 3 % | 0.149 | 0.234 | 0.0673 | met |
 
 The datasheet's own rows (benches char_ac and char_vocm, and the model
 benches' transistor runs) are listed next.
@@ -201,9 +200,9 @@ benches' transistor runs) are listed next.
 ### 3.6 Planted faults, the drawn stage and CI
 
 The planted fault `cc_sense_size` (Cc drawn at 1.5 pF) takes the model's phase
-margin to 46.9 / 51.5 / 39.5 deg at tt / ss_cold / ff_hot and is caught by
+margin to 46.2 / 50.7 / 38.9 deg at tt / ss_cold / ff_hot and is caught by
 model_pm at every corner. `cc_other_side` (Cc to the wrong side) takes pm_dm
-to -72.2 / -69.2 / -72.2 deg and is caught. `mode_half_left_on` (the VBN
+to -82.2 / -78.8 / -82.2 deg and is caught. `mode_half_left_on` (the VBN
 feed's cut half left connected in the lower setting) holds the outputs at a
 rail in that setting, so mode_settle reads the record's 10 us after the
 change, a lower bound, and catches it at every corner.
@@ -219,13 +218,12 @@ of `make crossings` was rerun on 2026-12-22, before the network's 16-unit groups
 vicm 0, 0.2 and 0.4 in the full setting and 1.63 to 1.69 mV in the lower one
 (limit 3 mV).
 
-`.ci/run` on a clean clone of commit e377046 (2026-12-23) took 54 min for
-the spec check alone, which ended SIGNOFF ERROR on the model_thd time-out
-(section 3). The five benches with the most simulation time were
-cm_mismatch (270 runs, 78.8 CPU-minutes), model (6 runs, 66.0, the longest
-at 13.0 min), model_thd (3 runs, 56.8, each stopped at 19.5 min), offset
-(180 runs, 44.3) and char_ac (33 runs, 24.8). The run of 2026-12-22 (commit
-c709605) took 43 min 23 s in all and passed.
+`.ci/run` on a clean clone of commit fb92e12 (2026-12-23) took 68 min 12 s
+on 8 cores and ended green: the spec check 38.4 min (54 min on commit
+e377046), the faults 29.1 min. The five benches with the most simulation
+time were model (6 runs, 83 run-minutes at three decks each, the longest
+21.9 min), offset (180 runs, 37), char_vocm (3 runs, 29), char_ac (33 runs,
+25) and thd (13 runs, 22). The CI time is in `signoff/pending`.
 
 ## 4. How to run
 
@@ -270,8 +268,8 @@ from a file for each corner and setting. The committed files are in
 `model/params/` (generated by `make model-params` from a sign-off run; each
 names its run and carries the settling time that run printed), so the model
 runs in any simulator that reads SystemVerilog reals, without this
-repository's tools. The benches `model` and `model_thd` fit the file for
-their corner from the fit's block benches, and `tests/test_model.py` runs
+repository's tools. The bench `model` fits the file for its corner and
+setting from the fit's block benches, and `tests/test_model.py` runs
 the model in Icarus against known answers. `make model-edge` runs the
 model's self-checking bench of its pins' edge cases, and `make model-speed`
 times 100 us of held steps on the committed tt files.
@@ -345,14 +343,11 @@ the layout picture, `Makefile`, `.ci/run`.
 `signoff/pending` lists every row not met and every part not built yet, each
 with its reason and best figure, and CI prints it. In short:
 
-- **Change of setting while amplifying**: the output CM jumps 0.42 to
-  0.93 V (limit 50 mV) at every corner; four attempts recorded.
+- **Change of setting while amplifying**: the output CM jumps 316 to
+  772 mV (limit 50 mV) at every corner; four attempts recorded.
 - **Recovery in the lower setting**: 2.21 us at ss_cold released from VDD
   (limit 2 us), the one case of twelve that misses; the CM loop's pull on
   the sinks in the lower setting sets what is left.
-- **The 10 ms recovery crossing**: 11 of 12 cases met before the CM loop's
-  new input stage; the last one did not finish in 30 minutes, and
-  `make crossings` was not rerun in full.
 - **Not built yet**: the symmetric VCMFB route (LR-14), the drawn top's loop
   breaks (PR-10), and the other four blocks' layout.
 - **CI time** is over the plan's 30 minutes (section 3.6).

@@ -380,8 +380,12 @@ extracted hailin_fc, and `make split`.
   3. copies of the error pair's currents (1/40 each) steering G2 at any
      error: power-up did not end by 20 us at any corner and pm_cm fell to
      49.6 deg at ff_hot.
-  The miss stays in `signoff/pending` with its figure. Every other crossing
-  case and every CI row holds.
+  The miss stayed in `signoff/pending` with its figure. The CM loop's
+  recovery work of section 13 cured it: with the integrator's input stage
+  taking SNS from VSS to VDD, all twelve cases read 0.17 to 1.08 mV, the
+  worst at ss_cold (`signoff sim crossings/hailin.toml recover_ramp` at tt,
+  ss_cold and ff_hot, 2026-12-23, commit fb92e12). The case at tt with the
+  outputs held at VDD, which had run past 30 minutes, took 20 s.
 - **Choosing the circuit fault.** Cc returned to the other side's O1 gives
   pm_dm -56.5 deg at ss_cold and -59.8 deg at ff_hot (stb_dm on a patched
   copy), far past the 55 deg row at the corner with the most margin; Cc of
