@@ -212,11 +212,13 @@ ends SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic, an LVS
 match, C extraction, the stage's transconductance 1.14 / 1.01 / 1.32 mS at
 tt / ss_cold / ff_hot (>= 1 mS), and the layout fault caught by LVS. The cell
 is 22,732 um^2 with 2,361 fF of wiring capacitance. The crossings
-(`make crossings`, doc/crossings.md) were last run in full before the modes;
-their 10 ms recovery row is in `signoff/pending`. The 300-sample offset run
-of `make crossings` was rerun on 2026-12-22, before the network's 16-unit groups: sigma 1.43 to 1.50 mV over
-vicm 0, 0.2 and 0.4 in the full setting and 1.63 to 1.69 mV in the lower one
-(limit 3 mV).
+(`make crossings`, doc/crossings.md) were rerun in full on 2026-12-23 on
+commit fb92e12's circuit. The 10 ms recovery crossing is met in all twelve
+cases (0.17 to 1.08 mV, limit 10 mV). recover_time misses at four crossing
+corners as at ss_cold, each in the lower setting released from VDD (2.20 to
+2.35 us, the worst at ff_hot_lowv_rhigh). The 300-sample offset run reads
+sigma 1.30 to 1.33 mV over vicm 0, 0.2 and 0.4 in the full setting and 1.51
+to 1.55 mV in the lower one (limit 3 mV).
 
 `.ci/run` on a clean clone of commit fb92e12 (2026-12-23) took 68 min 12 s
 on 8 cores and ended green: the spec check 38.4 min (54 min on commit
@@ -272,7 +274,12 @@ repository's tools. The bench `model` fits the file for its corner and
 setting from the fit's block benches, and `tests/test_model.py` runs
 the model in Icarus against known answers. `make model-edge` runs the
 model's self-checking bench of its pins' edge cases, and `make model-speed`
-times 100 us of held steps on the committed tt files.
+times 100 us of held steps on the committed tt files. On 2026-12-23 (`make model-speed`,
+commit 4ea596a's tt files, the machine busy with other runs) 100 us took
+1.08 s of CPU, 0.011 s a simulated us; a copy of the model with its jump
+over quiet time turned off (its settling threshold set to 0) took 12.9 s,
+so the jump makes held steps 12 times faster. The model's agreement rows
+in section 3.5 are from the model with the jump.
 
 ## 6. Sizing: gm/Id resource allocation
 

@@ -29,8 +29,9 @@ network. The block diagram follows.
 A real-number SystemVerilog model (`model/hailin.sv`) with the pins of the top
 cell, each a real, stands in for the transistors in chip simulation. It holds
 the feedback network with the summing node's pole, stage 1 with its slew
-limits, stage 2 with its Miller capacitor, nulling resistor and odd terms of
-third, fifth and seventh order, each output's swing limits relative to VSS and
+limits, stage 2 with its Miller capacitor, nulling resistor and an odd
+output term (a cubic and a term that rises toward the rails), each output's
+swing limits relative to VSS and
 the common-mode loop, stepped at 0.1 ns. Its parameters are fitted from block
 benches at each corner and setting, and one file for each is committed in
 `model/params/`, chosen per instance. In power-down, or with the supply below
@@ -93,7 +94,7 @@ The operating conditions follow from these corners and from the benches.
 | Input common mode (V) | 0 | 0.2 | 0.4 |
 | Load, each output to VSS (pF) | | 2 | |
 | Source resistance, each input (kohm) | | 1 | |
-| VOCM (V) | 0.65 | 0.8 | 0.95 |
+| VOCM (V) | 0.6 | 0.8 | 1.15 |
 | LP, PD (static CMOS levels) | VSS | | VDD |
 
 The VOCM range is where the output common mode follows VOCM within 10 mV at
@@ -109,9 +110,9 @@ power-down.
 
 | Mode | Pins | Supply current (tt) | Time to the output CM within 10 mV (worst) |
 |---|---|---|---|
-| Full setting | LP low, PD low | 1.093 mA (tt) | 3.971 us (ss_cold vicm=0.4) |
-| Lower setting | LP high, PD low | 0.5667 mA (tt lp=1 vicm=0.0) | 7.561 us (ss_cold lp=1 vicm=0.4) |
-| Power-down | PD high | 0.01405 uA (tt hold=-1 lp=1) | 7.71 us (ss_cold lp=1 tdown=100u) |
+| Full setting | LP low, PD low | 1.12 mA (tt) | 3.831 us (ss_cold vicm=0.0) |
+| Lower setting | LP high, PD low | 0.5806 mA (tt lp=1 vicm=0.0) | 3.985 us (ss_cold lp=1 vicm=0.0) |
+| Power-down | PD high | 0.01611 uA (tt hold=0) | 4.174 us (ss_cold lp=1 tdown=100u) |
 
 ## 6. Characteristics
 
@@ -127,83 +128,87 @@ the specification come first, then the project's own rows.
 
 | Parameter | Limit | Min (where) | Typical (tt) | Max (where) | Source | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Whole amplifier from a supply ramp, 20 kHz 1.6 Vppd: \|gain/4 - 1\|, typical (`function_tt`) | <= 1 % | 0.009834 % (tt) | 0.009834 % | 0.009834 % (tt) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Whole amplifier from a supply ramp, 20 kHz 1.6 Vppd: \|gain/4 - 1\|, over input common mode (`function`) | <= 1 % | 0.007787 % (ss_cold vicm=0.4) | 0.00984 % | 0.01898 % (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Output common mode against the VOCM pin (0.8 V) while amplifying, \|error\| (`output_cm`) | <= 10 mV | 1.206 mV (ss_cold vicm=0.4) | 1.219 mV | 1.397 mV (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Idle supply current, taken from a transient, typical (`supply_current`) | <= 1.2 mA | 1.093 mA (tt) | 1.093 mA | 1.093 mA (tt) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Closed-loop THD, 1.6 Vppd output, 20 kHz, extracted first stage (`thd`) | <= -75 dBc | -107.9 dBc (ss_cold vicm=0.4) | -105 dBc | -91.44 dBc (ff_hot vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, thd |
-| Open-loop differential DC gain, with the feedback network's loading (`dc_gain`) | >= 78 dB | 95.09 dB (ff_hot) | 100.3 dB | 102.4 dB (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, ol |
-| Phase margin of the differential loop, extracted first stage (`pm_dm`) | >= 55 deg | 64.14 deg (ff_hot) | 69.26 deg | 72.21 deg (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, stb_dm |
-| Phase margin of the common-mode loop, extracted first stage (`pm_cm`) | >= 45 deg | 55.51 deg (ff_hot) | 59.93 deg | 62.03 deg (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, stb_cm |
-| 1 V differential output step to 0.1%, extracted first stage (`settle`) | <= 400 ns | 107.4 ns (ff_hot vicm=0.4) | 113 ns | 124.2 ns (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, settle |
-| Full-scale sine rms over output noise from 100 Hz to 1 MHz (.noise, sources included) (`dynamic_range`) | >= 68 dB | 71.09 dB (ff_hot) | 71.41 dB | 71.85 dB (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, noise |
-| Untrimmed input offset, sigma of fixed-seed mismatch samples (`offset`) | <= 3 mV | 1.151 mV (ff_hot, sigma of 30 samples) | 1.214 mV | 1.256 mV (ss_cold, sigma of 30 samples) | extracted | met | `signoff run signoff/hailin.toml`, offset |
+| Whole amplifier from a supply ramp, 20 kHz 1.6 Vppd: \|gain/4 - 1\|, typical (`function_tt`) | <= 1 % | 0.009824 % (tt) | 0.009824 % | 0.009824 % (tt) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Whole amplifier from a supply ramp, 20 kHz 1.6 Vppd: \|gain/4 - 1\|, over input common mode (`function`) | <= 1 % | 0.007807 % (ss_cold vicm=0.4) | 0.009829 % | 0.01886 % (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Output common mode against the VOCM pin (0.8 V) while amplifying, \|error\| (`output_cm`) | <= 10 mV | 0.1804 mV (tt vicm=0.4) | 0.1816 mV | 1.082 mV (ss_cold vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Idle supply current, taken from a transient, typical (`supply_current`) | <= 1.2 mA | 1.12 mA (tt) | 1.12 mA | 1.12 mA (tt) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Closed-loop THD, 1.6 Vppd output, 20 kHz, extracted first stage (`thd`) | <= -75 dBc | -107.9 dBc (ss_cold vicm=0.4) | -105 dBc | -91.78 dBc (ff_hot vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, thd |
+| Open-loop differential DC gain, with the feedback network's loading (`dc_gain`) | >= 78 dB | 95.13 dB (ff_hot) | 100.3 dB | 102.4 dB (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, ol |
+| Phase margin of the differential loop, extracted first stage (`pm_dm`) | >= 55 deg | 63.56 deg (ff_hot) | 68.67 deg | 71.63 deg (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, stb_dm |
+| Phase margin of the common-mode loop, extracted first stage (`pm_cm`) | >= 45 deg | 54.41 deg (ff_hot) | 59.72 deg | 63.31 deg (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, stb_cm |
+| 1 V differential output step to 0.1%, extracted first stage (`settle`) | <= 400 ns | 109.5 ns (ss_cold vicm=0.0) | 113.9 ns | 117.7 ns (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, settle |
+| Full-scale sine rms over output noise from 100 Hz to 1 MHz (.noise, sources included) (`dynamic_range`) | >= 68 dB | 71.1 dB (ff_hot) | 71.41 dB | 71.85 dB (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, noise |
+| Untrimmed input offset, sigma of fixed-seed mismatch samples (`offset`) | <= 3 mV | 1.215 mV (ff_hot, sigma of 30 samples) | 1.254 mV | 1.279 mV (ss_cold, sigma of 30 samples) | extracted | met | `signoff run signoff/hailin.toml`, offset |
 | Bias generator reference current after a supply ramp from zero (a stuck generator carries nA) (`startup`) | >= 1 uA | 3.578 uA (ss_cold tramp=1u) | 4.976 uA | 7.237 uA (ff_hot tramp=1u) | extracted | met | `signoff run signoff/hailin.toml`, startup |
-| Real-number model's 0.1% settling time against the transistors' at the same corner, \|error\| (`model_settle`) | <= 10 % | 0.0637 % (ss_cold) | 2.042 % | 4.095 % (ff_hot) | model | met | `signoff run signoff/hailin.toml`, model |
+| Real-number model's 0.1% settling time against the transistors' at the same corner, \|error\| (`model_settle`) | <= 10 % | 0.1957 % (ss_cold) | 2.412 % | 3.529 % (ff_hot) | model | met | `signoff run signoff/hailin.toml`, model |
 | Closed-loop THD, 1.6 Vppd, 20 kHz, typical (stretch) (`thd_stretch`) | <= -85 dBc | -105 dBc (tt) | -105 dBc | -105 dBc (tt) | extracted | stretch, met | `signoff run signoff/hailin.toml`, thd |
-| Dynamic range, 100 Hz to 1 MHz (stretch) (`dynamic_range_stretch`) | >= 74 dB | 71.09 dB (ff_hot) | 71.41 dB | 71.85 dB (ss_cold) | extracted | stretch, missed | `signoff run signoff/hailin.toml`, noise |
-| Closed-loop THD, 1.6 Vppd output, 20 kHz, lower setting (`thd_lp`) | <= -75 dBc | -98.61 dBc (tt lp=1 vicm=0.4) | -97.68 dBc | -85.86 dBc (ss_cold lp=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, thd |
-| Open-loop differential DC gain, lower setting (`dc_gain_lp`) | >= 78 dB | 96.97 dB (ff_hot lp=1) | 101.9 dB | 102.2 dB (ss_cold lp=1) | extracted | met | `signoff run signoff/hailin.toml`, ol |
-| Phase margin of the differential loop, lower setting (`pm_dm_lp`) | >= 55 deg | 71.22 deg (ff_hot lp=1) | 74.48 deg | 75.61 deg (ss_cold lp=1) | extracted | met | `signoff run signoff/hailin.toml`, stb_dm |
-| Phase margin of the common-mode loop, lower setting (`pm_cm_lp`) | >= 45 deg | 60.1 deg (ff_hot lp=1) | 62.85 deg | 63.99 deg (ss_cold lp=1) | extracted | met | `signoff run signoff/hailin.toml`, stb_cm |
-| 1 V differential output step to 0.1%, lower setting (`settle_lp`) | <= 400 ns | 119.5 ns (ff_hot lp=1 vicm=0.0) | 223.8 ns | 317.1 ns (ss_cold lp=1 vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, settle |
-| Full-scale sine rms over output noise from 100 Hz to 1 MHz (.noise, sources included), lower setting (`dynamic_range_lp`) | >= 68 dB | 68.75 dB (ff_hot lp=1) | 68.96 dB | 69.49 dB (ss_cold lp=1) | extracted | met | `signoff run signoff/hailin.toml`, noise |
-| Untrimmed input offset, sigma of fixed-seed mismatch samples, lower setting (`offset_lp`) | <= 3 mV | 1.302 mV (ff_hot lp=1, sigma of 30 samples) | 1.405 mV | 1.462 mV (ss_cold lp=1, sigma of 30 samples) | extracted | met | `signoff run signoff/hailin.toml`, offset |
+| Dynamic range, 100 Hz to 1 MHz (stretch) (`dynamic_range_stretch`) | >= 74 dB | 71.1 dB (ff_hot) | 71.41 dB | 71.85 dB (ss_cold) | extracted | stretch, missed | `signoff run signoff/hailin.toml`, noise |
+| Phase margin of the model's own loop from its fitted parameters, against the specification's pm_dm: an absolute figure of the model (PR-4) (`model_pm`) | >= 55 deg | 63.54 deg (ff_hot) | 68.78 deg | 71.9 deg (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
+| The model's own 0.1% settling time of the settle bench's 1 V step, against the specification's 400 ns (PR-4) (`model_settle_time`) | <= 400 ns | 113.2 ns (ss_cold) | 116.6 ns | 116.6 ns (tt) | model | met | `signoff run signoff/hailin.toml`, model |
+| \|model PM - stb_dm PM\| at the same corner: the fitted poles reproduce the transistors' loop (PR-1) (`model_loop_match`) | <= 0.3 deg | 0.02266 deg (ff_hot) | 0.1056 deg | 0.2634 deg (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
+| Transistors' settling times to 0.9 and 1.1 mV differ by at most 5% of the 1 mV one, so model_settle is not read on a jump (PR-1) (`model_band_check`) | <= 5 % | 1.061 % (ss_cold) | 1.823 % | 2.719 % (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, model |
+| Worst \|model THD - transistor THD\| at 1.6 Vppd over 2, 20 and 100 kHz: bounds the sweep against frequency (R2-1, PR-2) (`thd_agreement`) | <= 3 dB | 0.3116 dB (ff_hot) | 0.9491 dB | 0.9491 dB (tt) | model | met | `signoff run signoff/hailin.toml`, model |
+| \|model THD - transistor THD\| at 1.6 Vppd and 1 MHz: carries the sweep against frequency past 100 kHz, same tolerance (`thd_agreement_1mhz`) | <= 3 dB | 0.2545 dB (ff_hot) | 2.15 dB | 2.15 dB (tt) | model | met | `signoff run signoff/hailin.toml`, model |
+| Worst \|model THD - transistor THD\| at 20 kHz over every amplitude that the sweep publishes (0.2 to 2.4 Vppd, 1.6 Vppd in thd_agreement), same tolerance (MR-4) (`thd_agreement_amplitude`) | <= 3 dB | 0.736 dB (ss_cold) | 0.8034 dB | 1.341 dB (ff_hot) | model | met | `signoff run signoff/hailin.toml`, model |
+| The model's 0.1% settling time against the transistors', lower setting, \|error\| (`model_settle_lp`) | <= 10 % | 1.385 % (ss_cold lp=1) | 4.093 % | 6.13 % (ff_hot lp=1) | model | met | `signoff run signoff/hailin.toml`, model |
+| Time to settle within 1 mV after 2 pF precharged to VOCM +/- 0.4 V is switched onto each output: model against transistors, \|error\| (MR-6) (`model_kickback`) | <= 10 % | 1.943 % (ss_cold) | 7.717 % | 7.717 % (tt) | model | met | `signoff run signoff/hailin.toml`, model |
+| Differential output with both pins at their limits (fit_swing's +/-1 V source): model against transistors, \|error\| (MR-7) (`model_swing`) | <= 3 % | 0.06734 % (ff_hot) | 0.1487 % | 0.2337 % (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
+| Closed-loop -3 dB bandwidth, differential, from 1 kohm sources into 2 pF (`bandwidth`) | >= 2 MHz | 7.929 MHz (ss_cold) | 10.62 MHz | 14.87 MHz (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
+| Differential input impedance between INP and INN at 20 kHz (`input_impedance`) | >= 8 kohm | 9.104 kohm (ff_hot) | 9.999 kohm | 10.98 kohm (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
+| Input-referred noise density at 20 kHz, differential, the 1 kohm sources included (`noise_density`) | <= 150 nV/rtHz | 68.86 nV/rtHz (ss_cold) | 71.82 nV/rtHz | 72.98 nV/rtHz (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
+| Input common mode to differential output at 20 kHz, against the differential gain, 30 mismatch samples (`cmrr`) | >= 50 dB | 54.32 dB (tt sample 23) | 63.26 dB | 95.87 dB (tt sample 29) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
+| VDD to differential output at 20 kHz, against the differential gain, 30 mismatch samples (`psrr`) | >= 50 dB | 76.34 dB (tt sample 20) | 85.17 dB | 92.42 dB (tt sample 1) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
+| Lowest VOCM of the unbroken range around 0.8 V in which the output CM follows within 10 mV, 18 to 20 us after a power-up at each VOCM of a 50 mV grid, idle (`vocm_low`) | <= 0.6 V | 0.45 V (ff_hot) | 0.5 V | 0.6 V (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, char_vocm |
+| Highest VOCM of the unbroken range around 0.8 V in which the output CM follows within 10 mV, 18 to 20 us after a power-up at each VOCM of a 50 mV grid, idle (`vocm_high`) | >= 1 V | 1.15 V (ss_cold) | 1.45 V | 1.45 V (tt) | extracted | met | `signoff run signoff/hailin.toml`, char_vocm |
+| Differential output with both pins at their limits (fit_swing's +/-1 V source), transistors (`output_swing`) | >= 2.4 Vppd | 3.101 Vppd (ss_cold) | 3.421 Vppd | 3.697 Vppd (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, model |
+| Differential output slew rate, rising (fit_step's 2 V step), transistors (`slew_rise`) | >= 10 V/us | 30.17 V/us (ss_cold) | 40.58 V/us | 58.11 V/us (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, model |
+| Differential output slew rate, falling (fit_step's 2 V step), transistors (`slew_fall`) | >= 10 V/us | 30.17 V/us (ss_cold) | 40.58 V/us | 58.1 V/us (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, model |
+| Closed-loop THD, 1.6 Vppd output, 20 kHz, lower setting (`thd_lp`) | <= -75 dBc | -98.63 dBc (tt lp=1 vicm=0.4) | -97.69 dBc | -86.02 dBc (ss_cold lp=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, thd |
+| Open-loop differential DC gain, lower setting (`dc_gain_lp`) | >= 78 dB | 96.95 dB (ff_hot lp=1) | 101.9 dB | 102.2 dB (ss_cold lp=1) | extracted | met | `signoff run signoff/hailin.toml`, ol |
+| Phase margin of the differential loop, lower setting (`pm_dm_lp`) | >= 55 deg | 70.87 deg (ff_hot lp=1) | 74.14 deg | 75.32 deg (ss_cold lp=1) | extracted | met | `signoff run signoff/hailin.toml`, stb_dm |
+| Phase margin of the common-mode loop, lower setting (`pm_cm_lp`) | >= 45 deg | 59.2 deg (ff_hot lp=1) | 62.51 deg | 65.16 deg (ss_cold lp=1) | extracted | met | `signoff run signoff/hailin.toml`, stb_cm |
+| 1 V differential output step to 0.1%, lower setting (`settle_lp`) | <= 400 ns | 114.1 ns (ff_hot lp=1 vicm=0.0) | 220.9 ns | 314.9 ns (ss_cold lp=1 vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, settle |
+| Full-scale sine rms over output noise from 100 Hz to 1 MHz (.noise, sources included), lower setting (`dynamic_range_lp`) | >= 68 dB | 68.75 dB (ff_hot lp=1) | 68.96 dB | 69.48 dB (ss_cold lp=1) | extracted | met | `signoff run signoff/hailin.toml`, noise |
+| Untrimmed input offset, sigma of fixed-seed mismatch samples, lower setting (`offset_lp`) | <= 3 mV | 1.328 mV (ff_hot lp=1, sigma of 30 samples) | 1.401 mV | 1.442 mV (ss_cold lp=1, sigma of 30 samples) | extracted | met | `signoff run signoff/hailin.toml`, offset |
 | Bias generator reference current after a supply ramp from zero, lower setting (`startup_lp`) | >= 1 uA | 3.578 uA (ss_cold lp=1 tramp=1u) | 4.976 uA | 7.237 uA (ff_hot lp=1 tramp=1u) | extracted | met | `signoff run signoff/hailin.toml`, startup |
-| Output common mode against the VOCM pin while amplifying, \|error\|, lower setting (`output_cm_lp`) | <= 10 mV | 1.629 mV (ss_cold lp=1 vicm=0.4) | 1.64 mV | 1.871 mV (ff_hot lp=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Least Vds - Vdsat over every stage's transistors, idle, from a transient, lower setting (`headroom_lp`) | >= 50 mV | 92.08 mV (ff_hot lp=1 vicm=0.0) | 142.8 mV | 142.8 mV (tt lp=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, op |
-| Worst \|current / design value - 1\| over the current-source groups, lower setting (`bias_replicas_lp`) | <= 3 % | 0.9211 % (tt lp=1 vicm=0.4) | 0.9866 % | 1.684 % (ss_cold lp=1 vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, op |
-| VDD final to the output CM held within 10 mV of VOCM, lower setting (`power_up_lp`) | <= 12 us | 2.725 us (ff_hot lp=1 vicm=0.0) | 4.953 us | 7.561 us (ss_cold lp=1 vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Idle supply current in the lower setting, taken from a transient, typical (`supply_current_lp`) | <= 0.6 mA | 0.5663 mA (tt lp=1 vicm=0.4) | 0.5665 mA | 0.5667 mA (tt lp=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Peak output-CM excursion after a change of setting while amplifying 1.6 Vppd at 20 kHz (`mode_cm_peak`) | <= 50 mV | 420.7 mV (ff_hot lp_end=0 phase=90) | 679.1 mV | 930.5 mV (tt lp_end=0 phase=0) | extracted | pending | `signoff run signoff/hailin.toml`, mode_change |
-| Change of setting to the output CM within 10 mV of VOCM and the output within 0.1 % of its signal (last entry into the band) (`mode_settle`) | <= 5 us | 1.303 us (ff_hot lp_end=0 phase=90) | 2.548 us | 4.707 us (ss_cold lp_end=0 phase=0) | extracted | met | `signoff run signoff/hailin.toml`, mode_change |
-| Integrator state G2 after a change of setting against before (`mode_g2_shift`) | <= 10 mV | 0.7485 mV (tt lp_end=1 phase=90) | 0.7527 mV | 4.057 mV (ff_hot lp_end=1 phase=0) | extracted | met | `signoff run signoff/hailin.toml`, mode_change |
-| Least bias-core current through a change of setting (`mode_core_current`) | >= 1 uA | 3.42 uA (ss_cold lp_end=1 phase=0) | 4.886 uA | 7.275 uA (ff_hot lp_end=0 phase=0) | extracted | met | `signoff run signoff/hailin.toml`, mode_change |
-| Supply current 10 us after PD is asserted, G2 at rest or wound to either end, typical (`pd_current`) | <= 1 uA | 0.01063 uA (tt hold=1 lp=0) | 0.01309 uA | 0.01405 uA (tt hold=-1 lp=1) | extracted | met | `signoff run signoff/hailin.toml`, pd_current |
-| Supply current 10 us after PD is asserted, G2 at rest or wound to either end, every corner (printed) (`pd_current_corners`) | <= 1 uA | 0.004978 uA (ss_cold hold=1) | 0.01298 uA | 0.4971 uA (ff_hot hold=-1) | extracted | stretch, met | `signoff run signoff/hailin.toml`, pd_current |
-| PD released to the output CM within 10 mV of VOCM (last entry into the band), idle (`wake_time`) | <= 10 us | 1.734 us (ff_hot lp=0 tdown=50n) | 3.503 us | 7.71 us (ss_cold lp=1 tdown=100u) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
-| PD released to the output CM within 10 mV of VOCM, LP changed at the release (`wake_time_lp_change`) | <= 10 us | 2.829 us (ff_hot lp=0 lp_change=1 tdown=100u) | 4.717 us | 7.679 us (ss_cold lp=1 lp_change=1 tdown=100u) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
-| Least voltage of either output from PD asserted to 15 us after its release (`wake_out_min`) | >= -0.1 V | 0.009441 V (ss_cold lp=1 tdown=50n) | 0.03579 V | 0.2648 V (tt lp=1 tdown=50n) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
-| Least voltage of either output through power-down, LP changed at the release (`wake_out_min_lp_change`) | >= -0.1 V | 0.03438 V (tt lp=0 lp_change=1 tdown=100u) | 0.03578 V | 0.08308 V (ff_hot lp=1 lp_change=1 tdown=100u) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
+| Output common mode against the VOCM pin while amplifying, \|error\|, lower setting (`output_cm_lp`) | <= 10 mV | 0.06827 mV (tt lp=1 vicm=0.4) | 0.06967 mV | 1.193 mV (ff_hot lp=1 vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Least Vds - Vdsat over every stage's transistors, idle, from a transient, lower setting (`headroom_lp`) | >= 50 mV | 91.83 mV (ff_hot lp=1 vicm=0.0) | 142.8 mV | 142.8 mV (tt lp=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, op |
+| Worst \|current / design value - 1\| over the current-source groups, lower setting (`bias_replicas_lp`) | <= 3 % | 0.9193 % (tt lp=1 vicm=0.4) | 0.9857 % | 1.681 % (ss_cold lp=1 vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, op |
+| VDD final to the output CM held within 10 mV of VOCM, lower setting (`power_up_lp`) | <= 12 us | 1.666 us (ff_hot lp=1 vicm=0.0) | 1.927 us | 3.985 us (ss_cold lp=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Idle supply current in the lower setting, taken from a transient, typical (`supply_current_lp`) | <= 0.6 mA | 0.5802 mA (tt lp=1 vicm=0.4) | 0.5804 mA | 0.5806 mA (tt lp=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Peak output-CM excursion after a change of setting while amplifying 1.6 Vppd at 20 kHz (`mode_cm_peak`) | <= 50 mV | 315.9 mV (ff_hot lp_end=1 phase=90) | 528.3 mV | 771.6 mV (ss_cold lp_end=0 phase=0) | extracted | pending | `signoff run signoff/hailin.toml`, mode_change |
+| Change of setting to the output CM within 10 mV of VOCM and the output within 0.1 % of its signal (last entry into the band) (`mode_settle`) | <= 5 us | 1.578 us (ss_cold lp_end=1 phase=90) | 2.209 us | 4.618 us (ss_cold lp_end=0 phase=90) | extracted | met | `signoff run signoff/hailin.toml`, mode_change |
+| Integrator state G2 after a change of setting against before (`mode_g2_shift`) | <= 10 mV | 0.602 mV (tt lp_end=1 phase=0) | 0.6103 mV | 3.603 mV (ff_hot lp_end=1 phase=0) | extracted | met | `signoff run signoff/hailin.toml`, mode_change |
+| Least bias-core current through a change of setting (`mode_core_current`) | >= 1 uA | 3.423 uA (ss_cold lp_end=1 phase=0) | 4.889 uA | 7.275 uA (ff_hot lp_end=0 phase=90) | extracted | met | `signoff run signoff/hailin.toml`, mode_change |
+| Supply current 10 us after PD is asserted, G2 at rest or wound to either end, typical (`pd_current`) | <= 1 uA | 0.01462 uA (tt hold=1) | 0.01463 uA | 0.01611 uA (tt hold=0) | extracted | met | `signoff run signoff/hailin.toml`, pd_current |
+| Supply current 10 us after PD is asserted, G2 at rest or wound to either end, LP at VDD, typical (`pd_current_lp`) | <= 1 uA | 0.01543 uA (tt hold=1 lp=1) | 0.01554 uA | 0.01708 uA (tt hold=0 lp=1) | extracted | met | `signoff run signoff/hailin.toml`, pd_current |
+| Supply current 10 us after PD is asserted, G2 at rest or wound to either end, every corner (printed) (`pd_current_corners`) | <= 1 uA | 0.007346 uA (ss_cold hold=-1) | 0.01463 uA | 1.03 uA (ff_hot hold=-1) | extracted | stretch, missed | `signoff run signoff/hailin.toml`, pd_current |
+| PD released to the output CM within 10 mV of VOCM (last entry into the band), idle (`wake_time`) | <= 10 us | 1.553 us (ff_hot lp=0 tdown=50n) | 2.291 us | 4.174 us (ss_cold lp=1 tdown=100u) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
+| PD released to the output CM within 10 mV of VOCM, LP changed at the release (`wake_time_lp_change`) | <= 10 us | 1.66 us (ff_hot lp=0 lp_change=1 tdown=100u) | 2.682 us | 4.061 us (ss_cold lp=1 lp_change=1 tdown=100u) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
+| Least voltage of either output from PD asserted to 15 us after its release (`wake_out_min`) | >= -0.1 V | 0.01043 V (ss_cold lp=1 tdown=50n) | 0.07719 V | 0.08232 V (ss_cold lp=1 tdown=2m) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
+| Least voltage of either output through power-down, LP changed at the release (`wake_out_min_lp_change`) | >= -0.1 V | 0.04145 V (ff_hot lp=1 lp_change=1 tdown=100u) | 0.07721 V | 0.08199 V (ss_cold lp=1 lp_change=1 tdown=100u) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
 | Bias-core current 15 us after PD is released (`wake_core_current`) | >= 1 uA | 3.567 uA (ss_cold lp=0 tdown=50n) | 4.982 uA | 7.276 uA (ff_hot lp=0 tdown=50n) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
 | Bias-core current 15 us after PD is released, LP changed at the release (`wake_core_current_lp_change`) | >= 1 uA | 3.567 uA (ss_cold lp=0 lp_change=1 tdown=100u) | 4.982 uA | 7.276 uA (ff_hot lp=0 lp_change=1 tdown=100u) | extracted | met | `signoff run signoff/hailin.toml`, wakeup |
-| Output CM error 28 us after a forced overload to either rail during a 1 us supply ramp (DR-11) (`recover`) | <= 10 mV | 1.195 mV (ss_cold rail=1 vicm=0.4) | 1.208 mV | 1.388 mV (ff_hot rail=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, recover |
-| Release of an overload to either rail to the output CM within 10 mV and the output within 0.1 %, both settings (`recover_time`) | <= 2 us | 0.5117 us (tt lp=0 rail=0) | 1.502 us | 3.439 us (ss_cold lp=1 rail=1) | extracted | pending | `signoff run signoff/hailin.toml`, recover |
-| Output CM error at idle under 30 fixed-seed mismatch samples, every sample (LR-1) (`output_cm_mismatch`) | <= 10 mV | 0.07901 mV (ff_hot sample 23) | 1.458 mV | 4.543 mV (ff_hot sample 10) | extracted | met | `signoff run signoff/hailin.toml`, cm_mismatch |
-| Trim's rest point inside its clamp window, distance to the nearer end as a share of the window (current per finger, log scale), every one of 30 mismatch samples (LR-11) (`trim_window`) | >= 0 % | 6.944 % (ss_cold lp=1 sample 10) | 39.51 % | 49.94 % (ss_cold lp=0 sample 14) | extracted | met | `signoff run signoff/hailin.toml`, cm_mismatch |
-| Phase margin of the model's own loop from its fitted parameters, against the specification's pm_dm: an absolute figure of the model (PR-4) (`model_pm`) | >= 55 deg | 64.07 deg (ff_hot) | 69.33 deg | 72.44 deg (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
-| The model's own 0.1% settling time of the settle bench's 1 V step, against the specification's 400 ns (PR-4) (`model_settle_time`) | <= 400 ns | 112.8 ns (ff_hot) | 115.3 ns | 119.9 ns (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
-| \|model PM - stb_dm PM\| at the same corner: the fitted poles reproduce the transistors' loop (PR-1) (`model_loop_match`) | <= 0.3 deg | 0.06896 deg (tt) | 0.06896 deg | 0.2289 deg (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
-| Transistors' settling times to 0.9 and 1.1 mV differ by at most 5% of the 1 mV one, so model_settle is not read on a jump (PR-1) (`model_band_check`) | <= 5 % | 1.395 % (ss_cold) | 2.077 % | 3.925 % (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, model |
-| Worst \|model THD - transistor THD\| at 1.6 Vppd over 2, 20 and 100 kHz: bounds the sweep against frequency (R2-1, PR-2) (`thd_agreement`) | <= 3 dB | 0.458 dB (ff_hot) | 2.512 dB | 2.512 dB (tt) | model | met | `signoff run signoff/hailin.toml`, model_thd |
-| \|model THD - transistor THD\| at 1.6 Vppd and 1 MHz: carries the sweep against frequency past 100 kHz, same tolerance (`thd_agreement_1mhz`) | <= 3 dB | 0.2331 dB (ff_hot) | 1.785 dB | 1.785 dB (tt) | model | met | `signoff run signoff/hailin.toml`, model_thd |
-| Worst \|model THD - transistor THD\| at 20 kHz over every amplitude that the sweep publishes (0.2 to 2.4 Vppd, 1.6 Vppd in thd_agreement), same tolerance (MR-4) (`thd_agreement_amplitude`) | <= 3 dB | 1.451 dB (ss_cold) | 6.305 dB | 6.305 dB (tt) | model | pending | `signoff run signoff/hailin.toml`, model_thd |
-| The model's 0.1% settling time against the transistors', lower setting, \|error\| (`model_settle_lp`) | <= 10 % | 0.5863 % (ss_cold lp=1) | 3.51 % | 6.514 % (ff_hot lp=1) | model | met | `signoff run signoff/hailin.toml`, model |
-| Time to settle within 1 mV after 2 pF precharged to VOCM +/- 0.4 V is switched onto each output: model against transistors, \|error\| (MR-6) (`model_kickback`) | <= 10 % | 3.584 % (ff_hot) | 7.405 % | 9.4 % (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
-| Differential output with both pins at their limits (fit_swing's +/-1 V source): model against transistors, \|error\| (MR-7) (`model_swing`) | <= 3 % | 0.07928 % (ff_hot) | 0.1494 % | 0.2355 % (ss_cold) | model | met | `signoff run signoff/hailin.toml`, model |
-| Closed-loop -3 dB bandwidth, differential, from 1 kohm sources into 2 pF (`bandwidth`) | >= 2 MHz | 7.819 MHz (ss_cold) | 10.49 MHz | 14.76 MHz (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
-| Differential input impedance between INP and INN at 20 kHz (`input_impedance`) | >= 8 kohm | 9.104 kohm (ff_hot) | 9.999 kohm | 10.98 kohm (ss_cold) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
-| Input-referred noise density at 20 kHz, differential, the 1 kohm sources included (`noise_density`) | <= 150 nV/rtHz | 68.78 nV/rtHz (ss_cold) | 71.82 nV/rtHz | 73.02 nV/rtHz (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
-| Input common mode to differential output at 20 kHz, against the differential gain, 30 mismatch samples (`cmrr`) | >= 50 dB | 45.23 dB (tt sample 22) | 55.83 dB | 95.58 dB (tt sample 10) | extracted | pending | `signoff run signoff/hailin.toml`, char_ac |
-| VDD to differential output at 20 kHz, against the differential gain, 30 mismatch samples (`psrr`) | >= 50 dB | 74.17 dB (tt sample 18) | 81.32 dB | 107.4 dB (tt sample 11) | extracted | met | `signoff run signoff/hailin.toml`, char_ac |
-| Lowest VOCM at which the output CM follows within 10 mV, idle, 50 mV grid (`vocm_low`) | <= 0.6 V | 0.6 V (ff_hot) | 0.65 V | 0.65 V (tt) | extracted | pending | `signoff run signoff/hailin.toml`, char_vocm |
-| Highest VOCM at which the output CM follows within 10 mV, idle, 50 mV grid (`vocm_high`) | >= 1 V | 0.95 V (ss_cold) | 1.15 V | 1.35 V (ff_hot) | extracted | pending | `signoff run signoff/hailin.toml`, char_vocm |
-| Differential output with both pins at their limits (fit_swing's +/-1 V source), transistors (`output_swing`) | >= 2.4 Vppd | 3.101 Vppd (ss_cold) | 3.421 Vppd | 3.696 Vppd (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, model |
-| Differential output slew rate, rising (fit_step's 2 V step), transistors (`slew_rise`) | >= 10 V/us | 30.3 V/us (ss_cold) | 40.71 V/us | 58.18 V/us (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, model |
-| Differential output slew rate, falling (fit_step's 2 V step), transistors (`slew_fall`) | >= 10 V/us | 30.3 V/us (ss_cold) | 40.7 V/us | 58.17 V/us (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, model |
-| Least Vds - Vdsat over every stage's transistors, idle, from a transient (DR-10) (`headroom`) | >= 50 mV | 82.37 mV (ss_cold vicm=0.0) | 91.9 mV | 95.82 mV (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, op |
+| Output CM error 28 us after a forced overload to either rail during a 1 us supply ramp (DR-11) (`recover`) | <= 10 mV | 0.1702 mV (tt rail=1 vicm=0.4) | 0.172 mV | 1.069 mV (ss_cold rail=1 vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, recover |
+| Release of an overload to either rail to the output CM within 10 mV and the output within 0.1 %, both settings (`recover_time`) | <= 2 us | 0.4353 us (tt lp=0 rail=0) | 0.7825 us | 2.208 us (ss_cold lp=1 rail=1) | extracted | pending | `signoff run signoff/hailin.toml`, recover |
+| Output CM error at idle under 30 fixed-seed mismatch samples, every sample (LR-1) (`output_cm_mismatch`) | <= 10 mV | 0.02933 mV (tt sample 25) | 1.669 mV | 7.419 mV (ss_cold sample 11) | extracted | met | `signoff run signoff/hailin.toml`, offset |
+| Output CM error at idle under 30 fixed-seed mismatch samples, every sample, lower setting (LR-1) (`output_cm_mismatch_lp`) | <= 10 mV | 0.01328 mV (ss_cold lp=1 sample 23) | 1.803 mV | 8.144 mV (ss_cold lp=1 sample 11) | extracted | met | `signoff run signoff/hailin.toml`, offset |
+| Trim's rest point inside its clamp window, distance to the nearer end as a share of the window (current per finger, log scale), every one of 30 mismatch samples (LR-11) (`trim_window`) | >= 0 % | 13 % (ss_cold sample 30) | 40.47 % | 49.67 % (ss_cold sample 20) | extracted | met | `signoff run signoff/hailin.toml`, offset |
+| Trim's rest point inside its clamp window as trim_window, lower setting, every one of 30 mismatch samples (LR-11) (`trim_window_lp`) | >= 0 % | 16.56 % (ss_cold lp=1 sample 30) | 38.07 % | 49.56 % (tt lp=1 sample 20) | extracted | met | `signoff run signoff/hailin.toml`, offset |
+| Least Vds - Vdsat over every stage's transistors, idle, from a transient (DR-10) (`headroom`) | >= 50 mV | 82.05 mV (ss_cold vicm=0.0) | 91.9 mV | 95.82 mV (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, op |
 | Start-up injector current once the core runs: it lets go (`startup_release`) | <= 0.01 uA | 3.255e-11 uA (ss_cold tramp=1u) | 4.779e-8 uA | 1.799e-5 uA (ff_hot tramp=1u) | extracted | met | `signoff run signoff/hailin.toml`, startup |
 | One res_high_po_1p41 unit's .noise density over sqrt(4kTR): poly resistors make noise in ngspice (`resistor_noise`) | >= 0.95 and <= 1.05 | 1 (tt) | 1 | 1 (tt) | schematic | met | `signoff run signoff/hailin.toml`, resnoise |
-| Current into the VOCM pin, idle: a gate only, no divider or DC load on the ADC's reference (`vocm_load`) | <= 1 nA | 0.0001761 nA (ff_hot vicm=0.4) | 0.0002147 nA | 0.0002724 nA (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Current into the LP pin in either setting: a gate only (`lp_load`) | <= 1 nA | 9.474e-15 nA (ss_cold lp=0 vicm=0.0) | 3.893e-5 nA | 7.801e-5 nA (tt lp=1 vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Current into the PD pin, amplifier on: a gate only (`pd_load`) | <= 1 nA | 4.083e-14 nA (ss_cold vicm=0.0) | 1.39e-13 nA | 2.418e-11 nA (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Worst \|current / design value - 1\| over the current-source groups, design value = finger ratio x replica current (LR-2) (`bias_replicas`) | <= 3 % | 1.058 % (tt vicm=0.4) | 1.118 % | 1.513 % (ss_cold vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, op |
+| Current into the VOCM pin, idle: a gate only, no divider or DC load on the ADC's reference (`vocm_load`) | <= 1 nA | 0.0001764 nA (ff_hot vicm=0.0) | 0.0001955 nA | 0.0002999 nA (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Current into the LP pin, full setting: a gate only (`lp_load`) | <= 1 nA | 2.84e-15 nA (tt vicm=0.4) | 4.884e-15 nA | 8.334e-14 nA (ss_cold vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Current into the LP pin, lower setting: a gate only (`lp_load_lp`) | <= 1 nA | 2.53e-9 nA (ff_hot lp=1 vicm=0.0) | 7.815e-5 nA | 7.817e-5 nA (tt lp=1 vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Current into the PD pin, amplifier on: a gate only (`pd_load`) | <= 1 nA | 2.038e-13 nA (tt vicm=0.4) | 2.097e-13 nA | 2.427e-11 nA (ff_hot vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Worst \|current / design value - 1\| over the current-source groups, design value = finger ratio x replica current (LR-2) (`bias_replicas`) | <= 3 % | 1.058 % (tt vicm=0.4) | 1.118 % | 1.492 % (ss_cold vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, op |
 | Core current 50 us after the core, held off by initial conditions at full supply, is released (LR-5) (`startup_held`) | >= 1 uA | 3.578 uA (ss_cold) | 4.976 uA | 7.237 uA (ff_hot) | extracted | met | `signoff run signoff/hailin.toml`, startup_hold |
-| Closed-loop DC gain at the pins, \|gain/4 - 1\|, every one of 30 fixed-seed mismatch samples (LR-4) (`gain_mismatch`) | <= 1 % | 0.0007812 % (tt sample 30) | 0.1158 % | 0.352 % (tt sample 6) | extracted | met | `signoff run signoff/hailin.toml`, gain |
-| VDD final to the output CM held within 10 mV of VOCM; 12 us leaves the internal nodes 7 us to finish before main reads its idle figures, 19 us after the supply (`power_up`) | <= 12 us | 0.07898 us (ff_hot vicm=0.0) | 2.725 us | 3.971 us (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, main |
-| Phase margin of the differential loop at the ends of the input common-mode range (`pm_dm_vicm`) | >= 55 deg | 64.02 deg (ff_hot vicm=0.0) | 69.26 deg | 72.49 deg (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, stb_dm |
-| Phase margin of the common-mode loop at the ends of the input common-mode range (`pm_cm_vicm`) | >= 45 deg | 55.46 deg (ff_hot vicm=0.0) | 59.92 deg | 62.13 deg (ss_cold vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, stb_cm |
-| Open-loop DC gain at the ends of the input common-mode range (`dc_gain_vicm`) | >= 78 dB | 94.93 dB (ff_hot vicm=0.0) | 100.3 dB | 102.6 dB (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, ol |
+| Closed-loop DC gain at the pins, \|gain/4 - 1\|, every one of 30 fixed-seed mismatch samples (LR-4) (`gain_mismatch`) | <= 1 % | 0.006226 % (tt sample 7) | 0.07605 % | 0.1794 % (tt sample 27) | extracted | met | `signoff run signoff/hailin.toml`, gain |
+| VDD final to the output CM held within 10 mV of VOCM; 12 us leaves the internal nodes 7 us to finish before main reads its idle figures, 19 us after the supply (`power_up`) | <= 12 us | 0.5766 us (ff_hot vicm=0.0) | 1.396 us | 3.831 us (ss_cold vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, main |
+| Phase margin of the differential loop at the ends of the input common-mode range (`pm_dm_vicm`) | >= 55 deg | 63.44 deg (ff_hot vicm=0.0) | 68.67 deg | 71.91 deg (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, stb_dm |
+| Phase margin of the common-mode loop at the ends of the input common-mode range (`pm_cm_vicm`) | >= 45 deg | 54.35 deg (ff_hot vicm=0.0) | 59.72 deg | 63.38 deg (ss_cold vicm=0.0) | extracted | met | `signoff run signoff/hailin.toml`, stb_cm |
+| Open-loop DC gain at the ends of the input common-mode range (`dc_gain_vicm`) | >= 78 dB | 94.96 dB (ff_hot vicm=0.0) | 100.3 dB | 102.5 dB (ss_cold vicm=0.4) | extracted | met | `signoff run signoff/hailin.toml`, ol |
 
 ## 7. Typical curves
 
@@ -254,9 +259,9 @@ input common mode. Its sigma at each input common mode is listed next.
 
 | Input common mode | Samples | Sigma (mV) |
 |---|---|---|
-| 0.0 V | 300 | 1.434 |
-| 0.2 V | 300 | 1.436 |
-| 0.4 V | 300 | 1.502 |
+| 0.0 V | 300 | 1.296 |
+| 0.2 V | 300 | 1.3 |
+| 0.4 V | 300 | 1.332 |
 
 ![Offset histogram](offset_histogram.png)
 
@@ -343,15 +348,9 @@ The pending list holds every row not met and every part not built yet.
 
 | Item | Reason |
 |---|---|
-| `hailin:spec:mode_cm_peak` | missed at every corner: 420 to 930 mV peak output-CM excursion when the setting changes while amplifying (limit 50 mV; worst 930 mV at tt, to the full setting at a zero crossing), schematic with hailin_fc extracted, signoff run of 2026-12-22. The line switches cross at different gate voltages, so the fold sources, sinks, loads and trim are out of balance for 0.05 to 0.5 us, beyond the direct CM path. Four recorded attempts (design notes, section 12): one slow gate at four speeds, the VBP line at 4 I0, a separate gate for the PMOS lines, an RC on every switched line (179 to 583 mV at tt, not merged). Out of reach for switched halves; the next step moves the currents by steering pairs. |
-| `hailin:spec:recover_time` | missed in the lower setting: 3.44 us from VDD and 2.64 us from VSS at ss_cold, 2.74 us from VDD at tt (limit 2 us; 0.51 to 1.79 us in the other nine cases), schematic with hailin_fc extracted, signoff run of 2026-12-22. Releasing the 10 mA sources kicks VBP from 0.60 to 0.24 V and the half-current line takes 0.7 to 1.5 us to return; attempts on the CMFB side (boost at 2 and 4 times, a narrower window) did not move it (design notes, section 13). The fix lies in the VBP line. |
-| `hailin:spec:cmrr` | missed in 3 of 30 mismatch samples at tt: 45.2, 47.9 and 48.0 dB (the project's own limit 50 dB; the other 27 from 50.2 to 95.6 dB), schematic with hailin_fc extracted, signoff run of 2026-12-22. Not analysed yet; in a driver with resistive feedback the network's mismatch usually sets it. |
-| `hailin:spec:vocm_low` | missed: the output CM follows VOCM within 10 mV only from 0.65 V at tt and ss_cold (the project's own limit 0.6 V; 0.60 V at ff_hot), 50 mV grid, schematic with hailin_fc extracted, signoff run of 2026-12-22. At VOCM 0.60 V the output CM falls to 23 mV at ss_cold (a cliff, found sweeping either way): operating points at ss_cold show the slew boost's up comparator tripped (BU 0.02 V) with O1 at 1.52 V, while at 0.65 V BU has already fallen from 1.59 to 1.21 V, so the boost's threshold moves with the error pair's input CM. Not fixed yet; the datasheet gives the measured range. |
-| `hailin:spec:vocm_high` | missed at ss_cold: the output CM follows VOCM within 10 mV up to 0.95 V (the project's own limit 1.0 V; 1.15 V at tt, 1.35 V at ff_hot), 50 mV grid, schematic with hailin_fc extracted, signoff run of 2026-12-22. Not worked on yet; the datasheet gives the measured range. |
-| `hailin:spec:thd_agreement_amplitude` | missed at 1.2 Vppd: the model's THD 6.30 dB from the transistors' at tt and 3.05 dB at ff_hot (limit 3 dB; 1.45 dB at ss_cold), model against schematic with hailin_fc extracted, signoff run of 2026-12-22. The fitted third- and fifth-order terms cancel near that amplitude and the transistors' cancellation is shallower (design notes, section 14). One recorded attempt. |
-| `hailin-crossings:spec:recover_ramp_10ms` | not measured in full since the recovery clamps: 11 of 12 cases read 1.20 to 1.39 mV (limit 10 mV; the old miss at ss_cold with the outputs held at VDD now 1.21 and 1.20 mV at vicm 0 and 0.4), hailin_fc extracted, signoff sim crossings/hailin.toml recover_ramp at tt, ss_cold and ff_hot on 2026-12-22; the twelfth case (tt, outputs held at VDD, vicm 0.4) had not finished when signoff stopped it at 30 minutes. The rest of make crossings was not rerun. |
-| `cm-integrator-input-range` | not built: the integrating OTA's input stage taking SNS from VSS to VDD. Its PMOS mirror still needs about 1.25 V at ss_cold; the trim window and slew boost now bound the wind-up instead. |
+| `hailin:spec:mode_cm_peak` | missed at every corner: 316 to 772 mV peak output-CM excursion when the setting changes while amplifying (limit 50 mV; worst 772 mV at ss_cold, to the full setting at a zero crossing), schematic with hailin_fc extracted, CI run of 2026-12-23 on commit 037882d (420 to 930 mV on 2026-12-22). The line switches cross at different gate voltages, so the fold sources, sinks, loads and trim are out of balance for 0.05 to 0.5 us, beyond the direct CM path. Four recorded attempts (design notes, section 12): one slow gate at four speeds, the VBP line at 4 I0, a separate gate for the PMOS lines, an RC on every switched line (179 to 583 mV at tt, not merged). Out of reach for switched halves; the next step moves the currents by steering pairs. |
+| `hailin:spec:recover_time` | missed in one case of twelve: 2.21 us at ss_cold in the lower setting, released from VDD (limit 2 us; 1.89 us from VSS there; 1.62 us at worst at tt and 1.41 us at ff_hot), schematic with hailin_fc extracted, signoff sim recover at the three corners on 2026-12-23 with the four-finger VBP replica and the CM loop's new input stage and E1 path. What is left is the CM loop's: O1, wound up during the hold, falls slowly because in the lower setting the loop pulls the sinks only a few uA, and the boost's overshoot costs about 1 us. Attempts (design notes, section 13): the replica at 2, 4 and 8 fingers, a 20 pF MIM on VBP, the VBPC line at 4 I0, an O1 anti-windup, clamps on O1, a separate stage-2 load line. |
 | `vcmfb-coupling-symmetry` | not built: VCMFB couples 8.8 fF to one fold node and 11.5 fF to the other in the extracted stage (review LR-14); the symmetric route and its P/N coupling test come with the other blocks' layout. |
 | `drawn-top-breaks` | not built: the drawn top as a core whose loop-break nets are pins inside a schematic wrapper (review PR-10); comes with the drawn top. |
 | `layout-other-blocks` | not built: hailin_bias, hailin_cs, hailin_cmfb and hailin_fb are simulated as schematic with estimated wire loads; only hailin_fc is drawn and extracted. |
-| `ci-time` | over the plan's 30 minutes: `.ci/run` took 43 min 23 s on 8 cores (2026-12-22, commit c709605): spec 27.7 min, its tail model_thd at 12 min a corner, started 16 min in; faults 15.0 min, led by the settings fault's mode-change runs at 3 to 5 min each, two at a time. Starting the model benches first is the next step. |
+| `ci-time` | over the plan's 30 minutes: `.ci/run` on a clean clone of commit fb92e12 (2026-12-23) took 68 min 12 s on 8 cores and ended green: spec 38.4 min (54 min on e377046), faults 29.1 min. The five benches with the most simulation time were model (6 runs, 83 run-minutes at three decks each, 21.9 min the longest), offset (180 runs, 37), char_vocm (3 runs, 29, 11.0 min the longest), char_ac (33 runs, 25) and thd (13 runs, 22). The faults ran side by side: cc_sense_size's full fit at 12 min a corner, and mode_half_left_on's 12 mode-change runs, with the outputs at a rail, at 5 to 7 min each, the last ending 29 min in. Not yet tried: fewer time steps in the fit's THD decks, and char_vocm's power-ups side by side. |
