@@ -5,7 +5,7 @@
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := main thd ol stb_dm stb_cm settle noise offset startup startup_hold op gain recover resnoise \
-           mode_change pd_current wakeup
+           mode_change pd_current wakeup char_ac char_vocm model
 
 .PHONY: all typ test pytest gmid split layout signoff crossings sweeps datasheet clean model-params model-edge model-speed
 

@@ -213,7 +213,7 @@ match, C extraction, the stage's transconductance 1.14 / 1.01 / 1.32 mS at
 tt / ss_cold / ff_hot (>= 1 mS), and the layout fault caught by LVS. The cell
 is 22,732 um^2 with 2,361 fF of wiring capacitance. The crossings
 (`make crossings`, doc/crossings.md) were rerun in full on 2026-12-23 on
-commit fb92e12's circuit. The 10 ms recovery crossing is met in all twelve
+commit fb92e12's circuit, schematic with hailin_fc extracted. The 10 ms recovery crossing is met in all twelve
 cases (0.17 to 1.08 mV, limit 10 mV). recover_time misses at four crossing
 corners as at ss_cold, each in the lower setting released from VDD (2.20 to
 2.35 us, the worst at ff_hot_lowv_rhigh). The 300-sample offset run reads
